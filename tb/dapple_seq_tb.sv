@@ -1,0 +1,212 @@
+// Self-checking bench of dapple_seq against a model of the wake-up sequence.
+//
+// The model states the sequence as the architecture gives it, in edges of CLK counted from the
+// release of PD, and is compared with the RTL just before every rising and falling edge:
+//   - bias_en and filt_en rise at the second rising edge after PD falls, never without CLK;
+//   - vrok is seen two edges late; k = the number of edges in a row, ending now, at which that
+//     delayed vrok was high (saturating at N_READY); any low clears it;
+//   - chop_ck's first rising edge comes at the edge where k reaches N_CHOP: the gate opens (and
+//     pre falls) one edge earlier, during CLK's low phase; pre = bias_en and not chopping;
+//   - ready = (k >= N_READY) and vrok, so it falls at once with vrok.
+// Directed cases add absolute times: with vrok at its latest (the core's 150 us start after
+// bias_en), chopping starts by cycle 30 and READY rises by cycle 90 after PD falls; READY never
+// rises less than 60 cycles after chopping starts; no CLK, no bias; READY falls with VROK and with PD.
+// Prints 'failures = N'.
+
+`timescale 1ns / 1ps
+
+module dapple_seq_tb;
+    localparam int    N_CHOP  = 10;
+    localparam int    N_READY = 70;
+    localparam real   T       = 10_000.0;  // CLK period, ns (100 kHz)
+
+    logic clk = 1'b0, pd = 1'b1, vrok = 1'b0;
+    logic clk_on = 1'b1;
+    wire  bias_en, chop_ck, filt_en, pre, ready;
+    int   failures = 0;
+
+    dapple_seq #(.N_CHOP(N_CHOP), .N_READY(N_READY)) dut (
+        .clk(clk), .pd(pd), .vrok(vrok), .bias_en(bias_en), .chop_ck(chop_ck),
+        .filt_en(filt_en), .pre(pre), .ready(ready));
+
+    always #(T / 2) if (clk_on) clk = ~clk;
+
+    // ---- the model ----
+    int  edges;        // rising edges since PD was released (saturating)
+    bit  vd1, vd2;     // vrok as seen one and two edges late
+    int  k;            // edges in a row with the delayed vrok high
+    bit  m_chop;       // chopping enabled (changes at rising edges)
+    bit  m_gate;       // the gate as seen by chop_ck
+    always @(posedge clk or posedge pd) begin
+        if (pd) begin
+            edges = 0; vd1 = 0; vd2 = 0; k = 0; m_chop = 0;
+        end else begin
+            edges = (edges < 1000) ? edges + 1 : edges;
+            k = !vd2 ? 0 : (k < N_READY ? k + 1 : k);
+            vd2 = vd1; vd1 = vrok;
+            m_chop = k >= N_CHOP - 1;   // the gate opens in the low phase before count N_CHOP
+        end
+    end
+    always @(negedge clk or posedge pd) m_gate = pd ? 0 : m_chop;
+    function automatic bit m_bias();  return !pd && edges >= 2;            endfunction
+    function automatic bit m_ready(); return !pd && k >= N_READY && vrok;   endfunction
+    function automatic bit m_pre();   return m_bias() && !m_chop;           endfunction
+    function automatic bit m_ck();    return clk && m_gate && !pd;          endfunction
+
+    task automatic compare(string where);
+        if (bias_en !== m_bias() || filt_en !== m_bias() || pre !== m_pre() ||
+            ready !== m_ready() || chop_ck !== m_ck()) begin
+            failures++;
+            if (failures <= 20)
+                $display("MISMATCH %s at %0t: bias_en %b/%b filt_en %b pre %b/%b ready %b/%b chop_ck %b/%b",
+                         where, $time, bias_en, m_bias(), filt_en, pre, m_pre(), ready, m_ready(),
+                         chop_ck, m_ck());
+        end
+    endtask
+
+    // Compare just before every edge of CLK, and once more in the middle of each phase.
+    always @(posedge clk or negedge clk) begin
+        #(T / 4) compare("mid-phase");
+        #(T / 4 - 1) compare("before edge");
+    end
+
+    task automatic check(bit ok, string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s at %0t", what, $time);
+        end
+    endtask
+
+    // ---- directed cases with absolute times ----
+    realtime t_pd, t_chop, t_ready;
+    always @(posedge chop_ck) if (t_chop == 0) t_chop = $realtime;
+    always @(posedge ready)   if (t_ready == 0) t_ready = $realtime;
+
+    task automatic wake(real vrok_delay_after_bias, int run_cycles);
+        // PD falls a quarter period after a falling edge; vrok rises its delay after bias_en.
+        @(negedge clk); #(T / 4);
+        pd = 0; t_pd = $realtime; t_chop = 0; t_ready = 0;
+        wait (bias_en === 1'b1);
+        #(vrok_delay_after_bias) vrok = 1;
+        repeat (run_cycles) @(posedge clk);
+    endtask
+
+    task automatic power_down();
+        @(negedge clk); #(T / 8);
+        pd = 1; vrok = 0;
+        #1 check(!bias_en && !filt_en && !pre && !ready && !chop_ck, "PD clears every output at once");
+        repeat (3) @(posedge clk);
+    endtask
+
+    int seed = 20261225;
+    int wait_cycles;
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        repeat (4) @(posedge clk);
+
+        // 1. vrok at its latest: 150 us after bias_en.
+        wake(150_000.0, 100);
+        check(t_chop > 0 && (t_chop - t_pd) <= 30 * T, "chopping starts by cycle 30 with vrok at its latest");
+        check(t_ready > 0 && (t_ready - t_pd) <= 90 * T, "READY rises by cycle 90 with vrok at its latest");
+        check(t_ready - t_chop >= 60 * T - 1, "60 cycles of settling between chopping and READY");
+        power_down();
+
+        // 2. a fast core: vrok 20 us after bias_en; settling time kept.
+        wake(20_000.0, 100);
+        check(t_chop > 0 && t_ready > 0, "chopping and READY with a fast core");
+        check(t_ready - t_chop >= 60 * T - 1, "60 cycles of settling with a fast core");
+
+        // 3. VROK dips after READY: READY falls at once, the count restarts.
+        #(T / 3) vrok = 0;
+        #1 check(!ready, "READY falls at once with VROK");
+        repeat (5) @(posedge clk);
+        check(!ready && pre && !chop_ck, "after a VROK dip: held phase, precharge, no READY");
+        vrok = 1; t_chop = 0; t_ready = 0;
+        repeat (80) @(posedge clk);
+        check(ready, "READY again after VROK returns");
+        power_down();
+
+        // 4. a core that never starts: bias stays, READY and chopping never come.
+        @(negedge clk); #(T / 4);
+        pd = 0; t_chop = 0; t_ready = 0;
+        repeat (200) @(posedge clk);
+        check(bias_en && pre && !ready && t_chop == 0, "no VROK: no chopping, no READY");
+        power_down();
+
+        // 5. no CLK: PD released, but bias_en never rises (F13).
+        @(negedge clk); clk_on = 0;
+        #(T / 4) pd = 0;
+        #(20 * T) check(!bias_en && !filt_en && !pre && !ready && !chop_ck, "no bias without CLK");
+        pd = 1; #(T) clk_on = 1;
+        repeat (3) @(posedge clk);
+
+        // 6. PD during the sequence, before READY.
+        wake(30_000.0, 40);
+        power_down();
+
+        // 7. random PD and VROK, compared with the model all along.
+        for (int i = 0; i < 400; i++) begin
+            wait_cycles = $urandom(seed) % 120;
+            seed = seed + 1;
+            #(($urandom(seed) % int'(T)) + 0.5);
+            seed = seed + 1;
+            case ($urandom(seed) % 4)
+                0: pd = ~pd;
+                1, 2: vrok = ~vrok;
+                default: ;
+            endcase
+            seed = seed + 1;
+            repeat (wait_cycles) @(posedge clk);
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule
+
+
+// Reset test: every register starts unknown (Icarus starts them at X); PD is high from time 0,
+// as the datasheet requires while DVDD ramps. Any output that is X or Z at any sample from then on
+// is counted. Prints 'unknowns = N'.
+module dapple_seq_reset_tb;
+    localparam real T = 10_000.0;
+    logic clk = 1'b0, pd, vrok = 1'b0;
+    wire  bias_en, chop_ck, filt_en, pre, ready;
+    int   unknowns = 0, samples = 0;
+
+    initial pd = 1'b1;              // PD goes high at time 0, from unknown
+
+    dapple_seq dut (.clk(clk), .pd(pd), .vrok(vrok), .bias_en(bias_en), .chop_ck(chop_ck),
+                    .filt_en(filt_en), .pre(pre), .ready(ready));
+
+    always #(T / 2) clk = ~clk;
+
+    initial begin
+        $timeformat(-9, 3, " ns", 0);
+        #0.001;
+        forever begin
+            samples++;
+            // (^ of the outputs is X if any is X or Z; Icarus 13's $isunknown of a concatenation is 1 always)
+            if ((^{bias_en, chop_ck, filt_en, pre, ready}) === 1'bx) begin
+                unknowns++;
+                if (unknowns <= 10)
+                    $display("UNKNOWN at %0t: bias_en %b chop_ck %b filt_en %b pre %b ready %b",
+                             $time, bias_en, chop_ck, filt_en, pre, ready);
+            end
+            #(T / 8);
+        end
+    end
+
+    initial begin
+        #(5.3 * T) pd = 0;          // release PD between edges
+        #(25 * T) vrok = 1;
+        #(100 * T) pd = 1;          // and power down again
+        #(3 * T);
+        if (samples < 100) begin
+            $display("reset test took too few samples: %0d", samples);
+            $fatal(1);
+        end
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+endmodule
