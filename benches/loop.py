@@ -1,0 +1,38 @@
+"""Post script of the loop benches (bg_loop, amp_loop): loop gain and phase margin.
+
+Usage: python3 benches/loop.py PREFIX. Reads PREFIX_v.txt (run 1: the voltages of the break's
+driver and load sides, v(drv) and v(lod)) and PREFIX_i.txt (run 2: i(vinj), the current through
+the 0 V source) from $SIGNOFF_DIR. The injected current is 1 A (ac) into the driver side; the share
+into the load side is -i(vinj) (ngspice counts a source's current from its + terminal, on the load
+side, through it). Prints pm_deg, ugf_khz and loop_gain_db."""
+
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+
+def main(folder, prefix):
+    volts = measure.read_columns(os.path.join(folder, f"{prefix}_v.txt"), ["frequency", "v(drv)", "v(lod)"])
+    amps = measure.read_columns(os.path.join(folder, f"{prefix}_i.txt"), ["frequency", "i(vinj)"])
+    freq = np.real(volts["frequency"])
+    if len(freq) != len(amps["frequency"]) or np.any(np.abs(np.real(amps["frequency"]) / freq - 1) > 1e-9):
+        raise measure.MeasureError("the two runs' frequencies differ")
+    i_load = -np.asarray(amps["i(vinj)"], complex)
+    loop = measure.tian_loop_gain(volts["v(drv)"], volts["v(lod)"], 1.0 - i_load, i_load)
+    f_unity, pm, dc_db = measure.phase_margin(freq, loop)
+    print(f"pm_deg = {pm:.3f}")
+    print(f"ugf_khz = {f_unity / 1e3:.4f}")
+    print(f"loop_gain_db = {dc_db:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2:
+            raise measure.MeasureError("usage: loop.py PREFIX")
+        main(os.environ.get("SIGNOFF_DIR", "."), sys.argv[1])
+    except measure.MeasureError as error:
+        print(f"loop.py: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,88 @@
+"""Post script of the macro bench: wake-up, READY error and active current of the whole macro.
+
+Reads macro.txt (the transient written by benches/macro.sp) from $SIGNOFF_DIR. The run is valid
+only if (design review F7):
+  - READY rose after PD fell;
+  - VR ended in its started window (VR_MIN..VR_MAX over the final window) with VROK high;
+  - the chopped final value agrees within 2 mV with the same run's held-phase static output,
+    the mean of VOUT held in phase A (CLK stopped low) and in phase B (CLK stopped high).
+A run that is not valid prints no figure and exits non-zero. Otherwise it prints
+  t_wake_us       PD falling to VOUT within 0.8 mV of final, ripple included
+  ready_error_mv  |VOUT at READY's rising edge - final|
+  i_avdd_ua       mean AVDD current over whole CLK periods after READY
+and the values behind them.
+"""
+
+import math
+import os
+import sys
+
+import measure
+
+PERIOD = 10e-6                         # CLK, 100 kHz
+FINAL = (1.8e-3, 2.0e-3)               # the last 200 us of chopping: 20 whole periods
+HOLD_A = (2.25e-3, 2.3e-3)             # CLK held low from 2.0 ms: phase A, settled
+HOLD_B = (2.55e-3, 2.6e-3)             # CLK held high from 2.3 ms: phase B, settled
+TOLERANCE = 0.8e-3                     # wake-up band, ripple included
+AGREEMENT = 2e-3                       # chopped final against the held-phase static output
+VR_MIN, VR_MAX = 0.90, 1.20            # the bandgap's started window
+
+
+def figures(data):
+    """The macro's figures from the columns of macro.txt, or MeasureError if the run is not valid."""
+    t, vout, ready, pd = data["time"], data["v(vout)"], data["v(ready)"], data["v(pd)"]
+    vr, vrok, iavdd = data["v(xdut.vr)"], data["v(xdut.xchain.vrok)"], data["i(vavdd)"]
+    logic_high = pd[0]
+    if logic_high < 0.5:
+        raise measure.MeasureError("PD does not start high: no power-down to wake from")
+    t_pd = measure.first_crossing(t, pd, 0.5 * logic_high, rising=False)
+    try:
+        t_ready = measure.first_crossing(t, ready, 0.5 * logic_high, rising=True, start=t_pd)
+    except measure.MeasureError:
+        raise measure.MeasureError("READY never rose") from None
+    if t_ready > FINAL[0]:
+        raise measure.MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, inside the final window")
+    vr_final = measure.window_mean(t, vr, *FINAL)
+    vrok_final = measure.window_mean(t, vrok, *FINAL)
+    if not VR_MIN <= vr_final <= VR_MAX:
+        raise measure.MeasureError(f"VR ended at {vr_final:.4f} V, outside its started window")
+    if vrok_final < 0.8 * logic_high:
+        raise measure.MeasureError("VROK is not high at the end")
+    final = measure.window_mean(t, vout, *FINAL)
+    static = 0.5 * (measure.window_mean(t, vout, *HOLD_A) + measure.window_mean(t, vout, *HOLD_B))
+    if abs(final - static) > AGREEMENT:
+        raise measure.MeasureError(
+            f"the chopped final {final:.5f} V and the held-phase static output {static:.5f} V differ by more than 2 mV")
+    chopping = t <= FINAL[1]
+    t_wake = measure.settle_time(t[chopping], vout[chopping], final, TOLERANCE, t_pd)
+    v_ready = measure.value_at(t, vout, t_ready)
+    periods = math.floor((FINAL[1] - t_ready) / PERIOD)
+    i_avdd = -measure.periods_mean(t, iavdd, FINAL[1], PERIOD, periods)
+    return {
+        "t_wake_us": t_wake * 1e6,
+        "ready_error_mv": abs(v_ready - final) * 1e3,
+        "i_avdd_ua": i_avdd * 1e6,
+        "t_ready_us": (t_ready - t_pd) * 1e6,
+        "vout_ready_v": v_ready,
+        "vout_final_v": final,
+        "vout_static_v": static,
+        "vr_final_v": vr_final,
+    }
+
+
+COLUMNS = ["time", "v(vout)", "v(ready)", "v(pd)", "v(clk)", "v(xdut.vr)",
+           "v(xdut.xchain.vrok)", "i(vavdd)"]
+
+
+def main(folder):
+    data = measure.read_columns(os.path.join(folder, "macro.txt"), COLUMNS)
+    for name, value in figures(data).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"macro.py: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

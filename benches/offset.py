@@ -1,0 +1,97 @@
+"""Post script of the offset bench: the residual offset, intercept at VAMP = VN, worst duty.
+
+Reads offset_runs.txt from $SIGNOFF_DIR (a header, then one row a transient: its number, the CLK
+duty and the length of RX) and each run's offset_N.txt: v(vfb), v(xdut.vs), v(vr),
+v(xdut.xamp.vn), v(vamp), v(xdut.vp) from t = 0. G and beta come from the first point (the
+held-phase operating point), the means from the last WINDOW of whole chopper periods. For each
+duty, vos = (VFB + G*VS)/(1+G) - beta*VR at each output level, and the straight line through them
+is evaluated at VAMP - VN = 0. Prints vos_uv (the larger in size of the duties' intercepts, with
+its sign), each duty's intercept, its finite-gain slope and its differential input VP - VN (whose
+difference from vos is what the chopper's input currents add). Needs two levels for each duty."""
+
+import os
+import sys
+
+import measure
+
+FIELDS = ["duty", "lx", "g", "beta", "vfb", "vs", "vr", "vn", "vamp", "vp"]
+PERIOD = 10e-6
+WINDOW = 8          # whole periods at the end of each run
+COLUMNS = {"vfb": "v(vfb)", "vs": "v(xdut.vs)", "vr": "v(vr)", "vn": "v(xdut.xamp.vn)",
+           "vamp": "v(vamp)", "vp": "v(xdut.vp)"}
+
+
+def run_row(path, duty, lx):
+    """One transient as a row: G, beta from its first point, the means over its last periods."""
+    data = measure.read_columns(path, ["time"] + list(COLUMNS.values()))
+    first = {key: data[name][0] for key, name in COLUMNS.items()}
+    if abs(first["vn"] - first["vs"]) < 1e-3 or first["vr"] < 0.5:
+        raise measure.MeasureError(f"{path}: the held-phase operating point is not a working one")
+    row = {"duty": duty, "lx": lx,
+           "g": (first["vfb"] - first["vn"]) / (first["vn"] - first["vs"]),
+           "beta": first["vp"] / first["vr"]}
+    stop = data["time"][-1]
+    for key, name in COLUMNS.items():
+        row[key] = measure.periods_mean(data["time"], data[name], stop, PERIOD, WINDOW)
+    return row
+
+
+def read(folder):
+    path = os.path.join(folder, "offset_runs.txt")
+    try:
+        lines = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise measure.MeasureError(f"can't read {path}: {error}") from None
+    if not lines or lines[0] != ["run", "duty", "lx"]:
+        raise measure.MeasureError(f"{path} does not start with the header 'run duty lx'")
+    rows = []
+    for words in lines[1:]:
+        try:
+            number, duty, lx = int(float(words[0])), measure.parse_number(words[1]), measure.parse_number(words[2])
+        except (ValueError, IndexError):
+            raise measure.MeasureError(f"{path}: an unread row: {' '.join(words)[:80]}") from None
+        rows.append(run_row(os.path.join(folder, f"offset_{number}.txt"), duty, lx))
+    return rows
+
+
+def residual(row):
+    """Input-referred error of the amplifier around the ideal transfer, volts."""
+    return (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"]) - row["beta"] * row["vr"]
+
+
+def intercepts(rows):
+    """{duty: (offset at VAMP = VN, slope against VAMP - VN, VP - VN at VAMP = VN)}."""
+    result = {}
+    for duty in sorted({row["duty"] for row in rows}):
+        level = [row for row in rows if row["duty"] == duty]
+        x = [row["vamp"] - row["vn"] for row in level]
+        y = [residual(row) for row in level]
+        if len(level) < 2:
+            raise measure.MeasureError(f"duty {duty}: one output level only")
+        at_zero = measure.intercept_at(x, y, 0.0)
+        slope = (measure.intercept_at(x, y, 1.0) - at_zero)
+        vd = measure.intercept_at(x, [row["vp"] - row["vn"] for row in level], 0.0)
+        result[duty] = (at_zero, slope, vd)
+    if len(result) < 2:
+        raise measure.MeasureError("the offset needs both duty limits")
+    return result
+
+
+def main(folder):
+    found = intercepts(read(folder))
+    for duty, (vos, slope, vd) in found.items():
+        tag = "lo" if duty < 0.5 else "hi"
+        print(f"vos_duty_{tag}_uv = {vos * 1e6:.3f}")
+        print(f"vd_duty_{tag}_uv = {vd * 1e6:.3f}")
+        print(f"injection_duty_{tag}_uv = {(vos + vd) * 1e6:.3f}")
+        print(f"gain_term_duty_{tag}_uv_per_v = {slope * 1e6:.3f}")
+    worst = max((values[0] for values in found.values()), key=abs)
+    print(f"vos_uv = {worst * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"offset.py: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

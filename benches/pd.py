@@ -1,0 +1,49 @@
+"""Post script of the pd bench: power-down currents, worst of the ways power-down is entered.
+
+Reads pd.txt from $SIGNOFF_DIR (i(vavdd), i(vdvdd), v(ready), v(dvdd) of benches/pd.sp). Prints
+the mean AVDD current of each window, i_avdd_na (the worst) and i_dvdd_na (the worse DVDD current
+of the windows with DVDD up), in nA. Prints no figure if READY did not rise during the reading,
+since the case 'DVDD absent, entered from a reading' would then not have been run."""
+
+import os
+import sys
+
+import measure
+
+WINDOWS = {"ramp_dvdd_absent": (0.6e-3, 0.9e-3), "pd_dvdd_up": (1.6e-3, 1.9e-3),
+           "reading_dvdd_absent": (3.6e-3, 3.9e-3), "pd_dvdd_back": (4.6e-3, 4.9e-3)}
+DVDD_UP = ("pd_dvdd_up", "pd_dvdd_back")
+READING = (2.0e-3, 3.3e-3)
+
+
+def figures(data):
+    t, ready, dvdd = data["time"], data["v(ready)"], data["v(dvdd)"]
+    level = 0.5 * dvdd.max()
+    try:
+        t_ready = measure.first_crossing(t, ready, level, rising=True, start=READING[0])
+    except measure.MeasureError:
+        raise measure.MeasureError("READY never rose in the reading") from None
+    if t_ready > READING[1]:
+        raise measure.MeasureError("READY rose only after DVDD fell")
+    found = {}
+    for name, (start, stop) in WINDOWS.items():
+        found[f"i_avdd_{name}_na"] = -measure.window_mean(t, data["i(vavdd)"], start, stop) * 1e9
+    for name in DVDD_UP:
+        found[f"i_dvdd_{name}_na"] = -measure.window_mean(t, data["i(vdvdd)"], *WINDOWS[name]) * 1e9
+    found["i_avdd_na"] = max(found[f"i_avdd_{name}_na"] for name in WINDOWS)
+    found["i_dvdd_na"] = max(found[f"i_dvdd_{name}_na"] for name in DVDD_UP)
+    return found
+
+
+def main(folder):
+    data = measure.read_columns(os.path.join(folder, "pd.txt"), ["time", "i(vavdd)", "i(vdvdd)", "v(ready)", "v(dvdd)"])
+    for name, value in figures(data).items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"pd.py: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

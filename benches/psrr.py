@@ -1,0 +1,41 @@
+"""Post script of the psrr bench: rejection of 1 kHz supply ripple at VOUT, worse held phase.
+
+Reads psrr_a.txt and psrr_b.txt (ac analyses with AVDD driven, phase A and phase B held) from
+$SIGNOFF_DIR and prints rej_1khz_db = -20 log10 |v(vout)/v(avdd)| at 1 kHz for each phase and the
+smaller of the two as rej_1khz_db."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import measure
+
+F_RIPPLE = 1e3
+
+
+def rejection_db(data):
+    freq = np.real(data["frequency"])
+    ratio = np.abs(data["v(vout)"]) / np.abs(data["v(avdd)"])
+    if np.any(ratio <= 0):
+        raise measure.MeasureError("a zero response: the supply does not reach VOUT at all, or was not driven")
+    gain_db = 20 * np.log10(ratio)
+    return -measure.value_at(np.log10(freq), gain_db, math.log10(F_RIPPLE))
+
+
+def main(folder):
+    found = {}
+    for phase in ("a", "b"):
+        data = measure.read_columns(os.path.join(folder, f"psrr_{phase}.txt"), ["frequency", "v(vout)", "v(avdd)"])
+        found[phase] = rejection_db(data)
+        print(f"rej_1khz_{phase}_db = {found[phase]:.3f}")
+    print(f"rej_1khz_db = {min(found.values()):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"psrr.py: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,44 @@
+"""Post script of the startup bench: the bandgap's start time, worst of two ways of powering up.
+
+Reads startup_en.txt (case a: enabled at 20 us with AVDD up) and startup_ramp.txt (case b: AVDD
+ramps from 0 at t = 0 with the enable high) from $SIGNOFF_DIR. Each time runs from its event to the moment VR enters, for
+good, the band of 1 % around its final value (the mean of the last 20 us). A VR that ends outside
+the started window prints no figure: a core that stays off, or sticks, has no start time.
+Prints t_start_us (the worse), t_start_en_us and t_start_ramp_us."""
+
+import os
+import sys
+
+import measure
+
+VR_MIN, VR_MAX = 0.90, 1.20
+END_WINDOW = 20e-6
+
+
+def start_time(t, vr, event):
+    final = measure.window_mean(t, vr, t[-1] - END_WINDOW, t[-1])
+    if not VR_MIN <= final <= VR_MAX:
+        raise measure.MeasureError(f"VR ends at {final:.4f} V, outside its started window: the core did not start")
+    return measure.settle_time(t, vr, final, 0.01 * final, event)
+
+
+def main(folder):
+    columns = ["time", "v(vr)", "v(en_s)", "v(avdd)"]
+    enable = measure.read_columns(os.path.join(folder, "startup_en.txt"), columns)
+    ramp = measure.read_columns(os.path.join(folder, "startup_ramp.txt"), columns)
+    t_enable = measure.first_crossing(enable["time"], enable["v(en_s)"], 0.5 * enable["v(en_s)"].max(), rising=True)
+    if ramp["v(avdd)"][0] > 0.05 * ramp["v(avdd)"].max():
+        raise measure.MeasureError("the ramp case does not start from AVDD = 0")
+    t_en = start_time(enable["time"], enable["v(vr)"], t_enable)
+    t_ramp = start_time(ramp["time"], ramp["v(vr)"], 0.0)
+    print(f"t_start_en_us = {t_en * 1e6:.3f}")
+    print(f"t_start_ramp_us = {t_ramp * 1e6:.3f}")
+    print(f"t_start_us = {max(t_en, t_ramp) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"startup.py: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,333 @@
+"""Tests of the benches' post scripts on data written here, with known answers: a run that is
+valid gives its figures, each rule of validity refuses a run that breaks it, and a garbled or
+missing file gives no figure."""
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(BENCHES))
+import macro      # noqa: E402
+import measure    # noqa: E402
+import noise      # noqa: E402
+import offset     # noqa: E402
+import pd         # noqa: E402
+import tracking   # noqa: E402
+
+
+def write_columns(path, columns):
+    """A file as ngspice's wrdata writes it with wr_singlescale and wr_vecnames (real vectors)."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+# ---- macro ----
+
+def macro_run(tau=60e-6, final=1.2, t_ready=0.92e-3, vr=1.04, static_shift=0.0, ripple=0.2e-3,
+              i_active=25e-6):
+    """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from 320 us
+    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 2.0 ms."""
+    t = np.linspace(0, 2.6e-3, 26001)
+    t_pd = 20e-6
+    vout = np.where(t < t_pd, 0.0, final + 0.040)
+    vout = np.where(t >= 320e-6, final + 0.040 * np.exp(-(t - 320e-6) / tau), vout)
+    vout = vout + np.where((t > 320e-6) & (t < 2.0e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
+    vout = np.where(t > 2.0e-3, final + static_shift, vout)
+    ready = np.where(t >= t_ready, 1.2, 0.0)
+    pd_pin = np.where(t < t_pd, 1.2, 0.0)
+    clk = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
+    iavdd = np.where(t < t_pd, -10e-9, -i_active)
+    return {"time": t, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd_pin, "v(clk)": clk,
+            "v(xdut.vr)": np.where(t < 100e-6, 0.0, vr),
+            "v(xdut.xchain.vrok)": np.where(t < 150e-6, 0.0, 3.0), "i(vavdd)": iavdd}
+
+
+def test_macro_known_wake_and_current():
+    found = macro.figures(macro_run())
+    # the band is left for good where 40 mV * exp(-dt/tau) = 0.8 mV minus the ripple's 0.2 mV
+    expected = 320e-6 - 20e-6 + 60e-6 * math.log(0.040 / (0.8e-3 - 0.2e-3))
+    assert found["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
+    assert found["i_avdd_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert found["ready_error_mv"] < 0.3
+    assert found["t_ready_us"] == pytest.approx(900.0, abs=0.2)
+
+
+def test_macro_slower_settling_is_later():
+    slow = macro.figures(macro_run(tau=120e-6))["t_wake_us"]
+    fast = macro.figures(macro_run(tau=60e-6))["t_wake_us"]
+    assert slow > fast + 100
+
+
+def test_macro_refuses_dead_core():
+    with pytest.raises(measure.MeasureError, match="started window"):
+        macro.figures(macro_run(vr=0.02))
+
+
+def test_macro_refuses_no_ready():
+    run = macro_run()
+    run["v(ready)"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError, match="READY never rose"):
+        macro.figures(run)
+
+
+def test_macro_refuses_disagreement_with_static_output():
+    with pytest.raises(measure.MeasureError, match="static output"):
+        macro.figures(macro_run(static_shift=3e-3))
+    # within 2 mV the run stands, either sign
+    macro.figures(macro_run(static_shift=1.5e-3))
+    macro.figures(macro_run(static_shift=-1.5e-3))
+
+
+def test_macro_ready_error_sees_early_ready():
+    found = macro.figures(macro_run(t_ready=400e-6))
+    assert found["ready_error_mv"] == pytest.approx(40 * math.exp(-80 / 60), rel=0.05)
+
+
+def test_macro_file_garbled(tmp_path):
+    (tmp_path / "macro.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    result = subprocess.run([sys.executable, str(BENCHES / "macro.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "= " not in result.stdout
+
+
+def test_macro_script_prints_figures(tmp_path):
+    write_columns(tmp_path / "macro.txt", macro_run())
+    result = subprocess.run([sys.executable, str(BENCHES / "macro.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "t_wake_us = " in result.stdout and "i_avdd_ua = 25" in result.stdout
+
+
+# ---- tracking ----
+
+def test_tracking_slope_sign_and_size():
+    assert tracking.slope(1.200, 1.520) == pytest.approx(0.016)
+    assert tracking.slope(1.520, 1.200) == pytest.approx(-0.016)
+
+
+def test_tracking_script(tmp_path):
+    for temp, level in ((25, 1.2), (45, 1.52)):
+        folder = tmp_path / f"t{temp}"
+        folder.mkdir()
+        write_columns(folder / "macro.txt", macro_run(final=level))
+    result = subprocess.run([sys.executable, str(BENCHES / "tracking.py"), str(tmp_path / "t25"), str(tmp_path / "t45")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("slope_mv_per_c = ")[1].split()[0])
+    assert value == pytest.approx(16.0, rel=0.01)
+
+
+# ---- pd ----
+
+def pd_run(levels=(5e-9, 20e-9, 8e-9, 12e-9), ready_at=2.9e-3):
+    t = np.linspace(0, 4.9e-3, 49001)
+    windows = list(pd.WINDOWS.values())
+    iavdd = np.full_like(t, -30e-6)
+    for (start, stop), level in zip(windows, levels):
+        iavdd[(t >= start - 0.1e-3) & (t <= stop)] = -level
+    dvdd = np.where(((t > 1.0e-3) & (t < 3.3e-3)) | (t > 4.0e-3), 1.2, 0.0)
+    return {"time": t, "i(vavdd)": iavdd, "i(vdvdd)": np.full_like(t, -3e-9),
+            "v(ready)": np.where((t > ready_at) & (t < 3.3e-3), 1.2, 0.0), "v(dvdd)": dvdd}
+
+
+def test_pd_worst_window_either_order():
+    assert pd.figures(pd_run())["i_avdd_na"] == pytest.approx(20.0, rel=1e-6)
+    assert pd.figures(pd_run(levels=(20e-9, 5e-9, 8e-9, 12e-9)))["i_avdd_na"] == pytest.approx(20.0, rel=1e-6)
+    assert pd.figures(pd_run(levels=(5e-9, 8e-9, 12e-9, 20e-9)))["i_avdd_na"] == pytest.approx(20.0, rel=1e-6)
+    assert pd.figures(pd_run())["i_dvdd_na"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_pd_needs_a_reading():
+    with pytest.raises(measure.MeasureError, match="READY"):
+        pd.figures(pd_run(ready_at=5e-3))
+
+
+def figure(text, name):
+    return float(text.split(f"{name} = ")[1].split()[0])
+
+
+# ---- offset ----
+
+def offset_rows(vos_lo, vos_hi, gain=1e4, g=12.8, beta=0.7, injection=0.0):
+    """Rows whose residual is vos + (VAMP - VN)/gain at two output levels, at each duty; of it,
+    `injection` comes from input current, the rest from the differential input VP - VN."""
+    rows = []
+    for duty, vos in ((0.4995, vos_lo), (0.5005, vos_hi)):
+        for vamp in (1.2, 1.4):
+            vr, vs = 1.04, 0.686
+            vp = beta * vr
+            # error = vos + (vamp - vn) / gain with vn = vp - injection + error (vos = -(VP - VN) + injection)
+            error = (vos + (vamp - vp + injection) / gain) / (1 + 1 / gain)
+            vn = vp - injection + error
+            vfb = (1 + g) * (beta * vr + error) - g * vs
+            rows.append({"duty": duty, "lx": 1e-6, "g": g, "beta": beta, "vfb": vfb, "vs": vs,
+                         "vr": vr, "vn": vn, "vamp": vamp, "vp": vp})
+    return rows
+
+
+def write_offset_runs(folder, rows, period=10e-6):
+    """offset_runs.txt and one transient file a row: the held-phase point (the row's own G and
+    beta, VN between VS and VFB) at t = 0, then the row's means held for 10 periods."""
+    lines = ["run duty lx"]
+    for number, row in enumerate(rows, 1):
+        lines.append(f"{number} {row['duty']} 1u")
+        t = np.linspace(0, 10 * period, 201)
+        vn0 = (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"])
+        columns = {"time": t}
+        for key, name in offset.COLUMNS.items():
+            columns[name] = np.full_like(t, row[key])
+        columns["v(xdut.xamp.vn)"][0] = vn0
+        columns["v(xdut.vp)"][0] = row["beta"] * row["vr"]
+        write_columns(folder / f"offset_{number}.txt", columns)
+    (folder / "offset_runs.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_offset(folder):
+    return subprocess.run([sys.executable, str(BENCHES / "offset.py")], env={"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_offset_intercept_removes_gain_term():
+    for vos, slope, _ in offset.intercepts(offset_rows(20e-6, 20e-6)).values():
+        assert vos == pytest.approx(20e-6, abs=1e-9)
+        assert slope == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_offset_sees_input_current_that_vp_minus_vn_hides(tmp_path):
+    # 30 µV of the error comes from chopper current through Rc||Rd: VP - VN alone shows only the rest
+    write_offset_runs(tmp_path, offset_rows(40e-6, 40e-6, injection=30e-6))
+    result = run_offset(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "vos_uv") == pytest.approx(40.0, abs=0.01)
+    assert figure(result.stdout, "injection_duty_lo_uv") == pytest.approx(30.0, abs=0.01)
+    assert figure(result.stdout, "vd_duty_lo_uv") == pytest.approx(-10.0, abs=0.01)
+
+
+def test_offset_worst_duty_either_order(tmp_path):
+    for lo, hi in ((10e-6, -35e-6), (-35e-6, 10e-6)):
+        write_offset_runs(tmp_path, offset_rows(lo, hi))
+        result = run_offset(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figure(result.stdout, "vos_uv") == pytest.approx(-35.0, abs=0.01)
+
+
+def test_offset_refuses_one_level_or_garbled(tmp_path):
+    rows = offset_rows(1e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        offset.intercepts(rows[:1] + rows[2:])
+    write_offset_runs(tmp_path, rows)
+    (tmp_path / "offset_3.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    assert run_offset(tmp_path).returncode != 0
+    (tmp_path / "offset_runs.txt").write_text("run duty\n1 0.4995\n")
+    assert run_offset(tmp_path).returncode != 0
+
+
+def test_parse_number_suffixes():
+    assert measure.parse_number("300u") == pytest.approx(300e-6)
+    assert measure.parse_number("2meg") == pytest.approx(2e6)
+    assert measure.parse_number("1.5e-3") == pytest.approx(1.5e-3)
+    for bad in ("nan", "inf", "x1", ""):
+        with pytest.raises(ValueError):
+            measure.parse_number(bad)
+
+
+# ---- noise ----
+
+def write_raw(path, vectors):
+    """An ASCII rawfile as ngspice writes it (real vectors, one value a line)."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_vectors():
+    f = np.logspace(-1, 1, 41)
+    amp = np.full_like(f, 10e-6)                      # a chopper-amplifier device: 10 µV/√Hz white
+    flicker = np.sqrt(1e-10 / f)                      # an rhigh's 1/f component in the bandgap
+    core = np.sqrt(flicker ** 2 + (2e-6) ** 2)
+    return f, {"frequency": f, "inoise_spectrum": amp,
+               "onoise_n.xdut.xamp.xm1.nsg13_hv_pmos": amp,
+               "onoise_n.xdut.xamp.xm1.nsg13_hv_pmos_flicker": np.zeros_like(f),
+               "onoise_n.xdut.xbg.xr1.nr1": core,
+               "onoise_n.xdut.xbg.xr1.nr1_body 1/f noise": flicker,
+               "onoise_n.xdut.xbg.xr1.nr1_body thermal noise": np.full_like(f, 2e-6),
+               "onoise_spectrum": np.sqrt(amp ** 2 + core ** 2)}
+
+
+def run_noise(folder):
+    return subprocess.run([sys.executable, str(BENCHES / "noise.py")], env={"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_noise_known_blocks_and_flicker(tmp_path):
+    f, vectors = noise_vectors()
+    write_raw(tmp_path / "noise_spectra.raw", vectors)
+    result = run_noise(tmp_path)
+    assert result.returncode == 0, result.stderr
+    amp = 10e-6 * math.sqrt(9.9)
+    flicker = math.sqrt(1e-10 * math.log(100))
+    core = math.sqrt(flicker ** 2 + (2e-6) ** 2 * 9.9)
+    assert figure(result.stdout, "vn_chopamp_uvrms") == pytest.approx(amp * 1e6, rel=2e-3)
+    assert figure(result.stdout, "vn_bgr_uvrms") == pytest.approx(core * 1e6, rel=2e-3)
+    assert figure(result.stdout, "rhigh_flicker_uvrms") == pytest.approx(flicker * 1e6, rel=2e-3)
+    assert figure(result.stdout, "vn_uvrms") == pytest.approx(math.hypot(amp, core) * 1e6, rel=2e-3)
+
+
+def test_noise_refuses_no_flicker_and_garbled(tmp_path):
+    f, vectors = noise_vectors()
+    vectors["onoise_n.xdut.xbg.xr1.nr1_body 1/f noise"] = np.zeros_like(f)
+    write_raw(tmp_path / "noise_spectra.raw", vectors)
+    assert run_noise(tmp_path).returncode != 0
+    (tmp_path / "noise_spectra.raw").write_text("Title: test\nNo. Variables: 2\nVariables:\n")
+    result = run_noise(tmp_path)
+    assert result.returncode != 0 and "vn_uvrms" not in result.stdout
+
+
+def test_noise_devices_and_blocks():
+    _, vectors = noise_vectors()
+    assert sorted(noise.devices(vectors)) == ["n.xdut.xamp.xm1.nsg13_hv_pmos", "n.xdut.xbg.xr1.nr1"]
+    assert noise.block_of("n.xdut.xbg.xm1.nsg13_hv_pmos") == "bgr"
+    assert noise.block_of("n.xdut.xflt.xr1.nr1") == "rcfilt"
+
+
+# ---- psrr ----
+
+def write_complex(path, freq, columns):
+    """A file as wrdata writes complex vectors: each name twice, real then imaginary."""
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
+        for i, f in enumerate(freq):
+            values = [f"{f:.8e}"] + [f"{columns[n][i].real:.8e} {columns[n][i].imag:.8e}" for n in names]
+            handle.write(" " + " ".join(values) + "\n")
+
+
+def test_psrr_worse_phase_either_order(tmp_path):
+    import psrr
+    freq = np.logspace(2, 4, 21)
+    for gains in ((1e-2, 1e-3), (1e-3, 1e-2)):        # -40 dB and -60 dB, both orders
+        for phase, gain in zip("ab", gains):
+            write_complex(tmp_path / f"psrr_{phase}.txt", freq,
+                          {"v(vout)": np.full(len(freq), gain * (1 + 1j) / math.sqrt(2)),
+                           "v(avdd)": np.ones(len(freq), complex)})
+        result = subprocess.run([sys.executable, str(BENCHES / "psrr.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        assert float(result.stdout.split("rej_1khz_db = ")[1].split()[0]) == pytest.approx(40.0, abs=1e-6)
