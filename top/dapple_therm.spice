@@ -70,7 +70,10 @@ xbo_chop chop_d chop_q DVDD VSS sg13g2_buf_1
 xbo_filt filt_d filt_q DVDD VSS sg13g2_buf_1
 xbo_pre  pre_d  pre_q  DVDD VSS sg13g2_buf_1
 xbo_rdy  READY  rdy_q  DVDD VSS sg13g2_buf_2
-.model seq_in adc_bridge in_low={0.35*dvdd} in_high={0.65*dvdd} rise_delay=50p fall_delay=50p
+* One switching threshold, half DVDD, as a CMOS input has: with two, adc_bridge passes 'unknown'
+* while an edge crosses the band, and Verilog counts 0->x and x->1 as two rising edges, so every
+* flop clocked twice per CLK edge (design notes, integration 12).
+.model seq_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=50p fall_delay=50p
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/dapple_seq.vvp"]
 .model seq_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p input_load=1f
 xchain AVDD DVDD VSS bias_d chop_d filt_d pre_d vrok_d VOUT VR VR VAMP VAMP dapple_chain
