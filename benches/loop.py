@@ -29,10 +29,7 @@ def main(folder, prefix):
 
 
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) != 2:
-            raise measure.MeasureError("usage: loop.py PREFIX")
-        main(os.environ.get("SIGNOFF_DIR", "."), sys.argv[1])
-    except measure.MeasureError as error:
-        print(f"loop.py: no figure: {error}", file=sys.stderr)
+    if len(sys.argv) != 2:
+        print("loop.py: no figure: usage: loop.py PREFIX", file=sys.stderr)
         sys.exit(1)
+    measure.run_post("loop.py", main, sys.argv[1])

@@ -15,14 +15,13 @@ and the values behind them.
 
 import math
 import os
-import sys
 
 import measure
 
 PERIOD = 10e-6                         # CLK, 100 kHz
-FINAL = (1.8e-3, 2.0e-3)               # the last 200 us of chopping: 20 whole periods
-HOLD_A = (2.25e-3, 2.3e-3)             # CLK held low from 2.0 ms: phase A, settled
-HOLD_B = (2.55e-3, 2.6e-3)             # CLK held high from 2.3 ms: phase B, settled
+FINAL = (1.2e-3, 1.4e-3)               # the last 200 us of chopping: 20 whole periods
+HOLD_A = (1.65e-3, 1.7e-3)             # CLK held low from 1.405 ms: phase A, settled
+HOLD_B = (1.95e-3, 2.0e-3)             # CLK held high from 1.7 ms: phase B, settled
 TOLERANCE = 0.8e-3                     # wake-up band, ripple included
 AGREEMENT = 2e-3                       # chopped final against the held-phase static output
 VR_MIN, VR_MAX = 0.90, 1.20            # the bandgap's started window
@@ -81,8 +80,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"macro.py: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("macro.py", main)

@@ -3,8 +3,9 @@
 * dapple_therm with the sequencer's RTL in Icarus (d_cosim). PD and CLK come from the patch's own
 * stdcell drivers on DVDD (real edges and source impedance); VOUT drives the 2 pF ADC input; READY
 * a stdcell input. PD falls at 20 us with the ripple filter discharged; CLK runs at 100 kHz to
-* 2.0 ms; then it is held low (phase A) to 2.3 ms and high (phase B) to 2.6 ms, so that the same
-* netlist's held-phase static output is known in the same run (design review F7).
+* 1.4 ms (READY rises near 0.8 ms); then it is held low (phase A) to 1.7 ms and high (phase B) to
+* 2.0 ms, so that the same netlist's held-phase static output is known in the same run (design
+* review F7).
 * benches/macro.py prints t_wake_us, ready_error_mv and i_avdd_ua only if READY rose, VR ended
 * in its started window with VROK high, and the chopped final agrees within 2 mV with the static
 * output.
@@ -16,14 +17,11 @@ vdvdd dvdd 0 {dvdd}
 * PD from the patch: high, then low at 20 us.
 vpd pd_s 0 pwl(0 {dvdd} 20u {dvdd} 20.002u 0)
 xdpd pd pd_s dvdd 0 sg13g2_buf_2
-* CLK from the patch: 100 kHz, 50 % duty, rising at 5 us; gated off low at 2.0 ms, then high from
-* 2.3 ms (the stdcell gates' own edges reach the pin).
-vck ck_s 0 pulse(0 {dvdd} 5u 2n 2n 4.998u 10u)
-vrun run_s 0 pwl(0 {dvdd} 2.0m {dvdd} 2.0001m 0)
-vhold hold_s 0 pwl(0 0 2.3m 0 2.3001m {dvdd})
-xgand ck_g ck_s run_s dvdd 0 sg13g2_and2_1
-xgor  ck_o ck_g hold_s dvdd 0 sg13g2_or2_1
-xdck clk ck_o dvdd 0 sg13g2_buf_2
+* CLK from the patch: 100 kHz, 50 % duty, 140 periods rising from 5 us, so that it stops low at
+* 1.405 ms; a series source lifts it high from 1.7 ms. One stdcell buffer drives the pin.
+vck ck_p 0 pulse(0 {dvdd} 5u 2n 2n 4.998u 10u 140)
+vhold ck_s ck_p pwl(0 0 1.7m 0 1.7001m {dvdd})
+xdck clk ck_s dvdd 0 sg13g2_buf_2
 xdut avdd dvdd 0 pd clk ready vout dapple_therm
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbrdy rdy_l ready dvdd 0 sg13g2_buf_1
@@ -31,7 +29,9 @@ xbrdy rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 2.6m 0 0.5u
+* only the vectors that the post script reads (memory: the whole macro has ~2500 nodes)
+save v(vout) v(ready) v(pd) v(clk) v(xdut.vr) v(xdut.xchain.vrok) i(vavdd)
+tran 20n 2.0m 0 0.5u
 wrdata macro.txt v(vout) v(ready) v(pd) v(clk) v(xdut.vr) v(xdut.xchain.vrok) i(vavdd)
 .endc
 .end

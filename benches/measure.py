@@ -7,6 +7,8 @@ exits non-zero, so the figure is missing and the row fails.
 """
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -269,3 +271,14 @@ def read_raw_ascii(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value that is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def run_post(script, main, *args):
+    """Run a post script's main(folder, *args) on $SIGNOFF_DIR (or the current folder). A
+    MeasureError prints 'SCRIPT: no figure: why' on stderr and exits 1: a run that gives no figure
+    fails, never passes silently."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."), *args)
+    except MeasureError as error:
+        print(f"{script}: no figure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -9,7 +9,6 @@ resistor flicker noise and the estimate would miss it). A missing or garbled fil
 
 import math
 import os
-import sys
 
 import measure
 
@@ -63,8 +62,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"noise.py: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("noise.py", main)

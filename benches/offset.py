@@ -10,7 +10,6 @@ its sign), each duty's intercept, its finite-gain slope and its differential inp
 difference from vos is what the chopper's input currents add). Needs two levels for each duty."""
 
 import os
-import sys
 
 import measure
 
@@ -90,8 +89,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"offset.py: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("offset.py", main)

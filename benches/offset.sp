@@ -35,6 +35,8 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+* only the vectors that the post script reads
+save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp)
 echo "run duty lx" > offset_runs.txt
 let run = 0
 foreach dutyv 0.4995 0.5005

@@ -6,7 +6,6 @@ of the windows with DVDD up), in nA. Prints no figure if READY did not rise duri
 since the case 'DVDD absent, entered from a reading' would then not have been run."""
 
 import os
-import sys
 
 import measure
 
@@ -42,8 +41,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"pd.py: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("pd.py", main)

@@ -3,7 +3,7 @@
 * The whole macro with its sequencer through one run of 4.9 ms:
 *   0      AVDD ramps 0 -> vdd in 100 us with DVDD absent           window W1  0.6-0.9 ms
 *   1.0 ms DVDD comes up, PD held high (as the datasheet requires)   window W2  1.6-1.9 ms
-*   2.0 ms PD falls: a reading; READY rises near 2.9 ms
+*   2.0 ms PD falls: a reading; READY rises near 2.8 ms
 *   3.3 ms DVDD falls during the reading (design review F8)        window W3  3.6-3.9 ms
 *   4.0 ms DVDD returns with PD high                                 window W4  4.6-4.9 ms
 * PD and CLK come from the patch's stdcell drivers on DVDD, so they fall with it.
@@ -27,6 +27,8 @@ xbrdy rdy_l ready dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+* only the vectors that the post script reads (memory: the whole macro has ~2500 nodes)
+save i(vavdd) i(vdvdd) v(ready) v(dvdd)
 tran 20n 4.9m 0 1u
 wrdata pd.txt i(vavdd) i(vdvdd) v(ready) v(dvdd)
 .endc

@@ -6,7 +6,6 @@ smaller of the two as rej_1khz_db."""
 
 import math
 import os
-import sys
 
 import numpy as np
 
@@ -34,8 +33,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"psrr.py: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("psrr.py", main)

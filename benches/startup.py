@@ -7,7 +7,6 @@ the started window prints no figure: a core that stays off, or sticks, has no st
 Prints t_start_us (the worse), t_start_en_us and t_start_ramp_us."""
 
 import os
-import sys
 
 import measure
 
@@ -37,8 +36,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"startup.py: no figure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("startup.py", main)

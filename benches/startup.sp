@@ -25,6 +25,7 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+save v(vr) v(en_s) v(avdd)
 tran 10n 400u 0 0.2u
 wrdata startup_en.txt v(vr) v(en_s) v(avdd)
 alterparam ramp=1

@@ -7,7 +7,6 @@ and err25_c = (V(25 C) - 1.200 V) / 16 mV/C. Exits non-zero, printing no figure,
 missing or garbled or the sweep doesn't cover the range."""
 
 import os
-import sys
 
 import numpy as np
 
@@ -56,8 +55,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"transfer.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("transfer.py", main)

@@ -109,6 +109,10 @@ module dapple_seq_tb;
         check(t_chop > 0 && (t_chop - t_pd) <= 30 * T, "chopping starts by cycle 30 with vrok at its latest");
         check(t_ready > 0 && (t_ready - t_pd) <= 90 * T, "READY rises by cycle 90 with vrok at its latest");
         check(t_ready - t_chop >= 60 * T - 1, "60 cycles of settling between chopping and READY");
+        // The two times in cycles after PD falls, for the configuration's own rows (a time that
+        // never came prints as -1 and fails them).
+        $display("chop_cycle_latest = %0.2f", t_chop > 0 ? (t_chop - t_pd) / T : -1.0);
+        $display("ready_cycle_latest = %0.2f", t_ready > 0 ? (t_ready - t_pd) / T : -1.0);
         power_down();
 
         // 2. a fast core: vrok 20 us after bias_en; settling time kept.

@@ -36,13 +36,13 @@ def write_columns(path, columns):
 def macro_run(tau=60e-6, final=1.2, t_ready=0.92e-3, vr=1.04, static_shift=0.0, ripple=0.2e-3,
               i_active=25e-6):
     """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from 320 us
-    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 2.0 ms."""
-    t = np.linspace(0, 2.6e-3, 26001)
+    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 1.4 ms."""
+    t = np.linspace(0, 2.0e-3, 20001)
     t_pd = 20e-6
     vout = np.where(t < t_pd, 0.0, final + 0.040)
     vout = np.where(t >= 320e-6, final + 0.040 * np.exp(-(t - 320e-6) / tau), vout)
-    vout = vout + np.where((t > 320e-6) & (t < 2.0e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
-    vout = np.where(t > 2.0e-3, final + static_shift, vout)
+    vout = vout + np.where((t > 320e-6) & (t < 1.4e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
+    vout = np.where(t > 1.4e-3, final + static_shift, vout)
     ready = np.where(t >= t_ready, 1.2, 0.0)
     pd_pin = np.where(t < t_pd, 1.2, 0.0)
     clk = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
@@ -320,7 +320,6 @@ def write_complex(path, freq, columns):
 
 
 def test_psrr_worse_phase_either_order(tmp_path):
-    import psrr
     freq = np.logspace(2, 4, 21)
     for gains in ((1e-2, 1e-3), (1e-3, 1e-2)):        # -40 dB and -60 dB, both orders
         for phase, gain in zip("ab", gains):
