@@ -6,7 +6,9 @@
 #   make seq        the sequencer's bench alone, in Icarus
 
 SHELL      := /bin/bash
-PDK_ROOT   ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -42,8 +44,11 @@ $(BUILD)/sim/dapple_seq.vvp: rtl/dapple_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# signoff prints the figures; the transfer table is the transfer bench's own print-out.
 run: all
-	signoff sim $(CONFIG) transfer macro --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) transfer macro --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/run
+	@echo "== transfer at tt, schematic: VOUT held in phase A, in phase B, and their mean (the chopped output)"
+	@grep '^#' $(BUILD)/run/spec/transfer/tt/post.log
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
