@@ -1,9 +1,12 @@
 """Post script of the startup bench: the bandgap's start time, worst of two ways of powering up.
 
 Reads startup_en.txt (case a: enabled at 20 us with AVDD up) and startup_ramp.txt (case b: AVDD
-ramps from 0 at t = 0 with the enable high) from $SIGNOFF_DIR. Each time runs from its event to the moment VR enters, for
-good, the band of 1 % around its final value (the mean of the last 20 us). A VR that ends outside
-the started window prints no figure: a core that stays off, or sticks, has no start time.
+ramps from 0 at t = 0 with the enable high) from $SIGNOFF_DIR. Each time runs from its event to
+the moment VR enters, for good, the band of 1 % around its final value (the mean of the last
+20 us). A VR that ends outside the started window is judged against that window, not against its
+own final value (design review F7): a core that stays off, or sticks, has not started by the end
+of the run, and its start time is printed as the time from the event to the end of the run, a
+lower bound that fails any start limit shorter than the run, with a '#' line that says so.
 Prints t_start_us (the worse), t_start_en_us and t_start_ramp_us."""
 
 import os
@@ -15,10 +18,15 @@ END_WINDOW = 20e-6
 
 
 def start_time(t, vr, event):
+    """(seconds from event until VR settles within 1 % of its final value, VR's final value,
+    True) for a VR that ends in the started window; otherwise (seconds from event to the end of
+    the run, final value, False): not started yet, so the true time is longer."""
     final = measure.window_mean(t, vr, t[-1] - END_WINDOW, t[-1])
     if not VR_MIN <= final <= VR_MAX:
-        raise measure.MeasureError(f"VR ends at {final:.4f} V, outside its started window: the core did not start")
-    return measure.settle_time(t, vr, final, 0.01 * final, event)
+        if t[-1] <= event:
+            raise measure.MeasureError("no data after the event")
+        return float(t[-1] - event), final, False
+    return measure.settle_time(t, vr, final, 0.01 * final, event), final, True
 
 
 def main(folder):
@@ -28,8 +36,12 @@ def main(folder):
     t_enable = measure.first_crossing(enable["time"], enable["v(en_s)"], 0.5 * enable["v(en_s)"].max(), rising=True)
     if ramp["v(avdd)"][0] > 0.05 * ramp["v(avdd)"].max():
         raise measure.MeasureError("the ramp case does not start from AVDD = 0")
-    t_en = start_time(enable["time"], enable["v(vr)"], t_enable)
-    t_ramp = start_time(ramp["time"], ramp["v(vr)"], 0.0)
+    t_en, vr_en, started_en = start_time(enable["time"], enable["v(vr)"], t_enable)
+    t_ramp, vr_ramp, started_ramp = start_time(ramp["time"], ramp["v(vr)"], 0.0)
+    for case, final, started in (("enable", vr_en, started_en), ("ramp", vr_ramp, started_ramp)):
+        if not started:
+            print(f"# {case} case: VR ends at {final:.4f} V, outside its started window: the core did not "
+                  "start, and its time is the run's length after the event, a lower bound")
     print(f"t_start_en_us = {t_en * 1e6:.3f}")
     print(f"t_start_ramp_us = {t_ramp * 1e6:.3f}")
     print(f"t_start_us = {max(t_en, t_ramp) * 1e6:.3f}")

@@ -6,8 +6,8 @@
 * The controls come at DVDD level through the stdcell buffers that drive the shifters; the filter
 * precharges (pre high) and the choppers are held, as during the sequence's first 300 us.
 * benches/startup.py prints t_start_us, the worse of the two times from the event to VR within 1 %
-* of its final value, only if both VRs end in the started window: a core that stays off gives no
-* figure.
+* of its final value; a VR that ends outside the started window has not started, and its time is
+* printed as the run's length after the event, a lower bound that fails the limit.
 .include ../top/dapple_therm.spice
 .param vdd=3.0 dvdd=1.2 ramp=0
 

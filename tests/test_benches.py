@@ -18,6 +18,7 @@ import measure    # noqa: E402
 import noise      # noqa: E402
 import offset     # noqa: E402
 import pd         # noqa: E402
+import startup    # noqa: E402
 import tracking   # noqa: E402
 
 
@@ -125,6 +126,69 @@ def test_tracking_script(tmp_path):
     assert result.returncode == 0, result.stderr
     value = float(result.stdout.split("slope_mv_per_c = ")[1].split()[0])
     assert value == pytest.approx(16.0, rel=0.01)
+
+
+# ---- startup ----
+
+def startup_case(tau=20e-6, event=20e-6, vr_final=1.02, t_end=400e-6):
+    """VR as a first-order rise from 0 after event, with EN stepping and AVDD up."""
+    t = np.linspace(0.0, t_end, 4001)
+    vr = np.where(t < event, 0.0, vr_final * (1.0 - np.exp(-(t - event) / tau)))
+    return {"time": t, "v(vr)": vr, "v(en_s)": np.where(t < event, 0.0, 1.2), "v(avdd)": np.full_like(t, 3.0)}
+
+
+def test_startup_known_time():
+    case = startup_case(tau=20e-6)
+    seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6)
+    # 1 % band of a first-order rise: tau * ln(100) = 92.1 us after the event
+    assert started and final == pytest.approx(1.02, rel=1e-3)
+    assert seconds == pytest.approx(20e-6 * math.log(100), rel=0.02)
+
+
+def test_startup_dead_core_is_a_lower_bound_that_fails():
+    case = startup_case(vr_final=0.0)
+    seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6)
+    assert not started and seconds == pytest.approx(380e-6)
+
+
+def test_startup_script_takes_the_worse_case_either_order(tmp_path):
+    for slow_case in ("startup_en.txt", "startup_ramp.txt"):
+        folder = tmp_path / slow_case
+        folder.mkdir()
+        for name in ("startup_en.txt", "startup_ramp.txt"):
+            tau = 30e-6 if name == slow_case else 10e-6
+            case = startup_case(tau=tau, event=20e-6 if name == "startup_en.txt" else 0.0)
+            if name == "startup_ramp.txt":
+                case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
+            write_columns(folder / name, case)
+        result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        worst = float(result.stdout.split("t_start_us = ")[1].split()[0])
+        assert worst == pytest.approx(30 * math.log(100), rel=0.02)
+
+
+def test_startup_script_prints_a_failing_figure_for_a_dead_core(tmp_path):
+    write_columns(tmp_path / "startup_en.txt", startup_case(vr_final=0.0))
+    ramp = startup_case(event=0.0)
+    ramp["v(avdd)"] = np.minimum(3.0, 3.0 * ramp["time"] / 100e-6)
+    write_columns(tmp_path / "startup_ramp.txt", ramp)
+    result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "did not start" in result.stdout
+    assert float(result.stdout.split("t_start_us = ")[1].split()[0]) == pytest.approx(380.0, rel=1e-3)
+
+
+def test_startup_missing_or_garbled_file(tmp_path):
+    result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "= " not in result.stdout
+    (tmp_path / "startup_en.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    (tmp_path / "startup_ramp.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "= " not in result.stdout
 
 
 # ---- pd ----
