@@ -21,7 +21,11 @@
 // vrok: 10 puts the start of chopping at cycle 30 and 70 puts READY at cycle 90 after PD falls.
 // A faster core moves both earlier, keeping the 60 cycles of settling between them.
 
-`timescale 1ns / 1ps
+// Precision 100 ps: in the whole-macro benches d_cosim runs this module in Icarus, which cannot
+// step back when ngspice rejects a time step it has already passed; a lag of less than one tick
+// is allowed, and at 1 ps a 30 ps lag stopped a run (design notes, integration 14). The sequencer
+// has no delays of its own, and 100 ps is nothing against CLK's 10 us period.
+`timescale 1ns / 100ps
 
 module dapple_seq #(
     parameter int N_CHOP  = 10,  // cycles of synchronised vrok before chopping starts
