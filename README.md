@@ -49,8 +49,8 @@ One leaf cell a file: `cells/*.sch` (xschem; netlisted into `build/` by `make`),
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says), on the schematic (transistors from the
 xschem cells, estimated wire loads), every figure from the whole `signoff run
-signoff/dapple_therm.toml` of 2026-12-25 14:20. No figure here comes from the model or from an
-extracted layout: neither exists yet. The slow and fast corners' figures and every row not met
+signoff/dapple_therm.toml` in the CI run (`.ci/run`) of 2026-12-25 15:34 on a clean clone. No
+figure here comes from the model or from an extracted layout: neither exists yet. The slow and fast corners' figures and every row not met
 stand in `signoff/pending`.
 
 | row | figure | limit | at tt |
@@ -62,7 +62,7 @@ stand in `signoff/pending`.
 | offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 % | ±50 µV | 0.006 µV |
 | noise | VOUT noise, 0.1–10 Hz (from .noise, held phase) | ≤ 160 µV rms | 152.9 µV rms |
 | wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 131.7 µs at −20 °C, 90.7 µs at 85 °C |
-| function | VOUT at READY against final (READY 755 µs after PD at 85 °C, 785 µs at −20 °C) | ≤ 0.8 mV | 0.000003 mV at −20 °C, 0.000004 mV at 85 °C |
+| function | VOUT at READY against final (READY 755 µs after PD at 85 °C, 785 µs at −20 °C) | ≤ 0.8 mV | 0.000006 mV at −20 °C, 0.000002 mV at 85 °C |
 | function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 16.044 mV/°C |
 | active_current | AVDD current while reading | ≤ 40 µA | 18.2 µA |
 | pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.23 nA |
@@ -70,6 +70,7 @@ stand in `signoff/pending`.
 | bandgap_stability | core loop phase margin | ≥ 60° | 67.4° at −20 °C, 66.9° at 85 °C |
 | amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 85.7° at −20 °C, 86.1° at 85 °C |
 | supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 23.6 dB |
+| pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 1.5 nA |
 | sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 |
 
 ## Use
