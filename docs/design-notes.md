@@ -138,8 +138,13 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     CPU instead of 123 s for the first 300 µs at tt; VOUT means 718 µV apart at 150 µs, 41 µV at
     290 µs, falling as the output settled), but all three tt runs of the next `signoff sim` then
     stopped on the npn13G2 stalls of note 8, where at 1e-4 none of the first five whole-macro
-    runs to finish had. CI still takes longer than its 30 minutes; `signoff/pending` holds that
-    as `ci_time`.
+    runs to finish had. Also tried, on the first 400 µs of the tt run with signoff's start-up
+    file (2026-12-25 16:35): the sequencer's output bridges at 1 ns edges instead of 100 ps, and
+    trtol 7; neither gained (141 and 144 s of CPU against 143 s). Each CLK edge costs about 420
+    accepted points, in two bursts of 3–10 ps steps: the stdcell and shifter edges, and the
+    delayed phase of `chop_clk` some 65 ns later; the relative tolerance of 1e-4 sets them. CI
+    takes 45 minutes instead of its 30 (CI run of 2026-12-25 15:34); `signoff/pending` holds
+    that as `ci_time`.
 14. **`pd` at slow stopped with d_cosim's 'time reversal in Icarus Shim VPI'** as DVDD returned
     at 4.005 ms (whole signoff run of 2026-12-25 14:20): ngspice rejected a time step after the
     sequencer in Icarus had already run 30 ps past the new time, and Icarus cannot step back.
