@@ -102,7 +102,9 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    options kept (gear, abstol 1e-10) passed the five first failing cases; in a whole signoff run
    they still left 7 of the 23 `offset` runs without a figure. The runs that stop give no
    figure, so their rows stand in `signoff/pending` with this note as the reason; the kit's
-   model is used as shipped.
+   model is used as shipped. The same message, at a clock edge, on an npn13g2 VBIC instance, is
+   reported in the open issue "Convergence issues in transient simulation with switched HBT
+   devices" on the IHP Open PDK's public tracker, with no fix given there.
 9. **The whole-macro transient costs about 0.65 s of CPU per µs of chopping** (measured on a
    300 µs run of `macro` at tt with the relative tolerance at 1e-4: 123 s of CPU, 848 time points
    in each 10 µs period once chopping runs): each CLK edge sets off some 25 digital nodes in a row
