@@ -20,7 +20,7 @@ import measure
 
 PERIOD = 10e-6                         # CLK, 100 kHz
 FINAL = (1.2e-3, 1.4e-3)               # the last 200 us of chopping: 20 whole periods
-HOLD_A = (1.65e-3, 1.7e-3)             # CLK held low from 1.405 ms: phase A, settled
+HOLD_A = (1.65e-3, 1.7e-3)             # CLK held low from 1.400 ms: phase A, settled
 HOLD_B = (1.95e-3, 2.0e-3)             # CLK held high from 1.7 ms: phase B, settled
 TOLERANCE = 0.8e-3                     # wake-up band, ripple included
 AGREEMENT = 2e-3                       # chopped final against the held-phase static output

@@ -3,7 +3,7 @@
 * dapple_therm with the sequencer's RTL in Icarus (d_cosim). PD and CLK come from the patch's own
 * stdcell drivers on DVDD (real edges and source impedance); VOUT drives the 2 pF ADC input; READY
 * a stdcell input. PD falls at 20 us with the ripple filter discharged; CLK runs at 100 kHz to
-* 1.4 ms (READY rises near 0.8 ms); then it is held low (phase A) to 1.7 ms and high (phase B) to
+* 1.4 ms (READY rises near 0.78 ms); then it is held low (phase A) to 1.7 ms and high (phase B) to
 * 2.0 ms, so that the same netlist's held-phase static output is known in the same run (design
 * review F7).
 * benches/macro.py prints t_wake_us, ready_error_mv and i_avdd_ua only if READY rose, VR ended
@@ -17,8 +17,8 @@ vdvdd dvdd 0 {dvdd}
 * PD from the patch: high, then low at 20 us.
 vpd pd_s 0 pwl(0 {dvdd} 20u {dvdd} 20.002u 0)
 xdpd pd pd_s dvdd 0 sg13g2_buf_2
-* CLK from the patch: 100 kHz, 50 % duty, 140 periods rising from 5 us, so that it stops low at
-* 1.405 ms; a series source lifts it high from 1.7 ms. One stdcell buffer drives the pin.
+* CLK from the patch: 100 kHz, 50 % duty, 140 periods rising from 5 us, the last falling edge at
+* 1.400 ms; a series source lifts it high from 1.7 ms. One stdcell buffer drives the pin.
 vck ck_p 0 pulse(0 {dvdd} 5u 2n 2n 4.998u 10u 140)
 vhold ck_s ck_p pwl(0 0 1.7m 0 1.7001m {dvdd})
 xdck clk ck_s dvdd 0 sg13g2_buf_2

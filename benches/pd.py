@@ -2,8 +2,9 @@
 
 Reads pd.txt from $SIGNOFF_DIR (i(vavdd), i(vdvdd), v(ready), v(dvdd) of benches/pd.sp). Prints
 the mean AVDD current of each window, i_avdd_na (the worst) and i_dvdd_na (the worse current into
-the macro's DVDD pin of the windows with DVDD up), in nA. Prints no figure if READY did not rise during the reading,
-since the case 'DVDD absent, entered from a reading' would then not have been run."""
+the macro's DVDD pin of the windows with DVDD up), in nA. Prints no figure if READY did not rise
+during the reading, since the case 'DVDD absent, entered from a reading' would then not have been
+run."""
 
 import os
 

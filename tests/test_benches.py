@@ -145,7 +145,7 @@ def test_startup_known_time():
     assert seconds == pytest.approx(20e-6 * math.log(100), rel=0.02)
 
 
-def test_startup_dead_core_is_a_lower_bound_that_fails():
+def test_startup_dead_core_gives_the_run_length_after_the_event():
     case = startup_case(vr_final=0.0)
     seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6)
     assert not started and seconds == pytest.approx(380e-6)

@@ -50,8 +50,8 @@ One leaf cell a file: `cells/*.sch` (xschem; netlisted into `build/` by `make`),
 Typical corner (tt, 3.0 V; 25 °C unless the row says), on the schematic (transistors from the
 xschem cells, estimated wire loads), every figure from the whole `signoff run
 signoff/dapple_therm.toml` in the CI run (`.ci/run`) of 2026-12-25 15:34 on a clean clone. No
-figure here comes from the model or from an extracted layout: neither exists yet. The slow and fast corners' figures and every row not met
-stand in `signoff/pending`.
+figure here comes from the model or from an extracted layout: neither exists yet. The slow and
+fast corners' figures and every row not met stand in `signoff/pending`.
 
 | row | figure | limit | at tt |
 |---|---|---|---|
@@ -71,6 +71,9 @@ stand in `signoff/pending`.
 | amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 85.7° at −20 °C, 86.1° at 85 °C |
 | supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 23.6 dB |
 | pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 1.5 nA |
+| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −38.4 to +30.2 µV in 14 samples; 6 give no value (solver stall, `signoff/pending`) |
+| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 161.4 to 322.1 µs; at most 0.0073 mV |
+| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −38.9 to +37.3 °C: untrimmed, far outside |
 | sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 |
 
 ## Use
