@@ -152,6 +152,32 @@ def first_crossing(t, v, level, rising=True, start=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
 
 
+def crossings(t, v, level, rising, start, stop):
+    """Times of every crossing of level in one direction between start and stop, interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    before, now = v[:-1], v[1:]
+    hit = (before < level) & (now >= level) if rising else (before > level) & (now <= level)
+    index = np.nonzero(hit)[0]
+    times = t[index] + (t[index + 1] - t[index]) * (level - before[index]) / (now[index] - before[index])
+    return [float(x) for x in times if start <= x <= stop]
+
+
+def high_time(t, v, level, start, stop):
+    """Time that v spends above level between start and stop, its crossings interpolated."""
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window {start}..{stop} is not inside the data")
+    edges = sorted([(x, True) for x in crossings(t, v, level, True, start, stop)]
+                   + [(x, False) for x in crossings(t, v, level, False, start, stop)])
+    high, since, total = value_at(t, v, start) > level, start, 0.0
+    for when, rising in edges:
+        if high and not rising:
+            total += when - since
+        since, high = when, rising
+    if high:
+        total += stop - since
+    return total
+
+
 def noise_rms(freq, density, lo, hi):
     """rms of a noise whose spectral density (V/sqrt(Hz)) is given at the frequencies freq,
     integrated from lo to hi: sqrt of the integral of density squared, trapezoids in f."""

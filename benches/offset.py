@@ -7,7 +7,13 @@ held-phase operating point), the means from the last WINDOW of whole chopper per
 duty, vos = (VFB + G*VS)/(1+G) - beta*VR at each output level, and the straight line through them
 is evaluated at VAMP - VN = 0. Prints vos_uv (the larger in size of the duties' intercepts, with
 its sign), each duty's intercept, its finite-gain slope and its differential input VP - VN (whose
-difference from vos is what the chopper's input currents add). Needs two levels for each duty."""
+difference from vos is what the chopper's input currents add). Needs two levels for each duty.
+
+It also prints what chop_clk does to CLK's duty (design review F11), from v(xdut.ph1) and
+v(xdut.ph2) over the same periods, each phase high above half its swing. Phase A (PH1) runs while
+CLK is low, so the clock path's own duty error is the phase-A share tA / (tA + tB) minus CLK's
+low fraction 1 - duty: the worse of the runs, with its sign (chop_duty_error_pct, in % of the
+period). nonoverlap_ns is the shortest gap from a phase falling to the other rising."""
 
 import os
 
@@ -18,11 +24,33 @@ PERIOD = 10e-6
 WINDOW = 8          # whole periods at the end of each run
 COLUMNS = {"vfb": "v(vfb)", "vs": "v(xdut.vs)", "vr": "v(vr)", "vn": "v(xdut.xamp.vn)",
            "vamp": "v(vamp)", "vp": "v(xdut.vp)"}
+PHASES = ["v(xdut.ph1)", "v(xdut.ph2)"]
+
+
+def phases(t, ph1, ph2, start, stop):
+    """(phase-A share of the time in either phase, shortest non-overlap gap in seconds) between
+    start and stop, each phase high above half of PH1's swing there."""
+    inside = (t >= start) & (t <= stop)
+    level = 0.5 * (ph1[inside].max() + ph1[inside].min())
+    t_a = measure.high_time(t, ph1, level, start, stop)
+    t_b = measure.high_time(t, ph2, level, start, stop)
+    if t_a <= 0 or t_b <= 0:
+        raise measure.MeasureError("a chopper phase never rose: no chopping")
+    gaps = []
+    for fall, rise in ((ph1, ph2), (ph2, ph1)):
+        ups = measure.crossings(t, rise, level, True, start, stop)
+        for when in measure.crossings(t, fall, level, False, start, stop):
+            later = [x for x in ups if x > when]
+            if later:
+                gaps.append(later[0] - when)
+    if not gaps:
+        raise measure.MeasureError("no phase edge followed by the other phase's: no chopping")
+    return t_a / (t_a + t_b), min(gaps)
 
 
 def run_row(path, duty, lx):
     """One transient as a row: G, beta from its first point, the means over its last periods."""
-    data = measure.read_columns(path, ["time"] + list(COLUMNS.values()))
+    data = measure.read_columns(path, ["time"] + list(COLUMNS.values()) + PHASES)
     first = {key: data[name][0] for key, name in COLUMNS.items()}
     if abs(first["vn"] - first["vs"]) < 1e-3 or first["vr"] < 0.5:
         raise measure.MeasureError(f"{path}: the held-phase operating point is not a working one")
@@ -32,6 +60,8 @@ def run_row(path, duty, lx):
     stop = data["time"][-1]
     for key, name in COLUMNS.items():
         row[key] = measure.periods_mean(data["time"], data[name], stop, PERIOD, WINDOW)
+    row["share_a"], row["gap"] = phases(data["time"], data[PHASES[0]], data[PHASES[1]],
+                                        stop - WINDOW * PERIOD, stop)
     return row
 
 
@@ -77,7 +107,8 @@ def intercepts(rows):
 
 
 def main(folder):
-    found = intercepts(read(folder))
+    rows = read(folder)
+    found = intercepts(rows)
     for duty, (vos, slope, vd) in found.items():
         tag = "lo" if duty < 0.5 else "hi"
         print(f"vos_duty_{tag}_uv = {vos * 1e6:.3f}")
@@ -86,6 +117,9 @@ def main(folder):
         print(f"gain_term_duty_{tag}_uv_per_v = {slope * 1e6:.3f}")
     worst = max((values[0] for values in found.values()), key=abs)
     print(f"vos_uv = {worst * 1e6:.3f}")
+    duty_error = max((row["share_a"] - (1 - row["duty"]) for row in rows), key=abs)
+    print(f"chop_duty_error_pct = {duty_error * 100:.4f}")
+    print(f"nonoverlap_ns = {min(row['gap'] for row in rows) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

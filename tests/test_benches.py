@@ -239,21 +239,83 @@ def offset_rows(vos_lo, vos_hi, gain=1e4, g=12.8, beta=0.7, injection=0.0):
     return rows
 
 
-def write_offset_runs(folder, rows, period=10e-6):
+def chopper_phases(t, period, share_a, gap, swing=3.0, edge=1e-9):
+    """PH1 and PH2 on the times t: in each period A is high from gap to a and B from a + gap to
+    the period's end (crossings of half the swing), with a set so that tA / (tA + tB) = share_a;
+    1 ns linear edges."""
+    a = gap + share_a * (period - 2 * gap)
+    ph = {}
+    for name, (up, down) in (("v(xdut.ph1)", (gap, a)), ("v(xdut.ph2)", (a + gap, period))):
+        corners, values = [0.0], [0.0]
+        for k in range(int(round(t[-1] / period))):
+            for x, rising in ((k * period + up, True), (k * period + down, False)):
+                corners += [x - edge / 2, x + edge / 2]
+                values += [0.0, swing] if rising else [swing, 0.0]
+        ph[name] = np.interp(t, corners, values)
+    return ph
+
+
+def phase_times(period, shares, count=10, gap=25e-9, edge=1e-9):
+    """A time grid of count periods that holds every edge's corners for the given shares."""
+    t = set(np.linspace(0, count * period, 201))
+    for k in range(count):
+        for share in shares:
+            a = gap + share * (period - 2 * gap)
+            for x in (gap, a, a + gap, period):
+                t.update((k * period + x - edge / 2, k * period + x + edge / 2))
+    return np.array(sorted(x for x in t if 0 <= x <= count * period))
+
+
+def write_offset_runs(folder, rows, period=10e-6, shares=None, gap=25e-9):
     """offset_runs.txt and one transient file a row: the held-phase point (the row's own G and
-    beta, VN between VS and VFB) at t = 0, then the row's means held for 10 periods."""
+    beta, VN between VS and VFB) at t = 0, then the row's means held for 10 periods, and chopper
+    phases whose phase-A share is CLK's low fraction, 1 - the row's duty (or shares[i]), with the
+    given gap."""
     lines = ["run duty lx"]
+    shares = [1 - row["duty"] for row in rows] if shares is None else shares
+    t = phase_times(period, shares, gap=gap)
     for number, row in enumerate(rows, 1):
         lines.append(f"{number} {row['duty']} 1u")
-        t = np.linspace(0, 10 * period, 201)
         vn0 = (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"])
-        columns = {"time": t}
+        share = shares[number - 1]
+        columns = {"time": t, **chopper_phases(t, period, share, gap)}
         for key, name in offset.COLUMNS.items():
             columns[name] = np.full_like(t, row[key])
         columns["v(xdut.xamp.vn)"][0] = vn0
         columns["v(xdut.vp)"][0] = row["beta"] * row["vr"]
         write_columns(folder / f"offset_{number}.txt", columns)
     (folder / "offset_runs.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_phases_known_share_and_gap():
+    t = phase_times(10e-6, [0.5015])
+    ph = chopper_phases(t, 10e-6, 0.5015, 25e-9)
+    share, gap = offset.phases(t, ph["v(xdut.ph1)"], ph["v(xdut.ph2)"], 20e-6, 100e-6)
+    assert share == pytest.approx(0.5015, abs=2e-5)
+    assert gap == pytest.approx(25e-9, abs=0.1e-9)
+    # the phases swapped: the share of A becomes B's
+    share, _ = offset.phases(t, ph["v(xdut.ph2)"], ph["v(xdut.ph1)"], 20e-6, 100e-6)
+    assert share == pytest.approx(0.4985, abs=2e-5)
+
+
+def test_phases_refuse_no_chopping():
+    t = phase_times(10e-6, [0.5])
+    flat = np.zeros_like(t)
+    ph = chopper_phases(t, 10e-6, 0.5, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        offset.phases(t, ph["v(xdut.ph1)"], flat, 20e-6, 100e-6)
+
+
+def test_offset_chop_duty_error_worst_either_order(tmp_path):
+    rows = offset_rows(10e-6, 10e-6)
+    # errors of the runs: +0.05 % and -0.2 % of duty, in both orders over the runs
+    for errors in ((0.0005, -0.002, 0.0005, 0.0005), (0.0005, 0.0005, -0.002, 0.0005)):
+        shares = [1 - row["duty"] + error for row, error in zip(rows, errors)]
+        write_offset_runs(tmp_path, rows, shares=shares, gap=30e-9)
+        result = run_offset(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figure(result.stdout, "chop_duty_error_pct") == pytest.approx(-0.2, abs=0.003)
+        assert figure(result.stdout, "nonoverlap_ns") == pytest.approx(30.0, abs=0.2)
 
 
 def run_offset(folder):
@@ -294,6 +356,17 @@ def test_offset_refuses_one_level_or_garbled(tmp_path):
     assert run_offset(tmp_path).returncode != 0
     (tmp_path / "offset_runs.txt").write_text("run duty\n1 0.4995\n")
     assert run_offset(tmp_path).returncode != 0
+
+
+def test_offset_refuses_a_run_without_the_chopper_phases(tmp_path):
+    write_offset_runs(tmp_path, offset_rows(1e-6, 1e-6))
+    path = tmp_path / "offset_2.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [i for i, name in enumerate(names) if name != "v(xdut.ph2)"]
+    path.write_text("\n".join(" " + " ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+    result = run_offset(tmp_path)
+    assert result.returncode != 0 and "= " not in result.stdout
 
 
 def test_parse_number_suffixes():

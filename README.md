@@ -60,6 +60,7 @@ fast corners' figures and every row not met stand in `signoff/pending`.
 | error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | +0.28 °C (1.2045 V) |
 | linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.633 °C |
 | offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 % | ±50 µV | 0.006 µV |
+| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (phase A against CLK low), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 62.1 ns |
 | noise | VOUT noise, 0.1–10 Hz (from .noise, held phase) | ≤ 160 µV rms | 152.9 µV rms |
 | wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 131.7 µs at −20 °C, 90.7 µs at 85 °C |
 | function | VOUT at READY against final (READY 755 µs after PD at 85 °C, 785 µs at −20 °C) | ≤ 0.8 mV | 0.000006 mV at −20 °C, 0.000002 mV at 85 °C |

@@ -165,3 +165,11 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     and READY's load ran on the measured DVDD source, 75.2 nA at fast against the 50 nA stretch
     limit. Fix: they run on a copy of DVDD's voltage (a unity VCVS), so that i(vdvdd) is the
     macro's pin alone: 46.3 nA at fast (`signoff sim ... pd --corner fast` of 2026-12-25 15:17).
+17. **The clock path's duty was printed nowhere** (design review F11 asks for it), and its first
+    measurement compared phase A's share with CLK's high fraction, so it read −0.11 % at tt,
+    mostly CLK's own 0.05 % offset from 50 % counted twice. Phase A runs while CLK is low (PH1
+    falls 2 ns after CLK rises; `signoff sim ... offset --corner tt` of 2026-12-25 16:30). Fix:
+    the error is phase A's share minus CLK's low fraction: −0.011 % at tt and −0.009 % at fast,
+    with 62.1 and 50.7 ns of non-overlap, against ±0.1 % and 20 ns (rows `chop_clk_duty`,
+    `chop_clk_nonoverlap`; a test with the phases swapped and one with the worse run in either
+    order).

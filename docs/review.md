@@ -19,7 +19,7 @@ layout exists yet). Open items stand in `signoff/pending` as well.
 | F8 | With DVDD absent, `ls_up` latches at random and draws bias current | an AVDD-side DVDD-present sense in `ls_up` forces Y low | `pd`: DVDD absent from an AVDD ramp and from a reading (`pd_current`) |
 | F9 | The ADC's 2 pF sampling cap kicks VOUT | rows keep the 2 pF load | open: the `adc_sample` bench comes with the datasheet (pending `adc_sample`) |
 | F10 | An offset extrapolated to VAMP = 0 V counts the finite-gain term | intercept where Rc carries no current (VAMP = V−), two output levels in one deck | `offset`; the measurement's own tests (`tests/test_benches.py`: the finite-gain term removed by the intercept, an input current that VP − VN hides, the worse duty in either order) |
-| F11 | Chopper duty error; ideal bench phases would hide it | symmetric non-overlap drivers in `chop_clk`; every bench clocks through `ls_up` and `chop_clk` from a stdcell-driven CLK | `offset`, `macro`, `pd` decks (no ideal phase source in any deck) |
+| F11 | Chopper duty error; ideal bench phases would hide it | symmetric non-overlap drivers in `chop_clk`; every bench clocks through `ls_up` and `chop_clk` from a stdcell-driven CLK; `offset` prints what the clock path does to the duty and the non-overlap gap from PH1 and PH2 | `offset`, `macro`, `pd` decks (no ideal phase source in any deck); rows `chop_clk_duty` (±0.1 %) and `chop_clk_nonoverlap` (≥ 20 ns) |
 | F12 | The hold-to-run step, (1+G)·Vos, must settle by READY | budgeted; chopping starts at count 10 and READY at count 70 after synchronised vrok | `wake_mismatch`, `function_mismatch` (10 samples) |
 | F13 | CLK stopping after READY freezes the chopper | a running CLK until the ADC has sampled is part of READY's contract (README, pins) | `seq`: no bias_en without CLK. Open: the reported macro run with CLK stopped after READY (pending `review_f13_clk_stop_run`) |
 | F14 | No power-on reset on DVDD | PD high while DVDD ramps (README, pins); pd clears every register | `seq` reset test (`sequencer_reset`: `unknowns`) |
