@@ -143,13 +143,10 @@ def settle_time(t, v, final, tol, start):
 
 def first_crossing(t, v, level, rising=True, start=None):
     """Time of the first crossing of level (rising or falling), after start if given."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    begin = 0 if start is None else int(np.searchsorted(t, start))
-    for i in range(max(begin, 1), len(t)):
-        before, now = v[i - 1], v[i]
-        if (rising and before < level <= now) or (not rising and before > level >= now):
-            return float(t[i - 1] + (t[i] - t[i - 1]) * (level - before) / (now - before))
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    found = crossings(t, v, level, rising, t[0] if start is None else start, t[-1])
+    if not found:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+    return found[0]
 
 
 def crossings(t, v, level, rising, start, stop):

@@ -136,6 +136,19 @@ def test_first_crossing_edges():
         measure.first_crossing(t, v, 2.0)
 
 
+def test_high_time_known_answer_and_window_edges():
+    # a square wave of 0.3 high in each unit period, 1e-3 edges, over 10 periods
+    t = np.sort(np.concatenate([np.arange(10) + x for x in (0.0, 0.001, 0.3, 0.301)] + [[10.0]]))
+    v = np.where(((t % 1.0) > 0.0005) & ((t % 1.0) < 0.3005), 1.0, 0.0)
+    assert measure.high_time(t, v, 0.5, 2.0, 9.0) == pytest.approx(7 * 0.3, abs=1e-3)
+    # a window that opens while high counts from its start
+    assert measure.high_time(t, v, 0.5, 2.1, 3.0) == pytest.approx(0.2, abs=1e-3)
+    assert len(measure.crossings(t, v, 0.5, True, 2.0, 9.0)) == 7
+    assert len(measure.crossings(t, v, 0.5, False, 2.0, 9.0)) == 7
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t, v, 0.5, 5.0, 11.0)
+
+
 # ---- noise ----
 
 def test_noise_rms_white_and_flicker():
