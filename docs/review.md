@@ -12,7 +12,7 @@ layout exists yet). Open items stand in `signoff/pending` as well.
 | F1 | The kit's npn13G2 gives a smaller Vbe coefficient than the specification's estimate, so Rc/Rd = 8.9 gives too low a slope | G = Rc/Rd = 74/5 units and β = 31/44 units set from the simulated VS, VR and the Rd load (design notes, integration 2–3) | `transfer` (`slope`, at every corner); `tracking` (`function_typ`) |
 | F2 | A single-stage amplifier into Rc + Rd has too little loop gain | two stages: chopped folded cascode and class-A Miller output | `amp_loop` prints the DC loop gain (`loop_gain_db`) and the phase margin (`amplifier_stability`) |
 | F3 | The bandgap amplifier's input noise reaches VOUT about ×75; rhigh flicker | bgr_core pair at 480 µm × 8 µm a device, long-L loads; R1 4 µm and R, β, Rd, Rc 2 µm wide | `noise` prints the contribution of each block and `rhigh_flicker_uvrms`, the check that rhigh makes flicker noise |
-| F4 | The load mirror outside the choppers gives σ ≈ 75–160 µV | a third chopper on the load mirror | `offset_mismatch` (20 samples) |
+| F4 | The load mirror outside the choppers gives σ ≈ 75–160 µV | a third chopper on the load mirror | `offset_mismatch` (20 samples). Open in part: 6 of the 20 give no value (solver stall, pending `offset_mismatch`) |
 | F5 | Two equal interacting RC sections settle too slowly at slow −20 °C | impedance-scaled sections; PRE shorts the resistors until chopping starts | `wake` and `function` at −20 and 85 °C, every corner |
 | F6 | READY as a bare count leaves READY high over a dead core or an AVDD dip | VROK from the start-up's VR sense through `ls_dn`; the count runs only while VROK; READY = done ∧ VROK | `seq` (directed cases: vrok dip, vrok never); planted fault `ready_without_vrok` must fail `sequencer_bench`. Open: the macro runs with the core held off and with an AVDD dip (pending `review_f6_macro_runs`) |
 | F7 | Benches judged against their own final value pass a dead core | `macro` prints nothing unless READY rose, VR ended in its started window with VROK high, and the chopped final agrees within 2 mV with the same run's held-phase static output; `startup` measures against a started VR: a core that stays off has not started by the end of the run, and its time is printed as the run's length after the event, a lower bound that fails the limit | planted fault `startup_su_open` must fail `startup` |
@@ -23,7 +23,7 @@ layout exists yet). Open items stand in `signoff/pending` as well.
 | F12 | The hold-to-run step, (1+G)·Vos, must settle by READY | budgeted; chopping starts at count 10 and READY at count 70 after synchronised vrok | `wake_mismatch`, `function_mismatch` (10 samples) |
 | F13 | CLK stopping after READY freezes the chopper | a running CLK until the ADC has sampled is part of READY's contract (README, pins) | `seq`: no bias_en without CLK. Open: the reported macro run with CLK stopped after READY (pending `review_f13_clk_stop_run`) |
 | F14 | No power-on reset on DVDD | PD high while DVDD ramps (README, pins); pd clears every register | `seq` reset test (`sequencer_reset`: `unknowns`) |
-| F15 | CI time | offset's output levels in one deck from its operating point; macro rows share runs; `.ci/run` prints each stage's minutes | `.ci/run` output |
+| F15 | CI time | offset's output levels in one deck from its operating point; macro rows share runs; `.ci/run` prints each stage's minutes | `.ci/run` output. Open: CI takes 45 minutes against its 30 (pending `ci_time`) |
 
 ## Second review (cases found by reading the architecture and the specification; entered here as they held)
 
