@@ -49,7 +49,7 @@ One leaf cell a file: `cells/*.sch` (xschem; netlisted into `build/` by `make`),
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says), on the schematic (transistors from the
 xschem cells, estimated wire loads), every figure from the whole `signoff run
-signoff/dapple_therm.toml` in the CI run (`.ci/run`) of 2026-12-25 15:34 on a clean clone. No
+signoff/dapple_therm.toml` in the CI run (`.ci/run`) of 2026-12-25 16:35 on a clean clone. No
 figure here comes from the model or from an extracted layout: neither exists yet. The slow and
 fast corners' figures and every row not met stand in `signoff/pending`.
 

@@ -23,7 +23,7 @@ layout exists yet). Open items stand in `signoff/pending` as well.
 | F12 | The hold-to-run step, (1+G)·Vos, must settle by READY | budgeted; chopping starts at count 10 and READY at count 70 after synchronised vrok | `wake_mismatch`, `function_mismatch` (10 samples) |
 | F13 | CLK stopping after READY freezes the chopper | a running CLK until the ADC has sampled is part of READY's contract (README, pins) | `seq`: no bias_en without CLK. Open: the reported macro run with CLK stopped after READY (pending `review_f13_clk_stop_run`) |
 | F14 | No power-on reset on DVDD | PD high while DVDD ramps (README, pins); pd clears every register | `seq` reset test (`sequencer_reset`: `unknowns`) |
-| F15 | CI time | offset's output levels in one deck from its operating point; macro rows share runs; `.ci/run` prints each stage's minutes | `.ci/run` output. Open: CI takes 45 minutes against its 30 (pending `ci_time`) |
+| F15 | CI time | offset's output levels in one deck from its operating point; macro rows share runs; `.ci/run` prints each stage's minutes | `.ci/run` output. Open: CI takes 43 minutes against its 30 (pending `ci_time`) |
 
 ## Second review (cases found by reading the architecture and the specification; entered here as they held)
 
