@@ -95,5 +95,5 @@ signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 ## Documents
 
-- `docs/design-notes.md`: each design failure met, with its cause and fix.
-- `docs/review.md`: the review findings and cases, and the test or run that shows each handled.
+- `doc/design-notes.md`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: the review findings and cases, and the test or run that shows each handled.
