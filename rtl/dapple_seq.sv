@@ -18,8 +18,12 @@
 // N_CHOP; READY rises at the edge where it reaches N_READY, N_READY - N_CHOP cycles later. With the
 // slowest allowed core start (150 us = 15 cycles of 10 us after bias_en at cycle 2) and the two
 // synchronisers, counting begins near cycle 20, so the thresholds are counts after synchronised
-// vrok: 10 puts the start of chopping at cycle 30 and 70 puts READY at cycle 90 after PD falls.
-// A faster core moves both earlier, keeping the 60 cycles of settling between them.
+// vrok: 10 puts the start of chopping at cycle 30 and 52 puts READY at cycle 72 after PD falls.
+// A faster core moves both earlier, keeping the 42 cycles of settling between them.
+//
+// N_READY - N_CHOP is set from the worst part at the slowest filter (slow, -20 C): the step of
+// (1 + G) Vos at a 4 sigma OTA offset settles to 0.8 mV in about 32 cycles, and 1.3 times that
+// is 42 cycles.
 
 // Precision 100 ps: in the whole-macro benches d_cosim runs this module in Icarus, which cannot
 // step back when ngspice rejects a time step it has already passed; a lag of less than one tick
@@ -29,7 +33,7 @@
 
 module dapple_seq #(
     parameter int N_CHOP  = 10,  // cycles of synchronised vrok before chopping starts
-    parameter int N_READY = 70   // cycles of synchronised vrok before READY
+    parameter int N_READY = 52   // cycles of synchronised vrok before READY
 ) (
     input  logic clk,
     input  logic pd,

@@ -10,14 +10,14 @@
 //   - ready = (k >= N_READY) and vrok, so it falls at once with vrok.
 // Directed cases add absolute times: with vrok at its latest (the core's 150 us start after
 // bias_en), chopping starts by cycle 30 and READY rises by cycle 90 after PD falls; READY never
-// rises less than 60 cycles after chopping starts; no CLK, no bias; READY falls with VROK and with PD.
+// rises less than 42 cycles after chopping starts; no CLK, no bias; READY falls with VROK and with PD.
 // Prints 'failures = N'.
 
 `timescale 1ns / 1ps
 
 module dapple_seq_tb;
     localparam int    N_CHOP  = 10;
-    localparam int    N_READY = 70;
+    localparam int    N_READY = 52;
     localparam real   T       = 10_000.0;  // CLK period, ns (100 kHz)
 
     logic clk = 1'b0, pd = 1'b1, vrok = 1'b0;
@@ -108,7 +108,7 @@ module dapple_seq_tb;
         wake(150_000.0, 100);
         check(t_chop > 0 && (t_chop - t_pd) <= 30 * T, "chopping starts by cycle 30 with vrok at its latest");
         check(t_ready > 0 && (t_ready - t_pd) <= 90 * T, "READY rises by cycle 90 with vrok at its latest");
-        check(t_ready - t_chop >= 60 * T - 1, "60 cycles of settling between chopping and READY");
+        check(t_ready - t_chop >= 42 * T - 1, "42 cycles of settling between chopping and READY");
         // The two times in cycles after PD falls, for the configuration's own rows (a time that
         // never came prints as -1 and fails them).
         $display("chop_cycle_latest = %0.2f", t_chop > 0 ? (t_chop - t_pd) / T : -1.0);
@@ -118,7 +118,7 @@ module dapple_seq_tb;
         // 2. a fast core: vrok 20 us after bias_en; settling time kept.
         wake(20_000.0, 100);
         check(t_chop > 0 && t_ready > 0, "chopping and READY with a fast core");
-        check(t_ready - t_chop >= 60 * T - 1, "60 cycles of settling with a fast core");
+        check(t_ready - t_chop >= 42 * T - 1, "42 cycles of settling with a fast core");
 
         // 3. VROK dips after READY: READY falls at once, the count restarts.
         #(T / 3) vrok = 0;
