@@ -265,7 +265,8 @@ def parse_number(word):
 
 def read_raw_ascii(path):
     """Vectors of an ASCII rawfile written by ngspice ('set filetype=ascii', 'write'): real
-    vectors only. Returns {name: array}; names may hold spaces (ngspice's noise components)."""
+    vectors only, as a list of (name, array) in the file's order. Names may hold spaces (ngspice's
+    noise components) and may stand twice (the kit's PSP model names two noise sources 'flicker')."""
     try:
         lines = open(path).read().split("\n")
     except OSError as error:
@@ -293,7 +294,7 @@ def read_raw_ascii(path):
     data = np.array(numbers).reshape(points, count)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value that is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return [(name, data[:, index]) for index, name in enumerate(names)]
 
 
 def run_post(script, main, *args):

@@ -1,13 +1,12 @@
-* noise: output noise of the analog chain from 0.1 to 10 Hz, an estimate from .noise
+* noise: output noise of the analog chain, an estimate from .noise
 *
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the chopped
-* circuit's noise is estimated from .noise with the choppers held in phase A: the chopper
-* amplifier's own flicker noise is kept in the estimate (chopping would move it to 100 kHz, where
-* the filter takes it), which makes it pessimistic. dapple_chain runs as in a reading, filter in
-* its normal state, 2 pF ADC input on VOUT. benches/noise.py integrates the output density over
-* 0.1..10 Hz and prints vn_uvrms, the contributors by block, and rhigh_flicker_uvrms: the flicker
-* noise of the kit's rhigh resistors, which must not be zero (else the models make none and the
-* estimate would miss it).
+* circuit's noise is estimated from .noise with the choppers held in phase A. dapple_chain runs as
+* in a reading, filter in its normal state, 2 pF ADC input on VOUT. The sweep reaches 100 kHz for
+* the single-reading figure. benches/noise.py removes the flicker noise of the devices inside the
+* choppers by the stated method of the noise budget and prints vn_uvrms (0.1..10 Hz), the
+* held-phase total, each block's share, vn_reading_uvrms (10 Hz..100 kHz) and
+* rhigh_flicker_uvrms, which must not be zero (else the models make no resistor flicker noise).
 .include ../top/dapple_therm.spice
 .param vdd=3.0 dvdd=1.2
 
@@ -27,10 +26,8 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 set filetype=ascii
-noise v(vout) vavdd dec 20 0.1 10 1
+noise v(vout) vavdd dec 20 0.1 100k 1
 setplot noise1
 write noise_spectra.raw
-setplot noise2
-print onoise_total
 .endc
 .end

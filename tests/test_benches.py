@@ -380,32 +380,47 @@ def test_parse_number_suffixes():
 
 # ---- noise ----
 
-def write_raw(path, vectors):
-    """An ASCII rawfile as ngspice writes it (real vectors, one value a line)."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
-        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
+CHOPPED = ["n.xdut.xamp.xmp1.nsg13_hv_pmos", "n.xdut.xamp.xmp2.nsg13_hv_pmos",
+           "n.xdut.xamp.xmn1.nsg13_hv_nmos", "n.xdut.xamp.xmn2.nsg13_hv_nmos",
+           "n.xdut.xamp.xmpm1.nsg13_hv_pmos", "n.xdut.xamp.xmpm2.nsg13_hv_pmos"]
 
 
 def noise_vectors():
-    f = np.logspace(-1, 1, 41)
-    amp = np.full_like(f, 10e-6)                      # a chopper-amplifier device: 10 µV/√Hz white
-    flicker = np.sqrt(1e-10 / f)                      # an rhigh's 1/f component in the bandgap
+    """0.1 Hz..100 kHz: six chopped devices of 1 uV/sqrt(Hz) white and a 1/f part split over two
+    components of one name (as the kit's PSP writes them), a cascode of 10 uV/sqrt(Hz) white, and
+    a bandgap rhigh with 1/f and thermal noise."""
+    f = np.logspace(-1, 5, 121)
+    chopped_flicker = np.sqrt(1e-12 / f)
+    chopped = np.sqrt(chopped_flicker ** 2 + (1e-6) ** 2)
+    cascode = np.full_like(f, 10e-6)
+    flicker = np.sqrt(1e-10 / f)
     core = np.sqrt(flicker ** 2 + (2e-6) ** 2)
-    return f, {"frequency": f, "inoise_spectrum": amp,
-               "onoise_n.xdut.xamp.xm1.nsg13_hv_pmos": amp,
-               "onoise_n.xdut.xamp.xm1.nsg13_hv_pmos_flicker": np.zeros_like(f),
-               "onoise_n.xdut.xbg.xr1.nr1": core,
-               "onoise_n.xdut.xbg.xr1.nr1_body 1/f noise": flicker,
-               "onoise_n.xdut.xbg.xr1.nr1_body thermal noise": np.full_like(f, 2e-6),
-               "onoise_spectrum": np.sqrt(amp ** 2 + core ** 2)}
+    pairs = [("frequency", f), ("inoise_spectrum", cascode)]
+    for device in CHOPPED:
+        pairs += [("onoise_" + device, chopped),
+                  ("onoise_" + device + "_flicker", chopped_flicker / math.sqrt(2)),
+                  ("onoise_" + device + "_flicker", chopped_flicker / math.sqrt(2)),
+                  ("onoise_" + device + "_idid", np.full_like(f, 1e-6))]
+    pairs += [("onoise_n.xdut.xamp.xmnc1.nsg13_hv_nmos", cascode),
+              ("onoise_n.xdut.xamp.xmnc1.nsg13_hv_nmos_flicker", np.zeros_like(f)),
+              ("onoise_n.xdut.xbg.xr1.nr1", core),
+              ("onoise_n.xdut.xbg.xr1.nr1_body 1/f noise", flicker),
+              ("onoise_n.xdut.xbg.xr1.nr1_body thermal noise", np.full_like(f, 2e-6)),
+              ("onoise_spectrum", np.sqrt(6 * chopped ** 2 + cascode ** 2 + core ** 2))]
+    return f, pairs
+
+
+def write_raw(path, pairs):
+    """An ASCII rawfile as ngspice writes it (real vectors, one value a line)."""
+    points = len(pairs[0][1])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(pairs)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{name}\tvoltage-density" for i, (name, _) in enumerate(pairs)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{pairs[0][1][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, values in pairs[1:]]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def run_noise(folder):
@@ -413,35 +428,65 @@ def run_noise(folder):
                           capture_output=True, text=True)
 
 
-def test_noise_known_blocks_and_flicker(tmp_path):
-    f, vectors = noise_vectors()
-    write_raw(tmp_path / "noise_spectra.raw", vectors)
+def test_noise_estimate_moves_only_the_chopped_flicker(tmp_path):
+    _, pairs = noise_vectors()
+    write_raw(tmp_path / "noise_spectra.raw", pairs)
     result = run_noise(tmp_path)
     assert result.returncode == 0, result.stderr
-    amp = 10e-6 * math.sqrt(9.9)
-    flicker = math.sqrt(1e-10 * math.log(100))
-    core = math.sqrt(flicker ** 2 + (2e-6) ** 2 * 9.9)
-    assert figure(result.stdout, "vn_chopamp_uvrms") == pytest.approx(amp * 1e6, rel=2e-3)
-    assert figure(result.stdout, "vn_bgr_uvrms") == pytest.approx(core * 1e6, rel=2e-3)
-    assert figure(result.stdout, "rhigh_flicker_uvrms") == pytest.approx(flicker * 1e6, rel=2e-3)
-    assert figure(result.stdout, "vn_uvrms") == pytest.approx(math.hypot(amp, core) * 1e6, rel=2e-3)
+    band, decades = 9.9, math.log(100)
+    chopped_est = 6 * (1e-6) ** 2 * band * math.pi ** 2 / 8
+    chopped_held = 6 * (1e-12 * decades + (1e-6) ** 2 * band)
+    cascode = (10e-6) ** 2 * band
+    flicker = 1e-10 * decades
+    core = flicker + (2e-6) ** 2 * band
+    assert figure(result.stdout, "vn_chopamp_uvrms") == pytest.approx(math.sqrt(chopped_est + cascode) * 1e6, rel=3e-3)
+    assert figure(result.stdout, "vn_bgr_uvrms") == pytest.approx(math.sqrt(core) * 1e6, rel=3e-3)
+    assert figure(result.stdout, "rhigh_flicker_uvrms") == pytest.approx(math.sqrt(flicker) * 1e6, rel=3e-3)
+    assert figure(result.stdout, "vn_uvrms") == pytest.approx(math.sqrt(chopped_est + cascode + core) * 1e6, rel=3e-3)
+    assert figure(result.stdout, "vn_held_uvrms") == pytest.approx(
+        math.sqrt(chopped_held + cascode + core) * 1e6, rel=3e-3)
 
 
-def test_noise_refuses_no_flicker_and_garbled(tmp_path):
-    f, vectors = noise_vectors()
-    vectors["onoise_n.xdut.xbg.xr1.nr1_body 1/f noise"] = np.zeros_like(f)
-    write_raw(tmp_path / "noise_spectra.raw", vectors)
+def test_noise_single_reading_band(tmp_path):
+    _, pairs = noise_vectors()
+    write_raw(tmp_path / "noise_spectra.raw", pairs)
+    result = run_noise(tmp_path)
+    band = 100e3 - 10
+    expected = (6 * (1e-6) ** 2 * math.pi ** 2 / 8 + (10e-6) ** 2 + (2e-6) ** 2) * band + 1e-10 * math.log(1e4)
+    assert figure(result.stdout, "vn_reading_uvrms") == pytest.approx(math.sqrt(expected) * 1e6, rel=3e-3)
+
+
+def test_noise_refuses_no_flicker_missing_device_and_garbled(tmp_path):
+    _, pairs = noise_vectors()
+    no_flicker = [(n, np.zeros_like(v) if n.endswith("body 1/f noise") else v) for n, v in pairs]
+    write_raw(tmp_path / "noise_spectra.raw", no_flicker)
     assert run_noise(tmp_path).returncode != 0
+    missing = [(n, v) for n, v in pairs if "xmpm2" not in n]
+    write_raw(tmp_path / "noise_spectra.raw", missing)
+    result = run_noise(tmp_path)
+    assert result.returncode != 0 and "chopped devices" in result.stderr
     (tmp_path / "noise_spectra.raw").write_text("Title: test\nNo. Variables: 2\nVariables:\n")
     result = run_noise(tmp_path)
     assert result.returncode != 0 and "vn_uvrms" not in result.stdout
 
 
+def test_noise_refuses_devices_that_do_not_add_up(tmp_path):
+    _, pairs = noise_vectors()
+    short = [(n, v * 0.5 if n == "onoise_spectrum" else v) for n, v in pairs]
+    write_raw(tmp_path / "noise_spectra.raw", short)
+    result = run_noise(tmp_path)
+    assert result.returncode != 0 and "add up" in result.stderr
+
+
 def test_noise_devices_and_blocks():
-    _, vectors = noise_vectors()
-    assert sorted(noise.devices(vectors)) == ["n.xdut.xamp.xm1.nsg13_hv_pmos", "n.xdut.xbg.xr1.nr1"]
+    _, pairs = noise_vectors()
+    assert sorted(noise.devices(dict(pairs))) == sorted(CHOPPED + ["n.xdut.xamp.xmnc1.nsg13_hv_nmos",
+                                                                   "n.xdut.xbg.xr1.nr1"])
     assert noise.block_of("n.xdut.xbg.xm1.nsg13_hv_pmos") == "bgr"
     assert noise.block_of("n.xdut.xflt.xr1.nr1") == "rcfilt"
+    assert noise.is_chopped("n.xdut.xamp.xmpm1.nsg13_hv_pmos")
+    assert not noise.is_chopped("n.xdut.xbg.xmp1.nsg13_hv_pmos")
+    assert not noise.is_chopped("n.xdut.xamp.xmpc1.nsg13_hv_pmos")
 
 
 # ---- psrr ----
