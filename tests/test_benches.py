@@ -13,6 +13,7 @@ import pytest
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(BENCHES))
+import adc_sample # noqa: E402
 import macro      # noqa: E402
 import measure    # noqa: E402
 import noise      # noqa: E402
@@ -512,3 +513,48 @@ def test_psrr_worse_phase_either_order(tmp_path):
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
         assert float(result.stdout.split("rej_1khz_db = ")[1].split()[0]) == pytest.approx(40.0, abs=1e-6)
+
+
+# ---- adc_sample ----
+
+
+def adc_run(tau_0v=50e-6, tau_avdd=80e-6, unloaded=1.2):
+    """VOUT kicked 200 mV down at 20 us and 300 mV up at 520 us, each recovering with its tau."""
+    t = np.linspace(0, 1.02e-3, 102001)
+    vout = np.full_like(t, unloaded)
+    down = (t >= 20e-6) & (t < 520e-6)
+    vout[down] -= 0.2 * np.exp(-(t[down] - 20e-6) / tau_0v)
+    up = t >= 520e-6
+    vout[up] += 0.3 * np.exp(-(t[up] - 520e-6) / tau_avdd)
+    return t, vout
+
+
+def test_adc_track_known_times_either_order():
+    t, vout = adc_run()
+    times = adc_sample.track_times(t, vout)
+    assert times["0v"] == pytest.approx(50e-6 * math.log(0.2 / 0.8e-3), rel=1e-3)
+    assert times["avdd"] == pytest.approx(80e-6 * math.log(0.3 / 0.8e-3), rel=1e-3)
+    t, vout = adc_run(tau_0v=80e-6, tau_avdd=50e-6)
+    times = adc_sample.track_times(t, vout)
+    assert times["0v"] > times["avdd"]
+
+
+def test_adc_track_refuses_a_kick_the_wrong_way_or_none():
+    t, vout = adc_run()
+    with pytest.raises(measure.MeasureError):
+        adc_sample.track_times(t, 2 * 1.2 - vout)
+    with pytest.raises(measure.MeasureError):
+        adc_sample.track_times(t, np.full_like(t, 1.2))
+
+
+def test_adc_script_prints_the_longer_and_refuses_garbled(tmp_path):
+    t, vout = adc_run()
+    write_columns(tmp_path / "adc_sample.txt", {"time": t, "v(vout)": vout, "v(cs)": vout})
+    result = subprocess.run([sys.executable, str(BENCHES / "adc_sample.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "track_us") == pytest.approx(80e-6 * math.log(0.3 / 0.8e-3) * 1e6, rel=1e-3)
+    (tmp_path / "adc_sample.txt").write_text(" time v(vout)\n 0 garbled\n")
+    result = subprocess.run([sys.executable, str(BENCHES / "adc_sample.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "track_us" not in result.stdout

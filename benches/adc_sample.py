@@ -1,0 +1,45 @@
+"""Post script of the adc_sample bench: VOUT's track time after the ADC's sampling kick.
+
+Reads adc_sample.txt (time, v(vout), v(cs)) from $SIGNOFF_DIR. The unloaded value is VOUT's
+mean over 10..19.9 us, before the first connection. Each kick (the 2 pF capacitor from 0 V at
+20 us, from AVDD at 520 us) must move VOUT by more than 10 mV the right way, else the switch did
+not close and the run gives no figure. Prints track_0v_us, track_avdd_us and track_us, the
+longer: the time from the connection until VOUT stays within 0.8 mV of the unloaded value."""
+
+import os
+
+import numpy as np
+
+import measure
+
+UNLOADED = (10e-6, 19.9e-6)
+KICKS = {"0v": (20e-6, 500e-6, -1), "avdd": (520e-6, 1.02e-3, +1)}
+TOLERANCE = 0.8e-3
+SEEN = 10e-3
+
+
+def track_times(t, vout):
+    """{kick: seconds from the connection until VOUT stays within TOLERANCE of its unloaded value}."""
+    unloaded = measure.window_mean(t, vout, *UNLOADED)
+    times = {}
+    for name, (start, stop, sign) in KICKS.items():
+        inside = (t >= start) & (t <= stop)
+        if not inside.any():
+            raise measure.MeasureError(f"no data in the {name} track window")
+        excursion = sign * (vout[inside] - unloaded)
+        if excursion.max() < SEEN:
+            raise measure.MeasureError(f"the {name} kick moved VOUT by less than {SEEN * 1e3:.0f} mV the expected way")
+        times[name] = measure.settle_time(t[inside], vout[inside], unloaded, TOLERANCE, start)
+    return times
+
+
+def main(folder):
+    data = measure.read_columns(os.path.join(folder, "adc_sample.txt"), ["time", "v(vout)"])
+    times = track_times(np.asarray(data["time"]), np.asarray(data["v(vout)"]))
+    for name, value in times.items():
+        print(f"track_{name}_us = {value * 1e6:.2f}")
+    print(f"track_us = {max(times.values()) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    measure.run_post("adc_sample.py", main)
