@@ -4,6 +4,8 @@
 #   make test       what CI runs: build, signoff on each configuration, the project's own tests
 #   make sim BENCH=transfer CORNER=tt     one bench at one corner, through signoff
 #   make seq        the sequencer's bench alone, in Icarus
+#   make crossings  each block's shortest bench at the corners in between (outside CI)
+#   make ready-bound  the macro's 10 mismatch samples at slow -20 C, READY's settling bound (outside CI)
 
 SHELL      := /bin/bash
 ifndef PDK_ROOT
@@ -22,7 +24,7 @@ CORNER     ?= tt
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl run test sim seq pytest signoff clean
+.PHONY: all netlists rtl run test sim seq pytest signoff crossings ready-bound clean
 
 all: netlists rtl
 
@@ -55,6 +57,20 @@ sim: all
 
 seq:
 	tb/run_seq.sh
+
+# Corners between the locked ones: slow and cold at 3.6 V, fast and hot at 2.7 V, and the passives
+# against the transistors. Results are recorded in doc/design-notes.md, failures too.
+CROSS_CONFIG  := signoff/crossings/dapple_therm_crossings.toml
+CROSS_CORNERS := slow_cold_3v6,fast_hot_2v7,mos_fast_passive_slow,mos_slow_passive_fast
+CROSS_BENCHES := transfer bg_loop startup amp_loop offset noise adc_sample
+
+crossings: all
+	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings
+
+# The worst part at the slowest filter: the whole macro's mismatch samples at slow, -20 C, where
+# READY's place was derived. About 15 minutes a sample on one core.
+ready-bound: all
+	signoff sim $(CONFIG) macro --corner slow --samples 10 --at temp=-20 -j $(JOBS) --out $(BUILD)/ready-bound
 
 signoff: all
 	@for config in $(CONFIGS); do \
