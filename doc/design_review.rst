@@ -1,0 +1,201 @@
+==================================
+dapple-therm: design review table
+==================================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit existed (F1 to F15), two cases were added from a
+second reading of the plan (R1 to R3), and the first cut was reviewed as it landed (G1 to G7).
+Each row below gives the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. A run names a bench of ``signoff/dapple_therm.toml`` or
+``signoff/chopamp.toml``, and a row a ``[[spec]]`` entry. Items still open also stand in
+``signoff/pending``.
+
+Severity is *high* where a binding row or the reading itself would be wrong, *medium* where a
+check would be blind or a contract incomplete, and *low* for the project's own process.
+
+2. Review of the plan
+=====================
+
+The findings of the plan's review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The kit's npn13G2 has a smaller Vbe coefficient than assumed, so Rc/Rd = 8.9 gives
+       11 to 14 mV/°C.
+     - high
+     - G = Rc/Rd and β set from the simulated VS, VR and the Rd load (design notes, bgr_core
+       and integration).
+     - ``slope`` at every corner, ``function_typ``
+   * - F2
+     - A single-stage amplifier into Rc + Rd has 25 to 35 dB of loop gain.
+     - high
+     - Two stages: chopped folded cascode and class-A Miller output.
+     - ``amp_loop`` prints the DC loop gain; ``amplifier_stability``
+   * - F3
+     - The bandgap amplifier's input noise reaches VOUT about 75 times; rhigh flicker.
+     - high
+     - bgr_core pair of large area, long-L loads; R1 4 µm, R, β, Rd and Rc 2 µm wide.
+     - ``noise`` with each block's share and ``rhigh_flicker_uvrms``
+   * - F4
+     - The load mirror outside the choppers gives σ of 75 to 160 µV.
+     - high
+     - A third chopper on the load mirror.
+     - ``offset_mismatch``, ``offset_3sigma`` (20 samples)
+   * - F5
+     - Two equal RC sections settle too slowly at slow, −20 °C.
+     - high
+     - Impedance-scaled sections; PRE shorts the resistors until chopping starts.
+     - ``wake`` and ``function`` at −20 and 85 °C, every corner
+   * - F6
+     - READY as a bare count stays high over a dead core or an AVDD dip.
+     - high
+     - VROK through ``ls_dn``; the count runs only while VROK; READY = done and VROK.
+     - ``seq`` directed cases; planted fault ``ready_without_vrok``. The whole-macro runs
+       with the core held off and with an AVDD dip are open (``review_f6_macro_runs``).
+   * - F7
+     - Benches judged against their own final value pass a dead core.
+     - medium
+     - ``macro`` gives no figure unless READY rose, VR is started and the chopped final agrees
+       with the held-phase output; ``startup`` judges against a started VR.
+     - planted fault ``startup_su_open`` fails ``startup``
+   * - F8
+     - With DVDD absent, ``ls_up`` latches at random and draws bias current.
+     - high
+     - A DVDD-present sense in ``ls_up`` forces its output low.
+     - ``pd`` (DVDD absent from a ramp and from a reading), ``pd_current``
+   * - F9
+     - The ADC's 2 pF sampling capacitor kicks VOUT.
+     - medium
+     - The rows keep the 2 pF load; VOUT's track time and leakage drift are stated on its pin.
+     - ``adc_sample``, row ``adc_track``
+   * - F10
+     - An offset extrapolated to VAMP = 0 V counts the finite-gain term.
+     - medium
+     - Intercept where Rc carries no current, two output levels in one deck.
+     - ``offset``; the measurement's own tests
+   * - F11
+     - Chopper duty error; ideal bench phases would hide it.
+     - medium
+     - Symmetric non-overlap drivers; every bench clocks through a stdcell, ``ls_up`` and
+       ``chop_clk``.
+     - ``chop_clk_duty``, ``chop_clk_nonoverlap``
+   * - F12
+     - The hold-to-run step of (1 + G)·Vos must settle by READY.
+     - medium
+     - Budgeted; READY placed from the settling bound (G5).
+     - ``wake_mismatch``, ``function_mismatch``
+   * - F13
+     - CLK stopping after READY freezes the chopper.
+     - medium
+     - A running CLK until the ADC has sampled is part of READY's contract (README, pins).
+     - ``seq`` (no bias without CLK). The whole-macro run with CLK stopped after READY is open
+       (``review_f13_clk_stop_run``).
+   * - F14
+     - No power-on reset on DVDD.
+     - medium
+     - PD is held high while DVDD ramps (README, pins); PD clears every register.
+     - ``seq`` reset test, ``sequencer_reset``
+   * - F15
+     - CI time.
+     - low
+     - Offset levels in one deck; macro rows share runs; stages timed by ``.ci/run``; READY
+       moved earlier and shorter whole-macro windows (G5).
+     - ``.ci/run`` prints each stage's minutes
+
+3. Second review of the plan
+============================
+
+The cases added by the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The offset bench's differential input cannot see the chopper's injection current.
+     - medium
+     - The residual is the whole amplifier's input-referred error around the ideal transfer,
+       vos = (VFB + G·VS)/(1 + G) − β·VR, with G and β from the same circuit.
+     - ``offset_injection_duty_low``, ``offset_injection_duty_high``
+   * - R2
+     - CLK's duty error passes into the offset; no port limit covered it.
+     - medium
+     - CLK's duty is 50 % ± 0.05 % in the port contract; ``offset`` runs both limits.
+     - ``offset_duty_low``, ``offset_duty_high``
+   * - R3
+     - Sequence times counted from PD, but the counter runs only while VROK.
+     - medium
+     - The thresholds are counts after synchronised VROK.
+     - ``sequencer_chop_start``, ``sequencer_ready``
+
+4. Review of the first cut
+==========================
+
+The findings of the first cut's review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - Single npn13G2 devices: each instance has a 10 % area spread, so VR, the 25 °C point and
+       the slope spread widely; a third of the seeds miss the slope row.
+     - high
+     - Q1, Q2 and QS from separate unit instances, 8 : 64 : 8; R/R1, G and β derived again.
+     - project rows ``slope_mismatch``, ``linearity_mismatch`` (20 samples of ``transfer``)
+   * - G2
+     - Runs without a figure: slow ``offset`` and 6 of 20 samples stop with 'timestep too
+       small'; slow ``transfer`` lands unstarted.
+     - high
+     - Breakpoints after every CLK edge (``benches/chop_grid.inc``) in every chopping bench;
+       ``transfer`` as a loop of operating points that checks VR and VROK at every point.
+     - whole ``signoff run``: every row has a value
+   * - G3
+     - ``noise`` counts the chopped devices' flicker noise, which chopping removes.
+     - medium
+     - The stated method: chopped devices count with their white density × π²/8; the held-phase
+       total and the single-reading noise are printed too.
+     - ``noise`` (``vn_uvrms``, ``vn_held_uvrms``, ``vn_reading_uvrms``); its tests
+   * - G4
+     - Residual offset mean ± 3σ outside ±50 µV: the output and mirror choppers conduct through
+       the input chopper's gap and let the cascodes' ΔVth reach the output.
+     - high
+     - Output and mirror choppers on phases of their own with a short overlap; NMOS input
+       switches.
+     - project row ``offset_3sigma``; ``offset_mismatch``
+   * - G5
+     - READY waits until 780 µs while the worst settling seen is 322 µs; CI takes 43 minutes.
+     - medium
+     - READY 42 cycles after chopping starts, from the settling bound at slow −20 °C with a 1.3
+       margin; shorter whole-macro windows.
+     - ``function``, ``function_mismatch``; ``make ready-bound``; ``.ci/run`` minutes
+   * - G6
+     - A sampling ADC's kick takes 255 µs to recover, and no contract says so.
+     - medium
+     - The filter keeps its poles; VOUT's pin states the track time and the leakage drift.
+     - ``adc_sample``, project row ``adc_track``
+   * - G7
+     - The review table was kept under another name.
+     - low
+     - This file.
+     - this file
