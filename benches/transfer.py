@@ -1,57 +1,102 @@
-"""Post script of the transfer bench: the chopped transfer from the two held phases.
-
-Reads transfer_{a,b}_{up,down}.txt (DC temperature sweeps from 25 C up to 85 C and down to -20 C,
-phase A and phase B) from $SIGNOFF_DIR; the chopped output is the mean of the two phases. Prints the transfer table at a few temperatures,
-then slope_mv_per_c and dev_c from the least-squares line over 25..45 C, dev_full_c over -20..85 C
-and err25_c = (V(25 C) - 1.200 V) / 16 mV/C. Exits non-zero, printing no figure, when a file is
-missing or garbled or the sweep doesn't cover the range."""
+# ==============================================================================
+# transfer.py: slope, linearity and 25 C error of the chopped transfer
+# ==============================================================================
+"""Post script of the transfer bench. A point where VR lies outside its started window, or VROK
+is low, voids the whole run: an operating point can converge into the unstarted state without an
+error."""
 
 import os
 
 import numpy as np
 
 import measure
+from startup import VR_MAX, VR_MIN
 
 NOMINAL_V25, NOMINAL_SLOPE = 1.200, 0.016
+VROK_HIGH = 0.8
+FIT_LOW, FIT_HIGH = 25, 45
+FULL_LOW, FULL_HIGH = -20, 85
+COARSE_STEP = 5
+
+PHASES = ("a", "b")
+QUANTITIES = ("vout", "vr", "vp", "vs", "vrok", "dvdd")
+COLUMNS = ["celsius"] + [f"{name}_{phase}" for name in QUANTITIES for phase in PHASES]
 
 
-COLUMNS = ["temp-sweep", "v(vout)", "v(vr)", "v(xdut.vp)", "v(xdut.vs)"]
+# ---- checks ----
+
+def check_temperatures(celsius):
+    """The points rise, hold every point of the coarse grid over the full range and every 1 C
+    point over the fit range."""
+    if np.any(np.diff(celsius) <= 0):
+        raise measure.MeasureError("the temperatures do not rise")
+    for low, high, step in ((FULL_LOW, FULL_HIGH, COARSE_STEP), (FIT_LOW, FIT_HIGH, 1)):
+        for t in np.arange(low, high + step, step):
+            if not np.any(np.abs(celsius - t) < 1e-6):
+                raise measure.MeasureError(f"no point at {t} C")
 
 
-def sweep(folder, phase):
-    """One phase's two half sweeps joined into one, by rising temperature (25 C once)."""
-    up = measure.read_columns(os.path.join(folder, f"transfer_{phase}_up.txt"), COLUMNS)
-    down = measure.read_columns(os.path.join(folder, f"transfer_{phase}_down.txt"), COLUMNS)
-    if abs(up["temp-sweep"][0] - 25) > 1e-6 or abs(down["temp-sweep"][0] - 25) > 1e-6:
-        raise measure.MeasureError("a half sweep does not start at 25 C")
-    joined = {}
-    for name in COLUMNS:
-        joined[name] = np.concatenate((down[name][::-1], up[name][1:]))
-    if np.any(np.diff(joined["temp-sweep"]) <= 0):
-        raise measure.MeasureError("the joined sweep does not rise")
-    return joined
+def coarse_grid(celsius):
+    """Indices of the points on the coarse grid: the full-range line weighs the range evenly."""
+    return np.nonzero(np.abs(celsius / COARSE_STEP - np.round(celsius / COARSE_STEP)) < 1e-6)[0]
+
+
+def wrong_states(data):
+    """Every (phase, temperature, reason) where the chain is not in its started state."""
+    found = []
+    for phase in PHASES:
+        vr, vrok, dvdd = data[f"vr_{phase}"], data[f"vrok_{phase}"], data[f"dvdd_{phase}"]
+        for t, level, ok, supply in zip(data["celsius"], vr, vrok, dvdd):
+            if not VR_MIN <= level <= VR_MAX:
+                found.append((phase, t, f"VR {level:.4f} V outside {VR_MIN}..{VR_MAX} V"))
+            if ok < VROK_HIGH * supply:
+                found.append((phase, t, f"VROK {ok:.3f} V low"))
+    return found
+
+
+# ---- figures ----
+
+def figures(data):
+    """The chopped output's figures from the checked data, as {name: value}."""
+    celsius = data["celsius"]
+    vout = 0.5 * (data["vout_a"] + data["vout_b"])
+    slope, dev = measure.linearity(celsius, vout, FIT_LOW, FIT_HIGH)
+    coarse = coarse_grid(celsius)
+    _, dev_full = measure.linearity(celsius[coarse], vout[coarse], FULL_LOW, FULL_HIGH)
+    v25 = measure.value_at(celsius, vout, 25.0)
+    split = measure.value_at(celsius, data["vout_a"] - data["vout_b"], 25.0)
+    return {
+        "slope_mv_per_c": slope * 1e3,
+        "dev_c": dev,
+        "dev_full_c": dev_full,
+        "err25_c": (v25 - NOMINAL_V25) / NOMINAL_SLOPE,
+        "vout25_v": v25,
+        "phase_split_mv": split * 1e3,
+    }
 
 
 def main(folder):
-    phase_a, phase_b = sweep(folder, "a"), sweep(folder, "b")
-    temp = phase_a["temp-sweep"]
-    if len(temp) != len(phase_b["temp-sweep"]) or np.any(np.abs(temp - phase_b["temp-sweep"]) > 1e-6):
-        raise measure.MeasureError("the two phases' sweeps differ")
-    vout = 0.5 * (phase_a["v(vout)"] + phase_b["v(vout)"])
-    print("# T(C)   VOUT_A(V)   VOUT_B(V)   VOUT(V)    VR(V)      VP(V)      VS(V)")
+    data = measure.read_columns(os.path.join(folder, "transfer.txt"), COLUMNS)
+    check_temperatures(data["celsius"])
+    wrong = wrong_states(data)
+    for phase, t, reason in wrong:
+        print(f"# phase {phase.upper()} at {t:g} C: {reason}")
+    if wrong:
+        raise measure.MeasureError(f"{len(wrong)} points in a wrong state")
+
+    print("# T(C)   VOUT_A(V)  VOUT_B(V)  VOUT(V)    VR(V)      VP(V)      VS(V)")
     for t in (-20, 0, 25, 35, 45, 60, 85):
-        i = int(np.argmin(np.abs(temp - t)))
-        print(f"# {temp[i]:5.1f}  {phase_a['v(vout)'][i]:.6f}  {phase_b['v(vout)'][i]:.6f}  {vout[i]:.6f}"
-              f"  {phase_a['v(vr)'][i]:.6f}  {phase_a['v(xdut.vp)'][i]:.6f}  {phase_a['v(xdut.vs)'][i]:.6f}")
-    slope, dev = measure.linearity(temp, vout, 25, 45)
-    _, dev_full = measure.linearity(temp, vout, -20, 85)
-    v25 = measure.value_at(temp, vout, 25.0)
-    print(f"slope_mv_per_c = {slope * 1e3:.5f}")
-    print(f"dev_c = {dev:.5f}")
-    print(f"dev_full_c = {dev_full:.4f}")
-    print(f"err25_c = {(v25 - NOMINAL_V25) / NOMINAL_SLOPE:.4f}")
-    print(f"vout25_v = {v25:.6f}")
-    print(f"phase_split_mv = {1e3 * (measure.value_at(temp, phase_a['v(vout)'], 25.0) - measure.value_at(temp, phase_b['v(vout)'], 25.0)):.4f}")
+        i = int(np.argmin(np.abs(data["celsius"] - t)))
+        print(f"# {data['celsius'][i]:5.1f}  {data['vout_a'][i]:.6f}  {data['vout_b'][i]:.6f}"
+              f"  {0.5 * (data['vout_a'][i] + data['vout_b'][i]):.6f}  {data['vr_a'][i]:.6f}"
+              f"  {data['vp_a'][i]:.6f}  {data['vs_a'][i]:.6f}")
+    result = figures(data)
+    print(f"slope_mv_per_c = {result['slope_mv_per_c']:.5f}")
+    print(f"dev_c = {result['dev_c']:.5f}")
+    print(f"dev_full_c = {result['dev_full_c']:.4f}")
+    print(f"err25_c = {result['err25_c']:.4f}")
+    print(f"vout25_v = {result['vout25_v']:.6f}")
+    print(f"phase_split_mv = {result['phase_split_mv']:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,18 +1,15 @@
-* transfer: the analog chain's output against temperature, choppers held in phase A, then B
-*
-* A DC sweep from -20 to 85 C in 1 C steps of dapple_chain (bandgap, start-up, chopper amplifier,
-* ripple filter, level shifters), enabled and with the filter in its normal (not precharge)
-* state, loaded by the 2 pF ADC input. The chopper clock is held through ls_up and chop_clk: CK low
-* holds phase A, CK high phase B; the mean of the two is the chopped output. Each sweep starts at
-* 25 C and steps outwards (up to 85 C, then down to -20 C), each point from the last: a cold
-* operating point found from nothing did not converge. benches/transfer.py fits the line and
-* prints slope_mv_per_c, dev_c (25..45 C), dev_full_c (-20..85 C) and err25_c.
+* ==============================================================================
+* transfer.sp: chopped transfer of the analog chain against temperature
+* ==============================================================================
 .include ../top/dapple_therm.spice
 .param vdd=3.0 dvdd=1.2 phase_b=0
 
+* ---- supplies ----
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-* The sequencer's outputs, held: at DVDD level through the stdcell buffers that drive the shifters.
+
+* ---- sequencer outputs, held ----
+* CK low holds phase A, CK high phase B; the chopped output is the mean of the two.
 vbias bias_s 0 {dvdd}
 vchop chop_s 0 {dvdd*phase_b}
 vfilt filt_s 0 {dvdd}
@@ -21,23 +18,48 @@ xbbias bias_d bias_s dvdd 0 sg13g2_buf_1
 xbchop chop_d chop_s dvdd 0 sg13g2_buf_1
 xbfilt filt_d filt_s dvdd 0 sg13g2_buf_1
 xbpre  pre_d  pre_s  dvdd 0 sg13g2_buf_1
+
+* ---- chain and loads ----
 xdut avdd dvdd 0 bias_d chop_d filt_d pre_d vrok_d vout vr vr vamp vamp dapple_chain
-* Loads: the ADC's 2 pF sampling input on VOUT; the sequencer's input buffer on VROK.
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 
+* ---- one operating point a temperature ----
+* A plain op at each temperature, not 'dc temp': at slow the sweep failed its first point, or
+* started unstarted (VOUT 0.03 V, VROK low) and ran on without an error. The post script checks
+* VR and VROK at every point for the same reason.
 .control
 set wr_singlescale
 set wr_vecnames
-dc temp 25 85 1
-wrdata transfer_a_up.txt v(vout) v(vr) v(xdut.vp) v(xdut.vs) v(vamp)
-dc temp 25 -20 -1
-wrdata transfer_a_down.txt v(vout) v(vr) v(xdut.vp) v(xdut.vs) v(vamp)
-alterparam phase_b=1
-reset
-dc temp 25 85 1
-wrdata transfer_b_up.txt v(vout) v(vr) v(xdut.vp) v(xdut.vs) v(vamp)
-dc temp 25 -20 -1
-wrdata transfer_b_down.txt v(vout) v(vr) v(xdut.vp) v(xdut.vs) v(vamp)
+let count = 38
+let celsius = vector(count)
+foreach phase a b
+  let vout_{$phase} = vector(count)
+  let vr_{$phase}   = vector(count)
+  let vp_{$phase}   = vector(count)
+  let vs_{$phase}   = vector(count)
+  let vrok_{$phase} = vector(count)
+  let dvdd_{$phase} = vector(count)
+  let k = 0
+  foreach t -20 -15 -10 -5 0 5 10 15 20 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 50 55 60 65 70 75 80 85
+    option temp=$t
+    op
+    let const.celsius[const.k] = $t
+    let const.vout_{$phase}[const.k] = v(vout)
+    let const.vr_{$phase}[const.k]   = v(vr)
+    let const.vp_{$phase}[const.k]   = v(xdut.vp)
+    let const.vs_{$phase}[const.k]   = v(xdut.vs)
+    let const.vrok_{$phase}[const.k] = v(vrok_d)
+    let const.dvdd_{$phase}[const.k] = v(dvdd)
+    destroy all
+    let k = k + 1
+  end
+  alterparam phase_b=1
+  reset
+end
+
+setplot const
+setscale celsius
+wrdata transfer.txt vout_a vout_b vr_a vr_b vp_a vp_b vs_a vs_b vrok_a vrok_b dvdd_a dvdd_b
 .endc
 .end
