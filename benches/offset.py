@@ -12,8 +12,10 @@ difference from vos is what the chopper's input currents add). Needs two levels 
 It also prints what chop_clk does to CLK's duty (design review F11), from v(xdut.ph1) and
 v(xdut.ph2) over the same periods, each phase high above half its swing. Phase A (PH1) runs while
 CLK is low, so the clock path's own duty error is the phase-A share tA / (tA + tB) minus CLK's
-low fraction 1 - duty: the worse of the runs, with its sign (chop_duty_error_pct, in % of the
-period). nonoverlap_ns is the shortest gap from a phase falling to the other rising."""
+low fraction 1 - duty (input_duty_error_pct). The output and mirror choppers run on PO, high in
+phase A, whose share of the period minus the same low fraction is output_duty_error_pct.
+chop_duty_error_pct is the worse of the two over the runs, with its sign, in % of the period.
+nonoverlap_ns is the shortest gap from a phase falling to the other rising."""
 
 import os
 
@@ -25,6 +27,7 @@ WINDOW = 8          # whole periods at the end of each run
 COLUMNS = {"vfb": "v(vfb)", "vs": "v(xdut.vs)", "vr": "v(vr)", "vn": "v(xdut.xamp.vn)",
            "vamp": "v(vamp)", "vp": "v(xdut.vp)"}
 PHASES = ["v(xdut.ph1)", "v(xdut.ph2)"]
+OUTPUT_PHASE = "v(xdut.po)"
 
 
 def phases(t, ph1, ph2, start, stop):
@@ -48,9 +51,18 @@ def phases(t, ph1, ph2, start, stop):
     return t_a / (t_a + t_b), min(gaps)
 
 
+def high_share(t, v, start, stop):
+    """Share of start..stop that v spends above half its swing there."""
+    inside = (t >= start) & (t <= stop)
+    low, high = v[inside].min(), v[inside].max()
+    if high - low < 0.5:
+        raise measure.MeasureError("the output chopper phase never switched: no chopping")
+    return measure.high_time(t, v, 0.5 * (high + low), start, stop) / (stop - start)
+
+
 def run_row(path, duty, lx):
     """One transient as a row: G, beta from its first point, the means over its last periods."""
-    data = measure.read_columns(path, ["time"] + list(COLUMNS.values()) + PHASES)
+    data = measure.read_columns(path, ["time"] + list(COLUMNS.values()) + PHASES + [OUTPUT_PHASE])
     first = {key: data[name][0] for key, name in COLUMNS.items()}
     if abs(first["vn"] - first["vs"]) < 1e-3 or first["vr"] < 0.5:
         raise measure.MeasureError(f"{path}: the held-phase operating point is not a working one")
@@ -62,6 +74,7 @@ def run_row(path, duty, lx):
         row[key] = measure.periods_mean(data["time"], data[name], stop, PERIOD, WINDOW)
     row["share_a"], row["gap"] = phases(data["time"], data[PHASES[0]], data[PHASES[1]],
                                         stop - WINDOW * PERIOD, stop)
+    row["share_po"] = high_share(data["time"], data[OUTPUT_PHASE], stop - WINDOW * PERIOD, stop)
     return row
 
 
@@ -117,8 +130,11 @@ def main(folder):
         print(f"gain_term_duty_{tag}_uv_per_v = {slope * 1e6:.3f}")
     worst = max((values[0] for values in found.values()), key=abs)
     print(f"vos_uv = {worst * 1e6:.3f}")
-    duty_error = max((row["share_a"] - (1 - row["duty"]) for row in rows), key=abs)
-    print(f"chop_duty_error_pct = {duty_error * 100:.4f}")
+    input_error = max((row["share_a"] - (1 - row["duty"]) for row in rows), key=abs)
+    output_error = max((row["share_po"] - (1 - row["duty"]) for row in rows), key=abs)
+    print(f"input_duty_error_pct = {input_error * 100:.4f}")
+    print(f"output_duty_error_pct = {output_error * 100:.4f}")
+    print(f"chop_duty_error_pct = {max(input_error, output_error, key=abs) * 100:.4f}")
     print(f"nonoverlap_ns = {min(row['gap'] for row in rows) * 1e9:.2f}")
 
 

@@ -14,9 +14,10 @@
 * (small, then large) moves VAMP while the feedback sees VFB; the offset is the intercept at
 * VAMP = VN, where the output stage holds no level (design review F10). CLK runs at both limits
 * of the duty that the datasheet allows (50 % +- 0.05 %): each limit gives its own intercept.
-* benches/offset.py prints vos_uv, the larger of the two in size, with its sign, and from PH1 and
-* PH2 what chop_clk does to the duty and its non-overlap gap (design review F11).
+* benches/offset.py prints vos_uv, the larger of the two in size, with its sign, and from PH1, PH2
+* and PO what chop_clk does to the duty and its non-overlap gap (design review F11).
 .include ../top/dapple_therm.spice
+.include chop_grid.inc
 .param vdd=3.0 dvdd=1.2 duty=0.5 lx=1u
 
 vavdd avdd 0 {vdd}
@@ -25,6 +26,7 @@ vbias bias_s 0 {dvdd}
 vpre  pre_s  0 0
 * CLK: 100 kHz from 10 us, held low (phase A) before, 2 ns edges.
 vck   chop_s 0 pulse(0 {dvdd} 10u 2n 2n {duty*10u-2n} 10u)
+xgrid 0 chop_grid first=10u period=10u duty={duty}
 xbbias bias_d bias_s dvdd 0 sg13g2_buf_1
 xbchop chop_d chop_s dvdd 0 sg13g2_buf_1
 xbpre  pre_d  pre_s  dvdd 0 sg13g2_buf_1
@@ -37,7 +39,7 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 * only the vectors that the post script reads
-save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2)
+save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
 echo "run duty lx" > offset_runs.txt
 let run = 0
 foreach dutyv 0.4995 0.5005
@@ -49,7 +51,7 @@ foreach dutyv 0.4995 0.5005
     let run = run + 1
     set n = "$&run"
     echo "$n $dutyv $lxv" >> offset_runs.txt
-    wrdata offset_{$n}.txt v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2)
+    wrdata offset_{$n}.txt v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
   end
 end
 .endc

@@ -6,7 +6,7 @@ S {}
 E {}
 T {chop_clk: two-phase non-overlapping clock. PH1 = NOR(CK, D2), PH2 = NOR(CKB, D1); D1, D2 = PH1, PH2 taken from} -400 -200 0 0 0.25 0.25 {}
 T {the loaded outputs and delayed on their falling edge, so a phase starts only after the other has fully ended.} -400 -175 0 0 0.25 0.25 {}
-T {The two halves are copies; CK stopped low holds phase A (PH1 high). All CMOS: no static current.} -400 -150 0 0 0.25 0.25 {}
+T {The two halves are copies; CK stopped low holds phase A (PH1 high, PO high). All CMOS: no static current.} -400 -150 0 0 0.25 0.25 {}
 T {MI2: CK inverter, fast (<0.3 ns into one NOR input): its delay is the only A/B asymmetry} 40 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l1 lab=CKB}
@@ -202,3 +202,55 @@ C {opin.sym} -400 60 0 0 {name=p4 lab=PH1}
 C {opin.sym} -400 80 0 0 {name=p5 lab=PH1B}
 C {opin.sym} -400 100 0 0 {name=p6 lab=PH2}
 C {opin.sym} -400 120 0 0 {name=p7 lab=PH2B}
+T {PO, POB: output and mirror chopper phases, CKB and CK each through two inverters, so they cross near the CK edge} -400 1580 0 0 0.25 0.25 {}
+T {with both switch types half on (a short overlap of their own) and carry none of the input chopper's gap.} -400 1605 0 0 0.25 0.25 {}
+T {MC1: PO pre-inverter, copy of MA7} 40 1745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MC1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l125 lab=XO}
+C {lab_pin.sym} -20 1700 0 0 {name=l126 lab=CKB}
+C {lab_pin.sym} 20 1670 0 0 {name=l127 lab=AVDD}
+C {lab_pin.sym} 20 1700 0 0 {name=l128 lab=AVDD}
+T {MC2: PO pre-inverter pull-down} 540 1745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1700 0 0 {name=MC2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1670 0 0 {name=l129 lab=XO}
+C {lab_pin.sym} 480 1700 0 0 {name=l130 lab=CKB}
+C {lab_pin.sym} 520 1730 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 520 1700 0 0 {name=l132 lab=VSS}
+T {MC3: PO driver, 0.5-0.6 ns edges into 36 fF} 1040 1745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1700 0 0 {name=MC3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1730 0 0 {name=l133 lab=PO}
+C {lab_pin.sym} 980 1700 0 0 {name=l134 lab=XO}
+C {lab_pin.sym} 1020 1670 0 0 {name=l135 lab=AVDD}
+C {lab_pin.sym} 1020 1700 0 0 {name=l136 lab=AVDD}
+T {MC4: PO driver pull-down} 1540 1745 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1700 0 0 {name=MC4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1670 0 0 {name=l137 lab=PO}
+C {lab_pin.sym} 1480 1700 0 0 {name=l138 lab=XO}
+C {lab_pin.sym} 1520 1730 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1520 1700 0 0 {name=l140 lab=VSS}
+T {MD1: POB pre-inverter, copy of MC1} 40 1965 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=MD1 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 0 {name=l141 lab=XOB}
+C {lab_pin.sym} -20 1920 0 0 {name=l142 lab=CK}
+C {lab_pin.sym} 20 1890 0 0 {name=l143 lab=AVDD}
+C {lab_pin.sym} 20 1920 0 0 {name=l144 lab=AVDD}
+T {MD2: POB pre-inverter pull-down} 540 1965 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1920 0 0 {name=MD2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1890 0 0 {name=l145 lab=XOB}
+C {lab_pin.sym} 480 1920 0 0 {name=l146 lab=CK}
+C {lab_pin.sym} 520 1950 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 520 1920 0 0 {name=l148 lab=VSS}
+T {MD3: POB driver, copy of MC3} 1040 1965 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1920 0 0 {name=MD3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1950 0 0 {name=l149 lab=POB}
+C {lab_pin.sym} 980 1920 0 0 {name=l150 lab=XOB}
+C {lab_pin.sym} 1020 1890 0 0 {name=l151 lab=AVDD}
+C {lab_pin.sym} 1020 1920 0 0 {name=l152 lab=AVDD}
+T {MD4: POB driver pull-down} 1540 1965 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1920 0 0 {name=MD4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1890 0 0 {name=l153 lab=POB}
+C {lab_pin.sym} 1480 1920 0 0 {name=l154 lab=XOB}
+C {lab_pin.sym} 1520 1950 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 1520 1920 0 0 {name=l156 lab=VSS}
+C {opin.sym} -400 140 0 0 {name=p8 lab=PO}
+C {opin.sym} -400 160 0 0 {name=p9 lab=POB}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {chopamp: chopped folded-cascode + class-A Miller amplifier, VAMP = VP(1+G) - G VS, G = Rc/Rd} -400 -260 0 0 0.3 0.3 {}
-T {G = Rc/Rd = 74/5 equal rhigh units (~20.9 kohm): 16.0 mV/C at tt from the transfer bench (65 units gave 14.1). Change G in steps of 0.2: remove the last unit RC74 and relabel the M pin of RC73 to VN (G - 0.2), or add a unit between RC74 and VN (G + 0.2). With the 13 kohm VS source in series with Rd the transfer slope is Rc/(Rd + 13 kohm).} -400 -230 0 0 0.3 0.3 {}
-T {Chopping: phase A VN->G1, VP->G2, F1->S1, F2->S2, M1->T1, M2->T2; phase B the crossed connections. Input chopper breaks before make (PH1/PH2); output and mirror choppers make before break (PH2B/PH1B and PH2/PH1), so the folding and mirror nodes never float in the gaps.} -400 -200 0 0 0.3 0.3 {}
+T {G = Rc/Rd = 75/6 equal rhigh units (~20.9 kohm): 16.0 mV/C at tt from the transfer bench with the 8 : 64 : 8 unit core. Change G in steps of 1/6: remove the last unit RC75 and relabel the M pin of RC74 to VN (G - 1/6), or add a unit between RC75 and VN (G + 1/6). Rd sets the current it adds to QS, and with it the slope of VS: a larger Rd steepens VS, so G and Rd were chosen together. With the 13 kohm VS source in series with Rd the transfer slope is Rc/(Rd + 13 kohm).} -400 -230 0 0 0.3 0.3 {}
+T {Chopping: phase A VN->G1, VP->G2, F1->S1, F2->S2, M1->T1, M2->T2; phase B the crossed connections. Input chopper breaks before make (PH1/PH2, NMOS with half-width dummies); output and mirror choppers swap at the CK edge on PO/POB with a short overlap of their own, so the folding and mirror nodes never float and the cascode sources are not joined through the input chopper's gap.} -400 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=EN}
@@ -20,6 +20,8 @@ C {ipin.sym} -400 160 0 0 {name=p9 lab=PH1}
 C {ipin.sym} -400 180 0 0 {name=p10 lab=PH1B}
 C {ipin.sym} -400 200 0 0 {name=p11 lab=PH2}
 C {ipin.sym} -400 220 0 0 {name=p12 lab=PH2B}
+C {ipin.sym} -400 240 0 0 {name=p14 lab=PO}
+C {ipin.sym} -400 260 0 0 {name=p15 lab=POB}
 T {MNB0: diode master for IB 1 uA; W/L 1/6: gm/I ~5 so sinks add little offset; unit of all NMOS sources} -60 450 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNB0 l=24u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l1 lab=IB}
@@ -92,31 +94,31 @@ C {lab_pin.sym} 2120 590 0 0 {name=l45 lab=F2}
 C {lab_pin.sym} 2080 620 0 1 {name=l46 lab=IB}
 C {lab_pin.sym} 2120 650 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 2120 620 0 0 {name=l48 lab=VSS}
-T {MSO1: output chopper, phase A straight, gated by PH2B: on in phase A and in both gaps (make before break, F1/F2 never float); minimum switch, Ron << 1/gm of cascode} -60 890 0 0 0.12 0.12 {}
+T {MSO1: output chopper, phase A straight, gated by PO: PO and POB cross at the CK edge, so F1, F2 never float and S1, S2 are never joined through the input gap; minimum switch, Ron << 1/gm of cascode} -60 890 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=MSO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l49 lab=F1}
-C {lab_pin.sym} -20 840 0 1 {name=l50 lab=PH2B}
+C {lab_pin.sym} -20 840 0 1 {name=l50 lab=PO}
 C {lab_pin.sym} 20 870 0 0 {name=l51 lab=S1}
 C {lab_pin.sym} 20 840 0 0 {name=l52 lab=VSS}
-T {MSO2: output chopper, phase A straight (PH2B)} 360 890 0 0 0.12 0.12 {}
+T {MSO2: output chopper, phase A straight (PO)} 360 890 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 840 0 0 {name=MSO2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 810 0 0 {name=l53 lab=F2}
-C {lab_pin.sym} 400 840 0 1 {name=l54 lab=PH2B}
+C {lab_pin.sym} 400 840 0 1 {name=l54 lab=PO}
 C {lab_pin.sym} 440 870 0 0 {name=l55 lab=S2}
 C {lab_pin.sym} 440 840 0 0 {name=l56 lab=VSS}
-T {MSO3: output chopper, phase B crossed, gated by PH1B: on in phase B and in both gaps} 780 890 0 0 0.12 0.12 {}
+T {MSO3: output chopper, phase B crossed, gated by POB} 780 890 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 840 0 0 {name=MSO3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 810 0 0 {name=l57 lab=F1}
-C {lab_pin.sym} 820 840 0 1 {name=l58 lab=PH1B}
+C {lab_pin.sym} 820 840 0 1 {name=l58 lab=POB}
 C {lab_pin.sym} 860 870 0 0 {name=l59 lab=S2}
 C {lab_pin.sym} 860 840 0 0 {name=l60 lab=VSS}
-T {MSO4: output chopper, phase B crossed (PH1B)} 1200 890 0 0 0.12 0.12 {}
+T {MSO4: output chopper, phase B crossed (POB)} 1200 890 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 840 0 0 {name=MSO4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 810 0 0 {name=l61 lab=F2}
-C {lab_pin.sym} 1240 840 0 1 {name=l62 lab=PH1B}
+C {lab_pin.sym} 1240 840 0 1 {name=l62 lab=POB}
 C {lab_pin.sym} 1280 870 0 0 {name=l63 lab=S1}
 C {lab_pin.sym} 1280 840 0 0 {name=l64 lab=VSS}
-T {MNC1: NMOS cascode 0.5 uA, W/L 1; large WL: its dVt, swapped by the output chopper onto the folding-node capacitance, pumps a residual offset (~1.5 uV per mV)} 1620 890 0 0 0.12 0.12 {}
+T {MNC1: NMOS cascode 0.5 uA, W/L 1; large WL: its dVt, swapped by the output chopper onto the folding-node capacitance, pumps a residual offset (1.0 uV per mV at tt, sigma dVt 0.7 mV)} 1620 890 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 840 0 0 {name=MNC1 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 810 0 0 {name=l65 lab=D1}
 C {lab_pin.sym} 1660 840 0 1 {name=l66 lab=VCN}
@@ -128,7 +130,7 @@ C {lab_pin.sym} 2120 810 0 0 {name=l69 lab=OUT1}
 C {lab_pin.sym} 2080 840 0 1 {name=l70 lab=VCN}
 C {lab_pin.sym} 2120 870 0 0 {name=l71 lab=S2}
 C {lab_pin.sym} 2120 840 0 0 {name=l72 lab=VSS}
-T {MPC1: PMOS cascode 0.5 uA, W/L 1; WL 64 for the same reason as MNC (mirror chopper)} -60 1110 0 0 0.12 0.12 {}
+T {MPC1: PMOS cascode 0.5 uA, W/L 1; WL 64 for the same reason as MNC (mirror chopper, 0.2 uV per mV at tt)} -60 1110 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1060 0 0 {name=MPC1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 0 {name=l73 lab=D1}
 C {lab_pin.sym} -20 1060 0 1 {name=l74 lab=VCP}
@@ -140,28 +142,28 @@ C {lab_pin.sym} 440 1090 0 0 {name=l77 lab=OUT1}
 C {lab_pin.sym} 400 1060 0 1 {name=l78 lab=VCP}
 C {lab_pin.sym} 440 1030 0 0 {name=l79 lab=T2}
 C {lab_pin.sym} 440 1060 0 0 {name=l80 lab=AVDD}
-T {MSM1: mirror chopper, phase A straight, gated by PH2: on in phase A and in both gaps (make before break); minimum PMOS switch} 780 1110 0 0 0.12 0.12 {}
+T {MSM1: mirror chopper, phase A straight, gated by POB (low in phase A); minimum PMOS switch} 780 1110 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1060 0 0 {name=MSM1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1090 0 0 {name=l81 lab=M1}
-C {lab_pin.sym} 820 1060 0 1 {name=l82 lab=PH2}
+C {lab_pin.sym} 820 1060 0 1 {name=l82 lab=POB}
 C {lab_pin.sym} 860 1030 0 0 {name=l83 lab=T1}
 C {lab_pin.sym} 860 1060 0 0 {name=l84 lab=AVDD}
-T {MSM2: mirror chopper, phase A straight (PH2)} 1200 1110 0 0 0.12 0.12 {}
+T {MSM2: mirror chopper, phase A straight (POB)} 1200 1110 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1060 0 0 {name=MSM2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1090 0 0 {name=l85 lab=M2}
-C {lab_pin.sym} 1240 1060 0 1 {name=l86 lab=PH2}
+C {lab_pin.sym} 1240 1060 0 1 {name=l86 lab=POB}
 C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=T2}
 C {lab_pin.sym} 1280 1060 0 0 {name=l88 lab=AVDD}
-T {MSM3: mirror chopper, phase B crossed, gated by PH1: on in phase B and in both gaps} 1620 1110 0 0 0.12 0.12 {}
+T {MSM3: mirror chopper, phase B crossed, gated by PO} 1620 1110 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1060 0 0 {name=MSM3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1090 0 0 {name=l89 lab=M1}
-C {lab_pin.sym} 1660 1060 0 1 {name=l90 lab=PH1}
+C {lab_pin.sym} 1660 1060 0 1 {name=l90 lab=PO}
 C {lab_pin.sym} 1700 1030 0 0 {name=l91 lab=T2}
 C {lab_pin.sym} 1700 1060 0 0 {name=l92 lab=AVDD}
-T {MSM4: mirror chopper, phase B crossed (PH1)} 2040 1110 0 0 0.12 0.12 {}
+T {MSM4: mirror chopper, phase B crossed (PO)} 2040 1110 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1060 0 0 {name=MSM4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1090 0 0 {name=l93 lab=M2}
-C {lab_pin.sym} 2080 1060 0 1 {name=l94 lab=PH1}
+C {lab_pin.sym} 2080 1060 0 1 {name=l94 lab=PO}
 C {lab_pin.sym} 2120 1030 0 0 {name=l95 lab=T1}
 C {lab_pin.sym} 2120 1060 0 0 {name=l96 lab=AVDD}
 T {MPM1: load mirror 0.5 uA, W/L 1 (gm/I ~8, Vdsat ~0.2 V); WL 64: sigma 0.8 mV x gm ratio 0.3} -60 1330 0 0 0.12 0.12 {}
@@ -176,54 +178,54 @@ C {lab_pin.sym} 440 1310 0 0 {name=l101 lab=M2}
 C {lab_pin.sym} 400 1280 0 1 {name=l102 lab=D1}
 C {lab_pin.sym} 440 1250 0 0 {name=l103 lab=AVDD}
 C {lab_pin.sym} 440 1280 0 0 {name=l104 lab=AVDD}
-T {MSI1N: input chopper phase A VN->G1, minimum NMOS half of the TG} 780 1330 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MSI1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MSI1N: input chopper phase A VN->G1; NMOS only, as a PMOS with its well at AVDD never conducts at 0.72 V; 0.6 um so that its dummy can be half} 780 1330 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MSI1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1250 0 0 {name=l105 lab=VN}
 C {lab_pin.sym} 820 1280 0 1 {name=l106 lab=PH1}
 C {lab_pin.sym} 860 1310 0 0 {name=l107 lab=G1}
 C {lab_pin.sym} 860 1280 0 0 {name=l108 lab=VSS}
-T {MSI1P: input chopper phase A VN->G1, PMOS half: cancels NMOS clock feed-through} 1200 1330 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1280 0 0 {name=MSI1P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1310 0 0 {name=l109 lab=VN}
+T {MSD1: dummy of MSI1N, half width, source and drain on G1, complementary phase: takes back the channel charge MSI1N leaves on G1} 1200 1330 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1280 0 0 {name=MSD1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1310 0 0 {name=l109 lab=G1}
 C {lab_pin.sym} 1240 1280 0 1 {name=l110 lab=PH1B}
 C {lab_pin.sym} 1280 1250 0 0 {name=l111 lab=G1}
-C {lab_pin.sym} 1280 1280 0 0 {name=l112 lab=AVDD}
+C {lab_pin.sym} 1280 1280 0 0 {name=l112 lab=VSS}
 T {MSI2N: input chopper phase A VP->G2} 1620 1330 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MSI2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1280 0 0 {name=MSI2N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1250 0 0 {name=l113 lab=VP}
 C {lab_pin.sym} 1660 1280 0 1 {name=l114 lab=PH1}
 C {lab_pin.sym} 1700 1310 0 0 {name=l115 lab=G2}
 C {lab_pin.sym} 1700 1280 0 0 {name=l116 lab=VSS}
-T {MSI2P: input chopper phase A VP->G2} 2040 1330 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1280 0 0 {name=MSI2P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1310 0 0 {name=l117 lab=VP}
+T {MSD2: dummy of MSI2N on G2 (PH1B)} 2040 1330 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1280 0 0 {name=MSD2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1310 0 0 {name=l117 lab=G2}
 C {lab_pin.sym} 2080 1280 0 1 {name=l118 lab=PH1B}
 C {lab_pin.sym} 2120 1250 0 0 {name=l119 lab=G2}
-C {lab_pin.sym} 2120 1280 0 0 {name=l120 lab=AVDD}
+C {lab_pin.sym} 2120 1280 0 0 {name=l120 lab=VSS}
 T {MSI3N: input chopper phase B VN->G2} -60 1550 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSI3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSI3N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l121 lab=VN}
 C {lab_pin.sym} -20 1500 0 1 {name=l122 lab=PH2}
 C {lab_pin.sym} 20 1530 0 0 {name=l123 lab=G2}
 C {lab_pin.sym} 20 1500 0 0 {name=l124 lab=VSS}
-T {MSI3P: input chopper phase B VN->G2} 360 1550 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1500 0 0 {name=MSI3P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1530 0 0 {name=l125 lab=VN}
+T {MSD3: dummy of MSI3N on G2 (PH2B)} 360 1550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1500 0 0 {name=MSD3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1530 0 0 {name=l125 lab=G2}
 C {lab_pin.sym} 400 1500 0 1 {name=l126 lab=PH2B}
 C {lab_pin.sym} 440 1470 0 0 {name=l127 lab=G2}
-C {lab_pin.sym} 440 1500 0 0 {name=l128 lab=AVDD}
+C {lab_pin.sym} 440 1500 0 0 {name=l128 lab=VSS}
 T {MSI4N: input chopper phase B VP->G1} 780 1550 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1500 0 0 {name=MSI4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1500 0 0 {name=MSI4N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1470 0 0 {name=l129 lab=VP}
 C {lab_pin.sym} 820 1500 0 1 {name=l130 lab=PH2}
 C {lab_pin.sym} 860 1530 0 0 {name=l131 lab=G1}
 C {lab_pin.sym} 860 1500 0 0 {name=l132 lab=VSS}
-T {MSI4P: input chopper phase B VP->G1} 1200 1550 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1500 0 0 {name=MSI4P l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1530 0 0 {name=l133 lab=VP}
+T {MSD4: dummy of MSI4N on G1 (PH2B)} 1200 1550 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1500 0 0 {name=MSD4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1530 0 0 {name=l133 lab=G1}
 C {lab_pin.sym} 1240 1500 0 1 {name=l134 lab=PH2B}
 C {lab_pin.sym} 1280 1470 0 0 {name=l135 lab=G1}
-C {lab_pin.sym} 1280 1500 0 0 {name=l136 lab=AVDD}
+C {lab_pin.sym} 1280 1500 0 0 {name=l136 lab=VSS}
 T {CVP: 1 pF on VP, twin of CVN: the input switches see equal capacitance on VP and VN, so their clock-edge charge splits alike and no net current is pumped from VN to VP (without: ~150 pA, 40 uV residual)} 1620 1550 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1500 0 0 {name=CVP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1470 0 0 {name=l137 lab=VP}
@@ -290,7 +292,7 @@ C {lab_pin.sym} 1280 1910 0 0 {name=l175 lab=VAMP}
 C {lab_pin.sym} 1240 1940 0 1 {name=l176 lab=ENB}
 C {lab_pin.sym} 1280 1970 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} 1280 1940 0 0 {name=l178 lab=VSS}
-T {RD1: Rd unit ~20.9 kohm (W 1 um, L 14 um); Rd = 5 units ~104 kohm} 1620 1990 0 0 0.12 0.12 {}
+T {RD1: Rd unit ~20.9 kohm (W 1 um, L 14 um); Rd = 6 units ~125 kohm} 1620 1990 0 0 0.12 0.12 {}
 C {sg13g2_pr/rhigh.sym} 1680 1940 0 0 {name=RD1 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1910 0 0 {name=l179 lab=VS}
 C {lab_pin.sym} 1680 1970 0 0 {name=l180 lab=RD1}
@@ -305,8 +307,11 @@ C {lab_pin.sym} 420 2130 0 0 {name=l185 lab=RD3}
 C {lab_pin.sym} 420 2190 0 0 {name=l186 lab=RD4}
 C {sg13g2_pr/rhigh.sym} 840 2160 0 0 {name=RD5 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 2130 0 0 {name=l187 lab=RD4}
-C {lab_pin.sym} 840 2190 0 0 {name=l188 lab=VN}
-T {RC1: Rc unit, same as the Rd units; its top is VFB, joined to VAMP by the level above (the loop bench breaks the loop there); Rc = 74 units ~1.55 Mohm, G = 74/5} 1200 2210 0 0 0.12 0.12 {}
+C {lab_pin.sym} 840 2190 0 0 {name=l188 lab=RD5}
+C {sg13g2_pr/rhigh.sym} 0 5020 0 0 {name=RD6 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4990 0 0 {name=l2003 lab=RD5}
+C {lab_pin.sym} 0 5050 0 0 {name=l2004 lab=VN}
+T {RC1: Rc unit, same as the Rd units; its top is VFB, joined to VAMP by the level above (the loop bench breaks the loop there); Rc = 75 units ~1.57 Mohm, G = 75/6} 1200 2210 0 0 0.12 0.12 {}
 C {sg13g2_pr/rhigh.sym} 1260 2160 0 0 {name=RC1 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2130 0 0 {name=l189 lab=VFB}
 C {lab_pin.sym} 1260 2190 0 0 {name=l190 lab=RC1}
@@ -526,7 +531,10 @@ C {lab_pin.sym} 840 4830 0 0 {name=l332 lab=RC72}
 C {sg13g2_pr/rhigh.sym} 1260 4800 0 0 {name=RC73 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 4770 0 0 {name=l333 lab=RC72}
 C {lab_pin.sym} 1260 4830 0 0 {name=l334 lab=RC73}
-T {RC74: last Rc unit: G = 74/5 = 14.8 sets 16 mV/C at tt (transfer bench); remove or add units here to step G by 0.2} 1620 4850 0 0 0.12 0.12 {}
 C {sg13g2_pr/rhigh.sym} 1680 4800 0 0 {name=RC74 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 4770 0 0 {name=l335 lab=RC73}
-C {lab_pin.sym} 1680 4830 0 0 {name=l336 lab=VN}
+C {lab_pin.sym} 1680 4830 0 0 {name=l336 lab=RC74}
+T {RC75: last Rc unit: G = 75/6 = 12.5 sets 16 mV/C at tt with the 8 : 64 : 8 unit core (transfer bench); remove or add units here to step G by 1/6} 2040 4850 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 2100 4800 0 0 {name=RC75 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 4770 0 0 {name=l2001 lab=RC74}
+C {lab_pin.sym} 2100 4830 0 0 {name=l2002 lab=VN}

@@ -32,8 +32,8 @@ xls_vrok DVDD VSS VROK vrok_d ls_dn
 * ---- analog blocks, AVDD domain ----
 xsu  AVDD VSS EN ENB VR SU VROK startup
 xbg  AVDD VSS EN ENB SU VRA VR VP VS IB bgr_core
-xck  AVDD VSS CK PH1 PH1B PH2 PH2B chop_clk
-xamp AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B chopamp
+xck  AVDD VSS CK PH1 PH1B PH2 PH2B PO POB chop_clk
+xamp AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B PO POB chopamp
 xflt AVDD VSS FEN FENB PRE VAMP VOUT rcfilt
 
 * ---- estimated wire loads ----
@@ -50,6 +50,8 @@ xw_ph1  PH1  VSS cparasitic c=30f
 xw_ph1b PH1B VSS cparasitic c=30f
 xw_ph2  PH2  VSS cparasitic c=30f
 xw_ph2b PH2B VSS cparasitic c=30f
+xw_po   PO   VSS cparasitic c=30f
+xw_pob  POB  VSS cparasitic c=30f
 xw_vamp VAMP VSS cparasitic c=40f
 xw_vout VOUT VSS cparasitic c=60f
 xw_fen  FEN  VSS cparasitic c=20f
