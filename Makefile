@@ -24,9 +24,9 @@ CORNER     ?= tt
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl run test sim seq pytest signoff crossings ready-bound clean
+.PHONY: all netlists rtl layout layout-png run test sim seq pytest signoff crossings ready-bound clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,31 @@ rtl: $(BUILD)/sim/dapple_seq.vvp
 $(BUILD)/sim/dapple_seq.vvp: rtl/dapple_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# ---- chopamp layout: Magic draws it, KLayout adds the rhigh layers, the project's rule check ----
+MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_GDS     := $(BUILD)/gds/chopamp.gds
+
+layout: $(LAYOUT_GDS) $(BUILD)/gds/chopamp.rules
+
+# Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.
+$(LAYOUT_GDS): layout/chopamp.tcl layout/rhigh_layers.py
+	@mkdir -p $(dir $@)
+	rm -f $(BUILD)/gds/chopamp_magic.gds $@
+	GDS_OUT=$(BUILD)/gds/chopamp_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/chopamp.tcl < /dev/null > $(BUILD)/gds/chopamp_magic.log 2>&1
+	@test -s $(BUILD)/gds/chopamp_magic.gds || \
+	    { tail -20 $(BUILD)/gds/chopamp_magic.log; echo "Magic wrote no GDS"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/rhigh_layers.py $(BUILD)/gds/chopamp_magic.gds $@
+
+# LU.b and the wide-metal spacing, measured by the project's own script: any violation fails.
+$(BUILD)/gds/chopamp.rules: $(LAYOUT_GDS) layout/rules.py
+	$(KLAYOUT_PYTHON) layout/rules.py $< > $@.log || { cat $@.log; exit 1; }
+	mv $@.log $@
+
+layout-png: $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/chopamp_layout.png
 
 # signoff prints the figures; the transfer table is the transfer bench's own print-out.
 run: all

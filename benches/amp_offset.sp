@@ -1,0 +1,100 @@
+* amp_offset: the drawn chopper amplifier's residual input-referred offset, alone
+*
+* chopamp as extracted from its layout. Every other part is a bench equivalent built from kit
+* devices, since a bench of the drawn block may hold no undrawn cell:
+*   VR     an ideal source at the core's typical level
+*   VP     VR through the core's beta divider, drawn as one rhigh resistor each side of VP with
+*          the length of its units (13 above, 31 below, 2 x 35.9 um): about 220 kohm Thevenin
+*   VS     a source through 13 kohm, QS's small-signal resistance at 2 uA, falling 1.3 mV/K
+*   IB     0.9 uA from AVDD, the core's MIB at 25 C
+*   phases chop_clk's output stages and CK inverter at its sizes, from CK with 5 ns edges (the
+*          level shifter's output) and from two sources in place of its non-overlap gates, whose
+*          gap is the one chop_clk's schematic gives (74, 62 and 51 ns at 2.7, 3.0 and 3.6 V)
+*   load   rcfilt's two RC sections at its sizes, its series switch left out, the 2 pF ADC input
+*          and the macro's wire estimates
+* The residual offset, its two output levels (RX small and large between VAMP and VFB), the
+* CLK duty limits and the file layout are those of the offset bench, whose post script's
+* functions benches/amp_offset.py calls; the node names below match its columns.
+.include chop_grid.inc
+.param vdd=3.0 duty=0.5 lx=1u
+.param first=10u period=10u edge=1n
+.param gap={vdd < 2.85 ? 74n : (vdd > 3.3 ? 51n : 62n)}
+
+* ---- chop_clk's output stages at its sizes ----
+.subckt inverter avdd vss out in wp=2u wn=1u
+xp out in avdd avdd sg13_hv_pmos w={wp} l=0.4u ng=1 m=1
+xn out in vss vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
+.ends
+
+* A phase pair from its gate's output N: PHB one inverter after N, PH two.
+.subckt phase_pair avdd vss n ph phb
+xb  avdd vss phb n inverter
+xm  avdd vss m   n inverter wp=0.6u wn=0.3u
+xd  avdd vss ph  m inverter
+.ends
+
+.subckt amp_chain avdd vss vr vamp vfb vout
+* CK as the level shifter gives it; PO follows CKB and POB follows CK, each through two
+* inverters. The non-overlap gates' outputs N1 (high in phase A) and N2 (phase B) are sources:
+* each falls as CK crosses half its swing (N2 0.3 ns later, after chop_clk's CK inverter) and
+* rises a gap after the other one falls.
+vck  ck  vss pulse(0 {vdd} {first} 5n 5n {duty * period - 5n} {period})
+vn1  n1  vss pulse({vdd} 0 {first + 2n} {edge} {edge} {duty * period + gap - edge} {period})
+vn2  n2  vss pulse(0 {vdd} {first + 2n + gap} {edge} {edge} {duty * period - gap - edge + 0.3n} {period})
+xi   avdd vss ckb ck inverter wp=1u wn=0.5u
+xpa  avdd vss n1 ph1 ph1b phase_pair
+xpb  avdd vss n2 ph2 ph2b phase_pair
+xoa  avdd vss xo  ckb inverter wp=0.6u wn=0.3u
+xob  avdd vss po  xo  inverter wp=1u wn=0.5u
+xoc  avdd vss xob ck  inverter wp=0.6u wn=0.3u
+xod  avdd vss pob xob inverter wp=1u wn=0.5u
+xamp avdd vss avdd vss vp vs vamp vfb ib ph1 ph1b ph2 ph2b po pob chopamp
+
+* ---- neighbours: beta divider, sense junction, bias current ----
+xrup vr vp vss rhigh w=2u l={13*35.9u} b=0 m=1
+xrlo vp vss vss rhigh w=2u l={31*35.9u} b=0 m=1
+bvs  vsrc vss v = 0.684 - 1.3m * (temper - 25)
+rvs  vsrc vs 13k
+iib  avdd ib 0.9u
+
+* ---- load: rcfilt's sections ----
+xr1 vamp filt1 vss rhigh w=1u l=43.6u b=9 m=1
+xc1 filt1 vss cap_cmim w=85u l=85u m=4
+xr2 filt1 vout vss rhigh w=0.5u l=47.5u b=43 m=1
+xc2 vout vss cap_cmim w=40.8u l=40.8u m=1
+
+* ---- wire estimates between blocks, as in the macro ----
+xwvp   vp   vss cparasitic c=30f
+xwvs   vs   vss cparasitic c=30f
+xwib   ib   vss cparasitic c=20f
+xwvamp vamp vss cparasitic c=40f
+xwvout vout vss cparasitic c=60f
+.ends
+
+vavdd avdd 0 {vdd}
+vvr   vr   0 1.024
+xgrid 0 chop_grid first={first} period={period} duty={duty}
+xdut avdd 0 vr vamp vfb vout amp_chain
+xrx vamp vfb 0 rhigh w=1u l={lx} b=0 m=1
+xcadc vout 0 cap_cmim w=36.5u l=36.5u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
+echo "run duty lx" > offset_runs.txt
+let run = 0
+foreach dutyv 0.4995 0.5005
+  foreach lxv 1u 300u
+    alterparam duty=$dutyv
+    alterparam lx=$lxv
+    reset
+    tran 20n 160u 0 0.1u
+    let run = run + 1
+    set n = "$&run"
+    echo "$n $dutyv $lxv" >> offset_runs.txt
+    wrdata offset_{$n}.txt v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
+  end
+end
+.endc
+.end
