@@ -10,6 +10,8 @@ A run that is not valid prints no figure and exits non-zero. Otherwise it prints
   t_wake_us       PD falling to VOUT within 0.8 mV of final, ripple included
   ready_error_mv  |VOUT at READY's rising edge - final|
   i_avdd_ua       mean AVDD current over whole CLK periods after READY
+  q_ready_nc      AVDD charge from PD falling to READY
+  e_ready_nj      AVDD energy from PD falling to READY: what a reading costs the coin cell
 and the values behind them.
 """
 
@@ -19,9 +21,9 @@ import os
 import measure
 
 PERIOD = 10e-6                         # CLK, 100 kHz
-FINAL = (1.2e-3, 1.4e-3)               # the last 200 us of chopping: 20 whole periods
-HOLD_A = (1.65e-3, 1.7e-3)             # CLK held low from 1.400 ms: phase A, settled
-HOLD_B = (1.95e-3, 2.0e-3)             # CLK held high from 1.7 ms: phase B, settled
+FINAL = (0.7e-3, 0.8e-3)               # the last 100 us of chopping: 10 whole periods
+HOLD_A = (1.0e-3, 1.05e-3)             # CLK held low from 0.800 ms: phase A, settled
+HOLD_B = (1.25e-3, 1.3e-3)             # CLK held high from 1.05 ms: phase B, settled
 TOLERANCE = 0.8e-3                     # wake-up band, ripple included
 AGREEMENT = 2e-3                       # chopped final against the held-phase static output
 VR_MIN, VR_MAX = 0.90, 1.20            # the bandgap's started window
@@ -31,6 +33,7 @@ def figures(data):
     """The macro's figures from the columns of macro.txt, or MeasureError if the run is not valid."""
     t, vout, ready, pd = data["time"], data["v(vout)"], data["v(ready)"], data["v(pd)"]
     vr, vrok, iavdd = data["v(xdut.vr)"], data["v(xdut.xchain.vrok)"], data["i(vavdd)"]
+    avdd = data["v(avdd)"]
     logic_high = pd[0]
     if logic_high < 0.5:
         raise measure.MeasureError("PD does not start high: no power-down to wake from")
@@ -57,11 +60,15 @@ def figures(data):
     v_ready = measure.value_at(t, vout, t_ready)
     periods = math.floor((FINAL[1] - t_ready) / PERIOD)
     i_avdd = -measure.periods_mean(t, iavdd, FINAL[1], PERIOD, periods)
+    charge = -measure.window_mean(t, iavdd, t_pd, t_ready) * (t_ready - t_pd)
+    energy = -measure.window_mean(t, avdd * iavdd, t_pd, t_ready) * (t_ready - t_pd)
     return {
         "t_wake_us": t_wake * 1e6,
         "ready_error_mv": abs(v_ready - final) * 1e3,
         "i_avdd_ua": i_avdd * 1e6,
         "t_ready_us": (t_ready - t_pd) * 1e6,
+        "q_ready_nc": charge * 1e9,
+        "e_ready_nj": energy * 1e9,
         "vout_ready_v": v_ready,
         "vout_final_v": final,
         "vout_static_v": static,
@@ -70,7 +77,7 @@ def figures(data):
 
 
 COLUMNS = ["time", "v(vout)", "v(ready)", "v(pd)", "v(clk)", "v(xdut.vr)",
-           "v(xdut.xchain.vrok)", "i(vavdd)"]
+           "v(xdut.xchain.vrok)", "i(vavdd)", "v(avdd)"]
 
 
 def main(folder):

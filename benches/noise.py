@@ -1,10 +1,12 @@
 """Post script of the noise bench: output noise over 0.1..10 Hz, an estimate from .noise.
 
 Reads noise_spectra.raw (ngspice's noise1 plot as an ASCII rawfile: onoise_spectrum and each
-device's output noise density and its components, V/sqrt(Hz)) from $SIGNOFF_DIR. ngspice has no
+device's output noise density and its components, V/sqrt(Hz)) and cells.spice (the cells as
+simulated, schematic or extracted) from $SIGNOFF_DIR. ngspice has no
 periodic noise analysis, so the chopped chain's noise is estimated from the held-phase .noise by
 the stated method of the noise budget: the devices between the input chopper and the output or
-mirror choppers (the input pair, the folding sinks and the load mirror) have their flicker noise
+mirror choppers (the input pair, the folding sinks and the load mirror, found in chopamp by their
+connections, since an extracted netlist names its devices anew) have their flicker noise
 moved to the chopping frequency, where the filter takes it, and count with their white density
 times pi^2/8 for the folded harmonics (the true factor is nearer 1). Every other device counts as
 .noise gives it.
@@ -25,7 +27,6 @@ import numpy as np
 import measure
 
 BLOCKS = {"xbg": "bgr", "xamp": "chopamp", "xflt": "rcfilt", "xsu": "startup", "xck": "chop_clk"}
-CHOPPED = ("xmp1", "xmp2", "xmn1", "xmn2", "xmpm1", "xmpm2")
 FOLDED = math.pi ** 2 / 8
 FLICKER = ("_flicker", "_body 1/f noise", "_1overf", "_1overfbe", "_1overfbep")
 BAND = (0.1, 10.0)
@@ -41,10 +42,54 @@ def block_of(device):
     return "other"
 
 
-def is_chopped(device):
-    """True for the chopper amplifier's devices inside its choppers (n.xdut.xamp.xmp1.n...)."""
+def subckt_instances(text, name):
+    """{instance: (terminals, model)} of the MOS instances of subcircuit `name` in a SPICE text,
+    continuation lines joined, names in lower case."""
+    lines, body, found = [], None, {}
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            body = True
+        elif words[0] == ".ends" and body:
+            break
+        elif body and words[0].startswith("x") and len(words) >= 6 and words[5] in ("sg13_hv_pmos", "sg13_hv_nmos"):
+            found[words[0]] = (words[1:5], words[5])
+    if body is None:
+        raise measure.MeasureError(f"no subcircuit {name} in the netlist")
+    return found
+
+
+def chopped_instances(text):
+    """The chopamp instances inside its choppers, by their connections: the input pair (PMOS, gate
+    G1 or G2, between TAIL and F1 or F2), the folding sinks (NMOS, gate IB, between F1 or F2 and
+    VSS) and the load mirror (PMOS, gate D1, between M1 or M2 and AVDD). Each of the six places
+    must hold a device, and each side as many as the other."""
+    groups = {("pair", "g1", "tail", "f1"): [], ("pair", "g2", "tail", "f2"): [],
+              ("sink", "ib", "vss", "f1"): [], ("sink", "ib", "vss", "f2"): [],
+              ("mirror", "d1", "avdd", "m1"): [], ("mirror", "d1", "avdd", "m2"): []}
+    for instance, ((drain, gate, source, _), _model) in subckt_instances(text, "chopamp").items():
+        for key in groups:
+            _, want_gate, rail, node = key
+            if gate == want_gate and {drain, source} == {rail, node}:
+                groups[key].append(instance)
+    for group in ("pair", "sink", "mirror"):
+        sides = [len(found) for key, found in groups.items() if key[0] == group]
+        if min(sides) == 0 or sides[0] != sides[1]:
+            raise measure.MeasureError(f"chopamp's {group} is not found on both sides: {sides} devices")
+    return {instance for found in groups.values() for instance in found}
+
+
+def is_chopped(device, instances):
+    """True for a device of chopamp inside its choppers (n.xdut.xamp.INSTANCE.n...)."""
     parts = device.lower().split(".")
-    return any(a == "xamp" and b in CHOPPED for a, b in zip(parts, parts[1:]))
+    return any(a == "xamp" and b in instances for a, b in zip(parts, parts[1:]))
 
 
 def devices(vectors):
@@ -73,11 +118,11 @@ def flicker_power(pairs, totals):
     return power
 
 
-def estimate(totals, flicker):
+def estimate(totals, flicker, chopped):
     """{device: estimated density}: a chopped device's white part times sqrt(pi^2/8), others as given."""
     found = {}
     for device, density in totals.items():
-        if is_chopped(device):
+        if device in chopped:
             white = np.sqrt(np.clip(density ** 2 - flicker[device], 0.0, None))
             found[device] = white * math.sqrt(FOLDED)
         else:
@@ -93,9 +138,14 @@ def main(folder):
             raise measure.MeasureError(f"noise_spectra.raw has no {name}")
     freq = vectors["frequency"]
     totals = devices(vectors)
-    chopped = sorted(device for device in totals if is_chopped(device))
-    if len(chopped) != len(CHOPPED):
-        raise measure.MeasureError(f"{len(chopped)} of the {len(CHOPPED)} chopped devices are in the run: {chopped}")
+    try:
+        netlist = open(os.path.join(folder, "cells.spice")).read()
+    except OSError as error:
+        raise measure.MeasureError(f"can't read the cells: {error}") from None
+    instances = chopped_instances(netlist)
+    chopped = {device for device in totals if is_chopped(device, instances)}
+    if len(chopped) != len(instances):
+        raise measure.MeasureError(f"{len(chopped)} of the {len(instances)} chopped devices are in the run")
 
     held = measure.noise_rms(freq, vectors["onoise_spectrum"], *BAND)
     summed = math.sqrt(sum(measure.noise_rms(freq, density, *BAND) ** 2 for density in totals.values()))
@@ -103,7 +153,7 @@ def main(folder):
         raise measure.MeasureError(f"the devices add up to {summed * 1e6:.3f} uV rms, the total is {held * 1e6:.3f}")
 
     flicker = flicker_power(pairs, totals)
-    by_device = estimate(totals, flicker)
+    by_device = estimate(totals, flicker, chopped)
     share = {name: measure.noise_rms(freq, density, *BAND) for name, density in by_device.items()}
     reading = math.sqrt(sum(measure.noise_rms(freq, density, *READING) ** 2 for density in by_device.values()))
     rhigh_flicker = math.sqrt(sum(measure.noise_rms(freq, density, *BAND) ** 2 for name, density in pairs

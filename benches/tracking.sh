@@ -23,7 +23,8 @@ for temp in 25 45; do
         echo "* tracking: the macro at $temp C"
         grep -v '^\.param' "$header" | sed "s/^\.temp .*/.temp $temp/"
         echo ".include $netlist"
-        sed -e '1d' -e "s|^\.include \.\./top/dapple_therm.spice|.include $dir/dapple_therm.spice|" benches/macro.sp
+        sed -e '1d' -e "s|^\.include \.\./top/dapple_therm.spice|.include $dir/dapple_therm.spice|" \
+            -e "s|^\.include chop_grid.inc|.include $root/benches/chop_grid.inc|" benches/macro.sp
         grep '^\.param' "$header"
     } > "$run/macro.sp"
     grep -q "^\.temp $temp\$" "$run/macro.sp" || { echo "tracking.sh: the header sets no .temp" >&2; exit 1; }

@@ -35,23 +35,24 @@ def write_columns(path, columns):
 
 # ---- macro ----
 
-def macro_run(tau=60e-6, final=1.2, t_ready=0.92e-3, vr=1.04, static_shift=0.0, ripple=0.2e-3,
+def macro_run(tau=60e-6, final=1.2, t_ready=0.62e-3, vr=1.04, static_shift=0.0, ripple=0.2e-3,
               i_active=25e-6):
     """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from 320 us
-    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 1.4 ms."""
-    t = np.linspace(0, 2.0e-3, 20001)
+    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 0.8 ms."""
+    t = np.linspace(0, 1.3e-3, 13001)
     t_pd = 20e-6
     vout = np.where(t < t_pd, 0.0, final + 0.040)
     vout = np.where(t >= 320e-6, final + 0.040 * np.exp(-(t - 320e-6) / tau), vout)
-    vout = vout + np.where((t > 320e-6) & (t < 1.4e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
-    vout = np.where(t > 1.4e-3, final + static_shift, vout)
+    vout = vout + np.where((t > 320e-6) & (t < 0.8e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
+    vout = np.where(t > 0.8e-3, final + static_shift, vout)
     ready = np.where(t >= t_ready, 1.2, 0.0)
     pd_pin = np.where(t < t_pd, 1.2, 0.0)
     clk = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
     iavdd = np.where(t < t_pd, -10e-9, -i_active)
     return {"time": t, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd_pin, "v(clk)": clk,
             "v(xdut.vr)": np.where(t < 100e-6, 0.0, vr),
-            "v(xdut.xchain.vrok)": np.where(t < 150e-6, 0.0, 3.0), "i(vavdd)": iavdd}
+            "v(xdut.xchain.vrok)": np.where(t < 150e-6, 0.0, 3.0), "i(vavdd)": iavdd,
+            "v(avdd)": np.full_like(t, 3.0)}
 
 
 def test_macro_known_wake_and_current():
@@ -61,7 +62,9 @@ def test_macro_known_wake_and_current():
     assert found["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
     assert found["i_avdd_ua"] == pytest.approx(25.0, rel=1e-3)
     assert found["ready_error_mv"] < 0.3
-    assert found["t_ready_us"] == pytest.approx(900.0, abs=0.2)
+    assert found["t_ready_us"] == pytest.approx(600.0, abs=0.2)
+    assert found["q_ready_nc"] == pytest.approx(25e-6 * 600e-6 * 1e9, rel=2e-3)
+    assert found["e_ready_nj"] == pytest.approx(3.0 * 25e-6 * 600e-6 * 1e9, rel=2e-3)
 
 
 def test_macro_slower_settling_is_later():
@@ -194,15 +197,15 @@ def test_startup_missing_or_garbled_file(tmp_path):
 
 # ---- pd ----
 
-def pd_run(levels=(5e-9, 20e-9, 8e-9, 12e-9), ready_at=2.9e-3):
-    t = np.linspace(0, 4.9e-3, 49001)
+def pd_run(levels=(5e-9, 20e-9, 8e-9, 12e-9), ready_at=1.8e-3):
+    t = np.linspace(0, 3.1e-3, 31001)
     windows = list(pd.WINDOWS.values())
     iavdd = np.full_like(t, -30e-6)
     for (start, stop), level in zip(windows, levels):
-        iavdd[(t >= start - 0.1e-3) & (t <= stop)] = -level
-    dvdd = np.where(((t > 1.0e-3) & (t < 3.3e-3)) | (t > 4.0e-3), 1.2, 0.0)
+        iavdd[(t >= start - 0.05e-3) & (t <= stop + 0.02e-3)] = -level
+    dvdd = np.where(((t > 0.65e-3) & (t < 2.0e-3)) | (t > 2.6e-3), 1.2, 0.0)
     return {"time": t, "i(vavdd)": iavdd, "i(vdvdd)": np.full_like(t, -3e-9),
-            "v(ready)": np.where((t > ready_at) & (t < 3.3e-3), 1.2, 0.0), "v(dvdd)": dvdd}
+            "v(ready)": np.where((t > ready_at) & (t < 2.0e-3), 1.2, 0.0), "v(dvdd)": dvdd}
 
 
 def test_pd_worst_window_either_order():
@@ -240,13 +243,15 @@ def offset_rows(vos_lo, vos_hi, gain=1e4, g=12.8, beta=0.7, injection=0.0):
     return rows
 
 
-def chopper_phases(t, period, share_a, gap, swing=3.0, edge=1e-9):
+def chopper_phases(t, period, share_a, gap, swing=3.0, edge=1e-9, share_po=None):
     """PH1 and PH2 on the times t: in each period A is high from gap to a and B from a + gap to
     the period's end (crossings of half the swing), with a set so that tA / (tA + tB) = share_a;
-    1 ns linear edges."""
+    PO high from the period's start for share_po of it (default share_a); 1 ns linear edges."""
     a = gap + share_a * (period - 2 * gap)
+    share_po = share_a if share_po is None else share_po
     ph = {}
-    for name, (up, down) in (("v(xdut.ph1)", (gap, a)), ("v(xdut.ph2)", (a + gap, period))):
+    for name, (up, down) in (("v(xdut.ph1)", (gap, a)), ("v(xdut.ph2)", (a + gap, period)),
+                             ("v(xdut.po)", (edge, share_po * period + edge))):
         corners, values = [0.0], [0.0]
         for k in range(int(round(t[-1] / period))):
             for x, rising in ((k * period + up, True), (k * period + down, False)):
@@ -262,24 +267,25 @@ def phase_times(period, shares, count=10, gap=25e-9, edge=1e-9):
     for k in range(count):
         for share in shares:
             a = gap + share * (period - 2 * gap)
-            for x in (gap, a, a + gap, period):
+            for x in (gap, a, a + gap, period, edge, share * period + edge):
                 t.update((k * period + x - edge / 2, k * period + x + edge / 2))
     return np.array(sorted(x for x in t if 0 <= x <= count * period))
 
 
-def write_offset_runs(folder, rows, period=10e-6, shares=None, gap=25e-9):
+def write_offset_runs(folder, rows, period=10e-6, shares=None, gap=25e-9, po_shares=None):
     """offset_runs.txt and one transient file a row: the held-phase point (the row's own G and
     beta, VN between VS and VFB) at t = 0, then the row's means held for 10 periods, and chopper
     phases whose phase-A share is CLK's low fraction, 1 - the row's duty (or shares[i]), with the
-    given gap."""
+    given gap, and PO high for the same share (or po_shares[i])."""
     lines = ["run duty lx"]
     shares = [1 - row["duty"] for row in rows] if shares is None else shares
-    t = phase_times(period, shares, gap=gap)
+    po_shares = shares if po_shares is None else po_shares
+    t = phase_times(period, list(shares) + list(po_shares), gap=gap)
     for number, row in enumerate(rows, 1):
         lines.append(f"{number} {row['duty']} 1u")
         vn0 = (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"])
         share = shares[number - 1]
-        columns = {"time": t, **chopper_phases(t, period, share, gap)}
+        columns = {"time": t, **chopper_phases(t, period, share, gap, share_po=po_shares[number - 1])}
         for key, name in offset.COLUMNS.items():
             columns[name] = np.full_like(t, row[key])
         columns["v(xdut.xamp.vn)"][0] = vn0
@@ -317,6 +323,35 @@ def test_offset_chop_duty_error_worst_either_order(tmp_path):
         assert result.returncode == 0, result.stderr
         assert figure(result.stdout, "chop_duty_error_pct") == pytest.approx(-0.2, abs=0.003)
         assert figure(result.stdout, "nonoverlap_ns") == pytest.approx(30.0, abs=0.2)
+
+
+def test_offset_output_chopper_duty_worst_either_order(tmp_path):
+    rows = offset_rows(10e-6, 10e-6)
+    # PO 0.12 % long in one run, the input phases 0.03 % short in another, in both orders
+    for po_errors, errors in (((0, 0.0012, 0, 0), (0, 0, -0.0003, 0)),
+                              ((0, 0, -0.0003, 0), (0, 0.0012, 0, 0))):
+        shares = [1 - row["duty"] + error for row, error in zip(rows, errors)]
+        po_shares = [1 - row["duty"] + error for row, error in zip(rows, po_errors)]
+        write_offset_runs(tmp_path, rows, shares=shares, po_shares=po_shares)
+        result = run_offset(tmp_path)
+        assert result.returncode == 0, result.stderr
+        worst_po, worst_in = max(po_errors, key=abs) * 100, max(errors, key=abs) * 100
+        assert figure(result.stdout, "output_duty_error_pct") == pytest.approx(worst_po, abs=0.003)
+        assert figure(result.stdout, "input_duty_error_pct") == pytest.approx(worst_in, abs=0.003)
+        assert figure(result.stdout, "chop_duty_error_pct") == pytest.approx(
+            max(worst_po, worst_in, key=abs), abs=0.003)
+
+
+def test_offset_refuses_a_run_whose_output_phase_is_stuck(tmp_path):
+    write_offset_runs(tmp_path, offset_rows(1e-6, 1e-6))
+    path = tmp_path / "offset_3.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(xdut.po)")
+    stuck = [lines[0]] + [" " + " ".join(f"{3.0: .8e}" if i == column else word
+                                         for i, word in enumerate(line.split())) for line in lines[1:]]
+    path.write_text("\n".join(stuck) + "\n")
+    result = run_offset(tmp_path)
+    assert result.returncode != 0 and "= " not in result.stdout
 
 
 def run_offset(folder):
@@ -424,7 +459,38 @@ def write_raw(path, pairs):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_noise(folder):
+CHOPAMP_CELLS = """* cells as simulated
+.subckt chopamp AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B PO POB
+XMP1 F1 G1 TAIL TAIL sg13_hv_pmos w=40u l=4u ng=4 m=1
+XMP2 F2 G2 TAIL TAIL sg13_hv_pmos w=40u l=4u ng=4 m=1
+XMN1 F1 IB VSS VSS sg13_hv_nmos w=4u l=24u ng=1 m=1
+XMN2 F2 IB VSS VSS sg13_hv_nmos w=4u l=24u ng=1 m=1
+XMNO VAMP IB VSS VSS sg13_hv_nmos w=12u l=24u ng=3 m=1
+XMNC1 D1 VCN S1 VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
+XMPM1 M1 D1 AVDD AVDD sg13_hv_pmos w=8u l=8u ng=1 m=1
+XMPM2 M2 D1 AVDD AVDD
++ sg13_hv_pmos w=8u l=8u ng=1 m=1
+.ends
+"""
+
+# The same amplifier as an extraction names it: new instance names, drain and source either way,
+# the pair in fingers, a shorted dummy.
+EXTRACTED_CELLS = """.subckt chopamp AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B PO POB
+X3 tail g1 f1 tail sg13_hv_pmos w=10u l=4u
+X4 f1 g1 tail tail sg13_hv_pmos w=10u l=4u
+X5 tail g2 f2 tail sg13_hv_pmos w=10u l=4u
+X6 f2 g2 tail tail sg13_hv_pmos w=10u l=4u
+X7 VSS IB f1 VSS sg13_hv_nmos w=4u l=24u
+X8 f2 IB VSS VSS sg13_hv_nmos w=4u l=24u
+X9 VSS VSS VSS VSS sg13_hv_nmos w=4u l=24u
+X10 AVDD d1 m1 AVDD sg13_hv_pmos w=8u l=8u
+X11 m2 d1 AVDD AVDD sg13_hv_pmos w=8u l=8u
+.ends chopamp
+"""
+
+
+def run_noise(folder, cells=CHOPAMP_CELLS):
+    (folder / "cells.spice").write_text(cells)
     return subprocess.run([sys.executable, str(BENCHES / "noise.py")], env={"SIGNOFF_DIR": str(folder)},
                           capture_output=True, text=True)
 
@@ -466,6 +532,11 @@ def test_noise_refuses_no_flicker_missing_device_and_garbled(tmp_path):
     write_raw(tmp_path / "noise_spectra.raw", missing)
     result = run_noise(tmp_path)
     assert result.returncode != 0 and "chopped devices" in result.stderr
+    write_raw(tmp_path / "noise_spectra.raw", pairs)
+    result = run_noise(tmp_path, cells=CHOPAMP_CELLS.replace("XMPM2 M2", "XMPM2 M1"))
+    assert result.returncode != 0 and "mirror" in result.stderr
+    result = run_noise(tmp_path, cells="* no amplifier here\n")
+    assert result.returncode != 0 and "vn_uvrms" not in result.stdout
     (tmp_path / "noise_spectra.raw").write_text("Title: test\nNo. Variables: 2\nVariables:\n")
     result = run_noise(tmp_path)
     assert result.returncode != 0 and "vn_uvrms" not in result.stdout
@@ -485,9 +556,15 @@ def test_noise_devices_and_blocks():
                                                                    "n.xdut.xbg.xr1.nr1"])
     assert noise.block_of("n.xdut.xbg.xm1.nsg13_hv_pmos") == "bgr"
     assert noise.block_of("n.xdut.xflt.xr1.nr1") == "rcfilt"
-    assert noise.is_chopped("n.xdut.xamp.xmpm1.nsg13_hv_pmos")
-    assert not noise.is_chopped("n.xdut.xbg.xmp1.nsg13_hv_pmos")
-    assert not noise.is_chopped("n.xdut.xamp.xmpc1.nsg13_hv_pmos")
+    chopped = noise.chopped_instances(CHOPAMP_CELLS)
+    assert chopped == {"xmp1", "xmp2", "xmn1", "xmn2", "xmpm1", "xmpm2"}
+    assert noise.is_chopped("n.xdut.xamp.xmpm1.nsg13_hv_pmos", chopped)
+    assert not noise.is_chopped("n.xdut.xbg.xmp1.nsg13_hv_pmos", chopped)
+    assert not noise.is_chopped("n.xdut.xamp.xmnc1.nsg13_hv_nmos", chopped)
+
+
+def test_noise_finds_the_chopped_devices_of_an_extraction():
+    assert noise.chopped_instances(EXTRACTED_CELLS) == {"x3", "x4", "x5", "x6", "x7", "x8", "x10", "x11"}
 
 
 # ---- psrr ----
