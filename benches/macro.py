@@ -34,10 +34,12 @@ def figures(data):
     t, vout, ready, pd = data["time"], data["v(vout)"], data["v(ready)"], data["v(pd)"]
     vr, vrok, iavdd = data["v(xdut.vr)"], data["v(xdut.xchain.vrok)"], data["i(vavdd)"]
     avdd = data["v(avdd)"]
-    logic_high = pd[0]
+    logic_high = pd.max()
     if logic_high < 0.5:
-        raise measure.MeasureError("PD does not start high: no power-down to wake from")
-    t_pd = measure.first_crossing(t, pd, 0.5 * logic_high, rising=False)
+        raise measure.MeasureError("PD is never high: no power-down to wake from")
+    # PD rises with DVDD when the run powers up, or is high from the start.
+    high_from = t[0] if pd[0] >= 0.5 * logic_high else measure.first_crossing(t, pd, 0.5 * logic_high, rising=True)
+    t_pd = measure.first_crossing(t, pd, 0.5 * logic_high, rising=False, start=high_from)
     try:
         t_ready = measure.first_crossing(t, ready, 0.5 * logic_high, rising=True, start=t_pd)
     except measure.MeasureError:

@@ -14,8 +14,11 @@
 .include chop_grid.inc
 .param vdd=3.0 dvdd=1.2
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* AVDD and DVDD rise from 0 in 5 us with PD high, the power-up the datasheet asks for: with the 80
+* unit HBTs the powered-down operating point at -20 C converges or not by chance (design notes,
+* integration 23), the all-zero one always.
+vavdd avdd 0 pwl(0 0 5u {vdd})
+vdvdd dvdd 0 pwl(0 0 5u {dvdd})
 * PD from the patch: high, then low at 20 us.
 vpd pd_s 0 pwl(0 {dvdd} 20u {dvdd} 20.002u 0)
 xdpd pd pd_s dvdd 0 sg13g2_buf_2

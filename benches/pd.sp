@@ -1,7 +1,7 @@
 * pd: analog supply current in power-down, from a transient, in the ways power-down is entered
 *
 * The whole macro with its sequencer through one run of 3.1 ms:
-*   0       AVDD ramps 0 -> vdd in 100 us with DVDD absent           window W1  0.40-0.60 ms
+*   0       AVDD ramps 0 -> vdd in 5 us with DVDD absent             window W1  0.40-0.60 ms
 *   0.65 ms DVDD comes up, PD held high (as the datasheet requires)   window W2  0.95-1.15 ms
 *   1.2 ms  PD falls: a reading; READY rises near 1.8 ms
 *   2.0 ms  DVDD falls during the reading (design review F8)        window W3  2.30-2.50 ms
@@ -17,7 +17,9 @@
 .include chop_grid.inc
 .param vdd=3.0 dvdd=1.2
 
-vavdd avdd 0 pwl(0 0 100u {vdd})
+* A 100 us ramp stopped at slow with 'timestep too small' as AVDD passed 1.0 V (design notes,
+* integration 23); the startup bench holds the core's start over a 100 us ramp.
+vavdd avdd 0 pwl(0 0 5u {vdd})
 vdvdd dvdd 0 pwl(0 0 0.65m 0 0.66m {dvdd} 2.0m {dvdd} 2.001m 0 2.6m 0 2.61m {dvdd})
 vpd pd_s 0 pwl(0 {dvdd} 1.2m {dvdd} 1.2001m 0 2.55m 0 2.5501m {dvdd})
 edvp dvdd_p 0 dvdd 0 1

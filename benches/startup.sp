@@ -1,7 +1,8 @@
 * startup: the bandgap core's start, in the two ways the macro powers up
 *
 * dapple_chain, run twice in one deck:
-*  (a) AVDD up, the bias enable rising at 20 us (PD falling, as the sequencer releases it);
+*  (a) AVDD up (from 0 in 5 us), the bias enable rising at 20 us (PD falling, as the sequencer
+*      releases it);
 *  (b) AVDD ramping 0 -> vdd in 100 us with the enable already high (DVDD up).
 * The controls come at DVDD level through the stdcell buffers that drive the shifters; the filter
 * precharges (pre high) and the choppers are held, as during the sequence's first 300 us.
@@ -14,8 +15,10 @@
 vdvdd dvdd 0 {dvdd}
 vchop chop_s 0 0
 xbchop chop_d chop_s dvdd 0 sg13g2_buf_1
-* (a) ramp=0: AVDD up, enable at 20 us; (b) ramp=1: AVDD from 0 over 100 us, enable high.
-vavdd avdd 0 pwl(0 {vdd*(1-ramp)} 100u {vdd})
+* (a) ramp=0: AVDD up in 5 us, enable at 20 us; (b) ramp=1: AVDD from 0 over 100 us, enable high.
+* Both start from AVDD at 0 V: with the 80 unit HBTs the powered-down operating point at -20 C
+* converges or not by chance (design notes, integration 23), the all-zero one always.
+vavdd avdd 0 pwl(0 0 {5u + 95u*ramp} {vdd})
 ven en_s 0 pwl(0 {dvdd*ramp} 20u {dvdd*ramp} 20.002u {dvdd})
 xben bias_d en_s dvdd 0 sg13g2_buf_1
 xdut avdd dvdd 0 bias_d chop_d bias_d bias_d vrok_d vout vr vr vamp vamp dapple_chain

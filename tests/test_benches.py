@@ -67,6 +67,23 @@ def test_macro_known_wake_and_current():
     assert found["e_ready_nj"] == pytest.approx(3.0 * 25e-6 * 600e-6 * 1e9, rel=2e-3)
 
 
+def test_macro_powered_up_from_zero_gives_the_same_figures():
+    run = macro_run()
+    t = run["time"]
+    run["v(pd)"] = np.where(t < 5e-6, 1.2 * t / 5e-6, run["v(pd)"])
+    run["v(avdd)"] = np.where(t < 5e-6, 3.0 * t / 5e-6, 3.0)
+    ramped, held = macro.figures(run), macro.figures(macro_run())
+    assert ramped["t_wake_us"] == pytest.approx(held["t_wake_us"], rel=1e-6)
+    assert ramped["t_ready_us"] == pytest.approx(held["t_ready_us"], rel=1e-6)
+
+
+def test_macro_refuses_pd_never_high():
+    run = macro_run()
+    run["v(pd)"] = np.zeros_like(run["time"])
+    with pytest.raises(measure.MeasureError, match="never high"):
+        macro.figures(run)
+
+
 def test_macro_slower_settling_is_later():
     slow = macro.figures(macro_run(tau=120e-6))["t_wake_us"]
     fast = macro.figures(macro_run(tau=60e-6))["t_wake_us"]

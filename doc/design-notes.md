@@ -32,6 +32,35 @@ recorded attempts is listed at the end with its attempts.
 VR is flat at 1.0237 V at tt (0.44 mV over −20…85 °C), not the 1.04 V the architecture estimated: that
 is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the tt sweep).
 
+13. **Single npn13G2 devices set the spread** (design review G1: each instance has a 10 % area
+    spread). Q1, Q2 and QS are now 8, 64 and 8 unit instances at the same branch currents, so
+    each unit runs at I/8 and VS falls about 54 mV. The first unit cut with the old R/R1, G and
+    β put VOUT at 2.27 V at 25 °C and clipped above 45 °C. Fix: R/R1 from a sweep (8.0 rose
+    11 mV over the range, 6.37 fell 17 mV, 7.15 is flat: R and RS five units, R1 4 × 89 µm),
+    then β = 29/44 and G = Rc/Rd = 75/6. G and Rd were chosen together, because Rd's current
+    (VP − VS)/Rd flattens VS: 64/5 gave 16.12 mV/°C at tt and one mismatch sample at 16.91.
+    With 75/6, 15.963 mV/°C at tt, 15.933 at slow and 15.954 at fast, VR 1.0231 V at tt (signoff
+    sim of transfer and bg_loop, 2026-12-25 23:10, schematic).
+14. **`transfer` at slow started unstarted** (integration 10). Fix: a loop of plain operating
+    points, one a temperature (`option temp`, noopiter kept), 5 °C steps and 1 °C over 25–45 °C,
+    phase A then B; the post script refuses any point with VR outside 0.90–1.20 V or VROK low.
+    Every point at the three corners is started.
+15. **VR rises 0.9 mV above its trend at fast, 85 °C**, so `dev_full_c` (a stretch row) reads
+    1.04 °C there. Cause, from a scratch copy: with the unit HBTs NA is 54 mV lower, and M2 keeps
+    only 0.135 V across it at fast 85 °C, near triode; the first stage's gain falls and the
+    input error grows from 57 to 175 µV. M6 at 16 µm removed the bump but out-sinks M7 with equal
+    inputs, which undoes note 11's start property; not applied, open.
+16. **Two of 20 mismatch samples find no operating point at one temperature** (sample 6 at
+    55 °C in phase A, sample 16 at 25 °C in phase B; at 55.5 °C sample 6 converges). Every step
+    fails, the transient fallback too, and more gmin or source steps do not help; gmin 1e-10
+    converges but moves VR by 0.9 mV. With G = 64/5 all 20 converged. Open: the rows
+    `slope_mismatch` and `linearity_mismatch` stand in `signoff/pending`.
+17. **The power-down operating points converge only through the transient fallback.** With EN
+    low, ND in the start-up cell floats at 0.97 V (between MD, gate VR = 0, and MDL, gate
+    EN = 0) and NO1 at 1.05 V; in bgr_core TL, D1 and X sit near 0.18 V held by subthreshold
+    current. Tying ND to VSS, NO1 to AVDD, or both, in a scratch copy did not make the slow
+    −20 °C power-down point converge, so neither is the cause; nothing was changed. Open.
+
 ## ls_up, ls_dn, chop_clk
 
 1. **ls_up's sense pull-up as a stack of long PMOS** (4 × 0.3/50) stopped ngspice with
@@ -67,6 +96,47 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    smaller than with the real chop_clk. Fix: every chopamp bench drives CK through ls_up and
    chop_clk (review finding F11).
 
+8. **The cascodes' ΔVth reached the output** through the output and mirror choppers, which were
+   on through the input chopper's whole 62 ns gap (design review G4: 2 mV on one NMOS cascode
+   gate moved the chopped offset 28 µV). Fix: chop_clk drives PO and POB (CK and CKB through two
+   inverters each) which cross about 0.46 ns after CK with sub-ns edges; the output and mirror
+   choppers run on them, apart from the input chopper's gap. The same 2 mV step now moves it
+   −2.0 µV (NMOS cascode) and +0.4 µV (PMOS), so the cascodes were not resized. The input
+   switches are NMOS, 0.6/0.45 µm, with half-width dummies (0.3 µm, the kit's minimum) on the
+   complementary phase in place of the idle PMOS halves. At tt the 20 samples lie within
+   −11.4…+8.4 µV, mean ± 3σ −17.4…+15.6 µV (σ 20.8 µV before); injection −3.6…+3.8 µV;
+   phase margin 85.2° and 85.6° (signoff sim of offset and amp_loop, 2026-12-25 23:40,
+   schematic amplifier).
+9. **At slow the residual follows the input pair's own offset more**: 2 mV on MP1's gate moves
+   it 10.4 µV at tt and 27.2 µV at slow (36 µV on one slow sample); the second stage, an output
+   switch and a mirror switch move it by 0.3 µV or less. 13 slow samples give mean ± 3σ of
+   −52.4…+42.0 µV; the CI's mismatch rows run at tt only. At −20 °C the large output level puts
+   VAMP at 0.36 V where MNO nears triode, and the two-level intercept doubles the figure
+   (−35.2 µV against −15 to −18 µV at the operating level on one sample). Tried in scratch and
+   not kept: higher VCN and lower VCP (one slow sample 4 µV better, one tt sample 3 µV worse),
+   PO/POB delayed 28 ns into the gap (no gain). Open; not part of a CI row.
+
+## chopamp layout
+
+1. **112.8 µV of residual offset on the first extraction** (0.19 µV on the schematic), from
+   clock lines beside the input and chopped nodes. Found by removing groups of extracted
+   capacitors in single transients: without the clock-to-signal capacitors −0.65 µV, and POB to
+   VN alone is worth about 18 µV. Fix: a VSS shield between every two routing tracks and spines,
+   every track across the whole channel (about 25 µV left).
+2. **About 20 µV left**, from connection stubs of unequal length beside the clock stubs. Fix:
+   every stub runs to the channel's last track; `amp_offset` 3.19 µV at tt, 1.76 µV at slow and
+   −4.34 µV at fast on the extracted layout (signoff run of chopamp.toml, 2026-12-25 23:50).
+   The whole chain's `offset` bench reads 18.5 µV at tt with the extracted amplifier and
+   0.29 µV with the schematic one; the bench alone stands in for chop_clk's gap gates with
+   sources, and 1 ns of PO against POB moves the figure about 14.5 µV, so its timing is the
+   likely difference. Open.
+3. **Magic writes rhigh without EXTBlock and nSD**, and its pSD left parts bare, so nothing was
+   extracted as rhigh. Fix: `layout/rhigh_layers.py` adds the three layers over each resistor.
+4. **TGO.f (0.84 µm) around 0.3 µm tap rings** and Magic's NW.e1 on the HV N-taps. Fix: 0.4 µm
+   rings, 0.8 µm well margin.
+5. **A bench with a cell that has no layout fails in chopamp.toml**, so `amp_offset` builds
+   chop_clk's drivers and rcfilt from kit devices at their sizes, with sources for the gap gates.
+
 ## Integration (top level and benches)
 
 1. **The operating point failed at −20 °C** (NaN in the npn13G2): the VBIC self-heating node
@@ -89,7 +159,8 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    temperature.
 7. **The start-up bench with two instances** (PD falling, AVDD ramping) interfered through the
    shared supply. Fix: one instance, two transients selected by `alterparam`.
-8. **Transients stop with 'timestep too small' at the core's npn13G2 (Q1, or QS)**, still open.
+8. **Transients stop with 'timestep too small' at the core's npn13G2 (Q1, or QS)**; cured by
+   note 18.
    It strikes about 50 ns after a chopper clock edge in `offset` and `macro` (the second,
    non-overlapped phase switching), when DVDD rises in `pd`, and while the core starts in
    `startup`; the waveforms just before show Q1 quiet (its node steady to 1 µV), so the
@@ -113,7 +184,7 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    Raising it (`xtrtol`) gained at most 1.3 times and made the npn stalls of note 8 more
    frequent; it is not used. The bench's CLK gating cells were replaced by a pulse source with a
    fixed number of periods and a series hold source (one fewer gate pair). See note 13.
-10. **`transfer` finds no operating point at the slow corner**, still open: at 25 °C and at
+10. **`transfer` finds no operating point at the slow corner**; cured by bgr_core note 14: at 25 °C and at
     85 °C gmin stepping, source stepping and the transient operating point all fail ('timestep
     too small'); at the slow corner's own −20 °C the operating point converges, but a DC sweep
     started there settles its first point in a wrong state (VOUT 0.03 V) and is right from
@@ -173,3 +244,56 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     with 62.1 and 50.7 ns of non-overlap, against ±0.1 % and 20 ns (rows `chop_clk_duty`,
     `chop_clk_nonoverlap`; a test with the phases swapped and one with the worse run in either
     order).
+18. **The npn13G2 stall of note 8 is a step that grows across chop_clk's delayed phase edge**
+    (traced in an instrumented ngspice: after a CLK edge the step reaches about 34 ns, Newton
+    runs away in the core and the PSP model loads NaN). Fix: `benches/chop_grid.inc`, a
+    bench-only set of pulse sources, each driving only a resistor, whose corners put a
+    breakpoint 5 to 35 ns (5 ns apart) and 45 to 115 ns (10 ns apart) after every CLK edge, in
+    `offset`, `macro`, `pd` and `amp_offset`. The slow `offset` run and every mismatch sample
+    then complete at unchanged cost. The default relative tolerance (1e-3) on `macro` alone was
+    tried with the grid in place, to halve the run time: it stopped at 210.05 µs with the same
+    message (signoff sim of macro at tt, −20 °C, 2026-12-25 22:08), so 1e-4 stays.
+19. **READY waited until about 780 µs** while the worst settling seen was 322 µs (design review
+    G5). READY now comes 42 cycles after chopping starts (N_READY 52, N_CHOP 10): the
+    architecture's bound for the worst part at the slowest filter, τ_slow · ln(2.1 · (1 + G) ·
+    4σ(Vos) / 0.8 mV), is about 32 cycles, times a margin of 1.3. With the first cut's core
+    READY came at 575 µs (25 and 85 °C) and 605 µs (−20 °C) at tt (signoff sim of macro,
+    2026-12-25 22:06). `make ready-bound` runs the whole macro's mismatch samples at slow,
+    −20 °C, outside CI.
+20. **Each whole-macro run chopped 1.4 ms.** The `macro` window now stops CLK at 0.8 ms (the
+    final value is the mean of 0.7–0.8 ms, ten whole periods after READY) and holds each phase
+    for 250 µs; a run at tt, −20 °C took 6.0 minutes on one core against 10.3 before, with the
+    same figures (t_wake 131.75 µs, ready error 0.02 µV; signoff sim of 2026-12-25 22:15). Most
+    of the rest is the chopping edges: about 250 time points from 1 to 5 ns after each CLK edge
+    and 130 at chop_clk's delayed phase 55 ns later. `pd` now lasts 3.1 ms, with CLK only for the
+    reading (80 periods), since its power-down windows need no clock and a running CLK would add
+    its pin's switching current to the DVDD leakage figure; its windows open 300 µs after each
+    event.
+21. **The noise estimate counted the chopped devices' flicker noise** (design review G3). The
+    `noise` bench now prints the stated estimate: the input pair, folding sinks and load mirror
+    count with their white density times π²/8, every other device as .noise gives it; and
+    beside it the held-phase total and the single-reading noise over 10 Hz–100 kHz. At tt on
+    the first cut: 95.9 µV estimate, 152.9 µV held, 324.5 µV for a reading (signoff sim of
+    noise, 2026-12-25 21:47). The extracted amplifier names its devices anew (X3, X7 …), so the
+    script finds the chopped devices in the simulated netlist by their connections.
+22. **VOUT's recovery from the ADC's sampling kick had no contract** (design review G6). The
+    `adc_sample` bench connects a 2 pF capacitor reset to 0 V, then to AVDD, through a CMOS
+    switch, choppers held (the kick returns through the filter's first resistor, a hundred times
+    slower than the amplifier's loop). On the first cut: 271, 426 and 167 µs at tt, slow and
+    fast, the AVDD kick the longer; leakage of 100 pA moves VOUT by 0.75, 1.05 and 0.48 mV
+    (signoff sim of adc_sample, 2026-12-25 21:51). The slow AVDD case is longest because at
+    −20 °C VOUT is lowest (0.49 V), so the kick is largest (0.95 V against 0.21 V from 0 V), and
+    the time grows with its logarithm. README states 450 µs on VOUT's pin, and the row
+    `adc_track` holds the bench to it.
+23. **Powered-down operating points failed with the unit HBTs and the extracted amplifier**: in
+    the first whole run with both (clean-clone CI run of 2026-12-26 00:00), `macro` at tt
+    −20 °C and on sample 5, and `startup` case (a) at tt −20 °C, found no operating point with
+    the macro powered down (every gmin and source step failed, then the transient fallback,
+    naming Q1_1); `pd` at slow stopped at 33.8 µs, as its 100 µs AVDD ramp passed 1.0 V. The
+    same startup point converged with the schematic amplifier, and with one Rc and one Rd unit
+    shorted in the extracted netlist: which powered-down point converges is a matter of chance
+    here, not of one floating node (bgr_core note 17). Fix in the benches: every run that starts
+    powered down starts from AVDD and DVDD at 0 V, whose operating point is the all-zero one,
+    and powers up in 5 µs with PD (or the enable) low, the power-up the datasheet asks for:
+    `macro` (and `tracking`, which runs it), `startup` case (a) and `pd`. startup at tt and
+    slow and pd at slow then ran clean (signoff sim of 2026-12-26 00:50, extracted amplifier).
