@@ -13,7 +13,7 @@ import measure
 WINDOWS = {"ramp_dvdd_absent": (0.40e-3, 0.60e-3), "pd_dvdd_up": (0.95e-3, 1.15e-3),
            "reading_dvdd_absent": (2.30e-3, 2.50e-3), "pd_dvdd_back": (2.90e-3, 3.10e-3)}
 DVDD_UP = ("pd_dvdd_up", "pd_dvdd_back")
-READING = (1.2e-3, 2.0e-3)
+READING = (1.2e-3, 1.9975e-3)
 
 
 def figures(data):

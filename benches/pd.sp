@@ -5,6 +5,8 @@
 *   0.65 ms DVDD comes up, PD held high (as the datasheet requires)   window W2  0.95-1.15 ms
 *   1.2 ms  PD falls: a reading; READY rises near 1.8 ms
 *   2.0 ms  DVDD falls during the reading (design review F8)        window W3  2.30-2.50 ms
+*           (at 1.9975 ms, half a CLK phase from any edge: falling on CLK's last edge, it
+*           stopped with 'timestep too small' at fast, design notes integration 24)
 *   2.6 ms  DVDD returns with PD high                                 window W4  2.90-3.10 ms
 * Each window opens 300 us after its event, so a current still decaying counts against the limit.
 * PD and CLK come from the patch's stdcell drivers, which fall with DVDD: their supply dvdd_p
@@ -20,7 +22,7 @@
 * A 100 us ramp stopped at slow with 'timestep too small' as AVDD passed 1.0 V (design notes,
 * integration 23); the startup bench holds the core's start over a 100 us ramp.
 vavdd avdd 0 pwl(0 0 5u {vdd})
-vdvdd dvdd 0 pwl(0 0 0.65m 0 0.66m {dvdd} 2.0m {dvdd} 2.001m 0 2.6m 0 2.61m {dvdd})
+vdvdd dvdd 0 pwl(0 0 0.65m 0 0.66m {dvdd} 1.9975m {dvdd} 1.9985m 0 2.6m 0 2.61m {dvdd})
 vpd pd_s 0 pwl(0 {dvdd} 1.2m {dvdd} 1.2001m 0 2.55m 0 2.5501m {dvdd})
 edvp dvdd_p 0 dvdd 0 1
 xdpd pd pd_s dvdd_p 0 sg13g2_buf_2

@@ -220,9 +220,9 @@ def pd_run(levels=(5e-9, 20e-9, 8e-9, 12e-9), ready_at=1.8e-3):
     iavdd = np.full_like(t, -30e-6)
     for (start, stop), level in zip(windows, levels):
         iavdd[(t >= start - 0.05e-3) & (t <= stop + 0.02e-3)] = -level
-    dvdd = np.where(((t > 0.65e-3) & (t < 2.0e-3)) | (t > 2.6e-3), 1.2, 0.0)
+    dvdd = np.where(((t > 0.65e-3) & (t < 1.9975e-3)) | (t > 2.6e-3), 1.2, 0.0)
     return {"time": t, "i(vavdd)": iavdd, "i(vdvdd)": np.full_like(t, -3e-9),
-            "v(ready)": np.where((t > ready_at) & (t < 2.0e-3), 1.2, 0.0), "v(dvdd)": dvdd}
+            "v(ready)": np.where((t > ready_at) & (t < 1.9975e-3), 1.2, 0.0), "v(dvdd)": dvdd}
 
 
 def test_pd_worst_window_either_order():

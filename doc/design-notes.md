@@ -297,3 +297,8 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     and powers up in 5 µs with PD (or the enable) low, the power-up the datasheet asks for:
     `macro` (and `tracking`, which runs it), `startup` case (a) and `pd`. startup at tt and
     slow and pd at slow then ran clean (signoff sim of 2026-12-26 00:50, extracted amplifier).
+24. **`pd` at fast stopped at 2.00077 ms** with 'timestep too small' at ls_up's node AB (clean-clone
+    CI run of 2026-12-26 00:00): DVDD began to fall at 2.000 ms, on CLK's last falling edge, so
+    the shifters' supply collapsed while the clock path switched. Fix: DVDD falls at
+    1.9975 ms, half a CLK phase from any edge; the case is the same (DVDD lost during a
+    reading, after READY).
