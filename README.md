@@ -7,8 +7,9 @@ patch's ADC (2 pF). The macro is powered down between readings, woken once a sec
 settled within 1 ms; a SystemVerilog sequencer on the patch's 1.2 V domain runs the wake-up and
 raises READY.
 
-This release is the first cut: every block at transistor level from xschem schematics, working
-at typical. Corners are run and judged; what still misses stands in `signoff/pending`.
+Every block is at transistor level from xschem schematics, and the chopper amplifier is also
+drawn (Magic Tcl) and simulated from its extracted layout in every bench. The three corners and
+the fixed-seed mismatch runs are judged; what still misses stands in `signoff/pending`.
 
 ## Pins
 
@@ -19,8 +20,8 @@ at typical. Corners are run and judged; what still misses stands in `signoff/pen
 | VSS | ground of both | power | 0 V |
 | PD | DVDD | input | CMOS 1.2 V; high = power-down, clears the sequencer at once. Hold PD high while DVDD ramps (there is no power-on reset) |
 | CLK | DVDD | input | CMOS 1.2 V, 100 kHz, duty 50 % ± 0.05 % (the chopper passes CLK's duty on, and (2D − 1) times the amplifier's offset reaches the output); must run from PD falling until the ADC has sampled VOUT: without CLK the macro stays powered down, and if CLK stops after READY the chopping stops and the reading drifts |
-| READY | DVDD | output | CMOS 1.2 V; high once VOUT has settled and the bandgap is started; falls at once when PD rises or the bandgap leaves its started window |
-| VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C; drives the ADC's 2 pF sampling input; pulled to VSS in power-down |
+| READY | DVDD | output | CMOS 1.2 V; high once VOUT has settled and the bandgap is started, 42 CLK cycles after chopping starts (about 575 µs after PD falls); falls at once when PD rises or the bandgap leaves its started window |
+| VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C; pulled to VSS in power-down. Drives a 2 pF sampling ADC: after its sampling capacitor is connected (from 0 V or from AVDD) VOUT needs a track time of 450 µs to return within 0.8 mV; 100 pA of ADC input leakage moves VOUT by up to 1.05 mV (slow corner) |
 
 ## Block diagram
 
@@ -38,44 +39,51 @@ One leaf cell a file: `cells/*.sch` (xschem; netlisted into `build/` by `make`),
 
 | cell | what it is |
 |---|---|
-| `bgr_core` | npn13G2 1:8 Kuijk core, rhigh R/R1, two-stage Miller amplifier with a large PMOS pair; the sense junction QS fed through RS; the β divider VR→VP; IB for the amplifier |
+| `bgr_core` | npn13G2 Kuijk core of 8 and 64 unit devices (1:8), rhigh R/R1, two-stage Miller amplifier with a large PMOS pair; the sense junction QS of 8 units fed through RS; the β divider VR→VP; IB for the amplifier |
 | `startup` | pulls SU while EN is high and VR is low; VROK while VR is in its started window |
-| `chopamp` | chopped folded cascode (input, folding-node and load-mirror choppers) and a class-A Miller output stage; Rd and Rc as matched rhigh units |
+| `chopamp` | chopped folded cascode (input, folding-node and load-mirror choppers) and a class-A Miller output stage; Rd and Rc as matched rhigh units (G = 75/6). Drawn by `layout/chopamp.tcl`: common-centroid input pair, interdigitated Rc/Rd, guard rings ([layout](doc/chopamp_layout.png)) |
 | `rcfilt` | two impedance-scaled rhigh/cap_cmim sections; PRE shorts the resistors; EN low opens the path and grounds VOUT |
-| `chop_clk` | symmetric non-overlapping two-phase drivers; CK stopped low holds phase A |
+| `chop_clk` | symmetric non-overlapping two-phase drivers for the input chopper, and PO/POB crossing at the CK edge for the output and mirror choppers; CK stopped low holds phase A |
 | `ls_up`, `ls_dn` | DVDD→AVDD shifter with an AVDD-side DVDD-present sense; AVDD→DVDD for VROK |
 
 ## Results
 
-Typical corner (tt, 3.0 V; 25 °C unless the row says), on the schematic (transistors from the
-xschem cells, estimated wire loads), every figure from the whole `signoff run
-signoff/dapple_therm.toml` in the CI run (`.ci/run`) of 2026-12-25 16:35 on a clean clone. No
-figure here comes from the model or from an extracted layout: neither exists yet. The slow and
-fast corners' figures and every row not met stand in `signoff/pending`.
+Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
+run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 01:05 on a clean clone (about
+50 minutes). The chopper amplifier is simulated from its extracted layout (Magic, capacitance
+only), the other blocks from their schematics with estimated wire loads; signoff labels such rows
+"on the schematic". No figure comes from a model: none exists yet. The slow and fast corners'
+figures are in `build/signoff/*/spec/table.md` after a run, and every row not met stands in
+`signoff/pending`.
 
 | row | figure | limit | at tt |
 |---|---|---|---|
-| slope | best-line slope, 25–45 °C | 15.2–16.8 mV/°C | 16.045 mV/°C |
-| linearity | deviation from the best line, 25–45 °C | ≤ 0.1 °C | 0.0195 °C |
-| error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | +0.28 °C (1.2045 V) |
-| linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.633 °C |
-| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 % | ±50 µV | 0.006 µV |
-| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (phase A against CLK low), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 62.1 ns |
-| noise | VOUT noise, 0.1–10 Hz (from .noise, held phase) | ≤ 160 µV rms | 152.9 µV rms |
-| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 131.7 µs at −20 °C, 90.7 µs at 85 °C |
-| function | VOUT at READY against final (READY 755 µs after PD at 85 °C, 785 µs at −20 °C) | ≤ 0.8 mV | 0.000006 mV at −20 °C, 0.000002 mV at 85 °C |
-| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 16.044 mV/°C |
-| active_current | AVDD current while reading | ≤ 40 µA | 18.2 µA |
-| pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.23 nA |
-| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 87.3 µs at −20 °C, 78.3 µs at 85 °C |
-| bandgap_stability | core loop phase margin | ≥ 60° | 67.4° at −20 °C, 66.9° at 85 °C |
-| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 85.7° at −20 °C, 86.1° at 85 °C |
-| supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 23.6 dB |
-| pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 1.5 nA |
-| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −38.4 to +30.2 µV in 14 samples; 6 give no value (solver stall, `signoff/pending`) |
-| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 161.4 to 322.1 µs; at most 0.0073 mV |
-| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −38.9 to +37.3 °C: untrimmed, far outside |
+| slope | best-line slope, 25–45 °C | 15.2–16.8 mV/°C | 15.963 mV/°C (15.933 slow, 15.953 fast) |
+| linearity | deviation from the best line, 25–45 °C | ≤ 0.1 °C | 0.020 °C |
+| error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | −0.31 °C |
+| linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.59 °C (1.04 fast) |
+| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 18.5 µV |
+| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 3.2 µV (1.8 slow, −4.3 fast) |
+| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (both chopper phase pairs), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 61.8 ns |
+| noise | VOUT noise estimate, 0.1–10 Hz (chopped devices' white density × π²/8) | ≤ 160 µV rms | 87.3 µV rms (held-phase total 135.0; a single reading, 10 Hz–100 kHz, 299.6) |
+| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 84.4 µs at −20 °C, 78.2 µs at 85 °C |
+| function | VOUT at READY against final (READY 575 µs after PD at −20 °C, 565 µs at 85 °C) | ≤ 0.8 mV | 0.00007 mV, 0.00004 mV |
+| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.965 mV/°C |
+| active_current | AVDD current while reading | ≤ 40 µA | 18.0 µA; 10.3 nC and 30.8 nJ from PD to READY |
+| pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.25 nA (2.2 nA fast) |
+| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 86.7 µs at −20 °C, 78.7 µs at 85 °C |
+| bandgap_stability | core loop phase margin | ≥ 60° | 69.2° at −20 °C, 68.7° at 85 °C |
+| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 84.3° at −20 °C, 84.8° at 85 °C |
+| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD | ≤ 450 µs | 271 µs (426 slow) |
+| supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 24.7 dB: missed |
+| pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 0.68 nA (45.7 fast) |
+| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −7.6 to +41.9 µV |
+| offset_3sigma | the same samples, mean ± 3σ | ±50 µV | −28.3 to +54.9 µV: missed (`signoff/pending`) |
+| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.61 to 16.47 mV/°C; at most 0.021 °C |
+| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 196.8 to 316.0 µs; at most 0.0069 mV |
+| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −10.9 to +11.4 °C: untrimmed, missed |
 | sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 |
+| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (55,362 µm²) |
 
 ## Use
 
@@ -84,12 +92,15 @@ fast corners' figures and every row not met stand in `signoff/pending`.
     make test       # what CI runs: build, signoff on each configuration, the project's own tests
 
 `make sim BENCH=offset CORNER=slow` runs one bench at one corner; `make seq` the sequencer's
-bench alone. `.ci/run` installs what the project uses and runs `make test`.
+bench alone; `make layout` draws, finishes and rule-checks the chopamp GDS; `make layout-png`
+draws its picture. Two longer records run outside CI: `make crossings` (each block's shortest
+bench at the corners in between) and `make ready-bound` (the whole macro's mismatch samples at
+slow, −20 °C). `.ci/run` installs what the project uses and runs `make test`.
 
 ## Tools the project needs
 
-ngspice 45 (with d_cosim and its Icarus bridge), xschem, Icarus Verilog 13, Python 3 with numpy
-and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command
+ngspice 45 (with d_cosim and its Icarus bridge), xschem, Magic, Icarus Verilog 13, Python 3 with
+numpy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command
 (`signoff help`). `signoff run` prints the verdict on its last line, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -97,3 +108,4 @@ signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 - `doc/design-notes.md`: each design failure met, with its cause and fix.
 - `doc/design_review.rst`: the review findings and cases, and the test or run that shows each handled.
+- `doc/chopamp_layout.png`: the drawn chopper amplifier, made by `layout/plot.py`.

@@ -302,3 +302,10 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     the shifters' supply collapsed while the clock path switched. Fix: DVDD falls at
     1.9975 ms, half a CLK phase from any edge; the case is the same (DVDD lost during a
     reading, after READY).
+25. **CI takes 52 minutes** (clean-clone CI run of 2026-12-26 01:05; 43 before this issue), against
+    the 30 it should, though each whole-macro run is shorter (note 20): the 8:64:8 core adds
+    about a fifth to every whole-chain run, the extracted chopamp more nodes, and the rows now
+    run 22 whole-macro transients, 26 offset runs and 23 transfer runs. Attempts, each recorded
+    above: shorter whole-macro windows after the earlier READY (kept), the default relative
+    tolerance (stalled with and without the breakpoint grid), xtrtol and KLU (note 13). Open in
+    `signoff/pending` as `ci_time`.
