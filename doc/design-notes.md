@@ -53,8 +53,9 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
 16. **Two of 20 mismatch samples find no operating point at one temperature** (sample 6 at
     55 °C in phase A, sample 16 at 25 °C in phase B; at 55.5 °C sample 6 converges). Every step
     fails, the transient fallback too, and more gmin or source steps do not help; gmin 1e-10
-    converges but moves VR by 0.9 mV. With G = 64/5 all 20 converged. Open: the rows
-    `slope_mismatch` and `linearity_mismatch` stand in `signoff/pending`.
+    converges but moves VR by 0.9 mV. With G = 64/5 all 20 converged, and so did all 20 with
+    the extracted amplifier in the CI runs of 2026-12-26 00:00 and 01:05 (slope 15.61–16.47
+    mV/°C): which sample fails follows the netlist, not the circuit. Not mended at its root.
 17. **The power-down operating points converge only through the transient fallback.** With EN
     low, ND in the start-up cell floats at 0.97 V (between MD, gate VR = 0, and MDL, gate
     EN = 0) and NO1 at 1.05 V; in bgr_core TL, D1 and X sit near 0.18 V held by subthreshold
