@@ -117,6 +117,15 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    not kept: higher VCN and lower VCP (one slow sample 4 µV better, one tt sample 3 µV worse),
    PO/POB delayed 28 ns into the gap (no gain). Open; not part of a CI row.
 
+10. **PO and POB are not one crossing but two unequal ones.** PO is CKB through two inverters,
+    POB is CK through two, so PO comes one CK inverter later. In a chop_clk-only transient at tt
+    (36 fF on each, 1 ns CK edges), PO lags POB by 56 ps at CK's rising edge (both high about
+    56 ps) and by 128 ps at its falling edge (both low about 128 ps), with 0.5 ns edges, so the
+    switches are partly on together at both edges but not symmetrically. At 14.5 µV/ns of PO
+    against POB (layout note 2) the 72 ps difference is worth about 1 µV, far below the
+    extracted chain's 18.5 µV, so it is not that offset's cause. A CK inverter in POB's path too
+    would make the two edges alike; not applied, open.
+
 ## chopamp layout
 
 1. **112.8 µV of residual offset on the first extraction** (0.19 µV on the schematic), from
