@@ -2,10 +2,11 @@
 *
 * chopamp as extracted from its layout. Every other part is a bench equivalent built from kit
 * devices, since a bench of the drawn block may hold no undrawn cell:
-*   VR     an ideal source at the core's typical level
+*   VR     an ideal source at the core's typical level (1.0231 V at tt, transfer bench)
 *   VP     VR through the core's beta divider, drawn as one rhigh resistor each side of VP with
-*          the length of its units (13 above, 31 below, 2 x 35.9 um): about 220 kohm Thevenin
-*   VS     a source through 13 kohm, QS's small-signal resistance at 2 uA, falling 1.3 mV/K
+*          the length of its units (15 above, 29 below, 2 x 35.9 um): about 250 kohm Thevenin
+*   VS     a source through 13 kohm, QS's small-signal resistance at 2 uA: 0.6326 V at 25 C,
+*          falling 1.27 mV/K (the transfer bench's VS at tt, -20 to 85 C)
 *   IB     0.9 uA from AVDD, the core's MIB at 25 C
 *   phases chop_clk's output stages and CK inverter at its sizes, from CK with 5 ns edges (the
 *          level shifter's output) and from two sources in place of its non-overlap gates, whose
@@ -51,9 +52,9 @@ xod  avdd vss pob xob inverter wp=1u wn=0.5u
 xamp avdd vss avdd vss vp vs vamp vfb ib ph1 ph1b ph2 ph2b po pob chopamp
 
 * ---- neighbours: beta divider, sense junction, bias current ----
-xrup vr vp vss rhigh w=2u l={13*35.9u} b=0 m=1
-xrlo vp vss vss rhigh w=2u l={31*35.9u} b=0 m=1
-bvs  vsrc vss v = 0.684 - 1.3m * (temper - 25)
+xrup vr vp vss rhigh w=2u l={15*35.9u} b=0 m=1
+xrlo vp vss vss rhigh w=2u l={29*35.9u} b=0 m=1
+bvs  vsrc vss v = 0.6326 - 1.27m * (temper - 25)
 rvs  vsrc vs 13k
 iib  avdd ib 0.9u
 
@@ -72,7 +73,7 @@ xwvout vout vss cparasitic c=60f
 .ends
 
 vavdd avdd 0 {vdd}
-vvr   vr   0 1.024
+vvr   vr   0 1.0231
 xgrid 0 chop_grid first={first} period={period} duty={duty}
 xdut avdd 0 vr vamp vfb vout amp_chain
 xrx vamp vfb 0 rhigh w=1u l={lx} b=0 m=1

@@ -23,7 +23,11 @@
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vbias bias_s 0 {dvdd}
-vpre  pre_s  0 0
+* PRE shorts the ripple filter's resistors until 40 us, three periods into chopping (a reading
+* releases it as chopping starts): the filter then starts at the chopped level. Released with
+* CLK, the filter's 35 us tail still moved the mean of the last 8 periods by 2.2 uV on one
+* sample (design notes, chopamp layout 6).
+vpre  pre_s  0 pwl(0 {dvdd} 40u {dvdd} 40.002u 0)
 * CLK: 100 kHz from 10 us, held low (phase A) before, 2 ns edges.
 vck   chop_s 0 pulse(0 {dvdd} 10u 2n 2n {duty*10u-2n} 10u)
 xgrid 0 chop_grid first=10u period=10u duty={duty}

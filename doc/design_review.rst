@@ -182,9 +182,9 @@ The findings of the first cut's review are listed in the following table.
      - high
      - Output and mirror choppers on phases of their own with a short overlap; NMOS input
        switches.
-     - project row ``offset_3sigma``; ``offset_mismatch``. Met on the schematic amplifier;
-       open with the extracted one, whose layout adds a systematic offset and spread
-       (``signoff/pending``)
+     - project row ``offset_3sigma``; ``offset_mismatch``. Met on the schematic amplifier,
+       and on the extracted one once its switch stubs were shortened (design notes, chopamp
+       layout 6)
    * - G5
      - READY waits until 780 µs while the worst settling seen is 322 µs; CI takes 43 minutes.
      - medium

@@ -87,6 +87,9 @@ set rows {
 
 set ports {AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B PO POB}
 
+# Chopped nodes, in pairs: their tracks come first in every channel, nearest the row
+set near_nets {VN VP G1 G2 S1 S2 F1 F2 T1 T2 M1 M2}
+
 # Inner nets that benches probe, labelled so that a planted layout fault keeps them
 set probes {VN F1 F2 G1 G2}
 
@@ -420,18 +423,27 @@ proc capacitor_row {x0 y0} {
 # Each row's terminals rise on metal2 (the capacitors' fall on metal4) to one metal3 track a
 # net in the channel above the row. A net that reaches more than one channel, and every port,
 # has a vertical metal4 spine left of the rows, joined to its tracks. Every track runs from the
-# cell's left edge to the channel's right end, and every metal2 stub to the channel's last
-# track, so that paired nets see equal wire beside equal neighbours. A VSS shield runs between
-# every two tracks and every two spines. Without the shields the clocks couple into VN, G1, G2
-# and the chopped nodes (111 uV of residual offset at tt); with stubs that end at their own
-# track, the unequal runs beside the chopper clocks' stubs still leave about 20 uV.
+# cell's left edge to the channel's right end. A VSS shield runs between every two tracks and
+# every two spines. The chopped nodes take the tracks nearest the row, each pair on neighbouring
+# tracks, and every stub ends at its own track: a switch's gate stub then runs beside its
+# drain's and source's stubs for a few um only (design notes, chopamp layout 6). Stubs run to
+# the channel's last track put 7.6 fF from PH1 and PH2 onto VP and VN (19 uV at tt in the whole
+# chain); without the shields the clocks coupled into VN, G1, G2 and the chopped nodes (111 uV).
 proc shielded {a b} {
     return [expr {[lsearch {AVDD VSS} $a] < 0 && [lsearch {AVDD VSS} $b] < 0}]
 }
 
 proc track_order {nets} {
-    set order {}
+    global near_nets
+    set sorted {}
+    foreach net $near_nets {
+        if {[lsearch $nets $net] >= 0} { lappend sorted $net }
+    }
     foreach net [lsort -unique $nets] {
+        if {[lsearch $near_nets $net] < 0} { lappend sorted $net }
+    }
+    set order {}
+    foreach net $sorted {
         if {[llength $order] > 0 && [shielded [lindex $order end] $net]} { lappend order VSS }
         lappend order $net
     }
@@ -450,7 +462,6 @@ proc channel {terminals y0 spine_name from_above} {
     }
     set h [expr {$wire / 2.0}]
     set order [track_order $nets]
-    set last [expr {$y0 + $track_pitch * ([llength $order] - 0.5)}]
     set tracks {}
     set k 0
     foreach net $order {
@@ -459,7 +470,7 @@ proc channel {terminals y0 spine_name from_above} {
         foreach t $terminals {
             lassign $t x y n
             if {$n ne $net} continue
-            rect m2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$last + $h}]
+            rect m2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$ty + $h}]
             square via2 $x $ty 0.1
         }
         foreach t $from_above {

@@ -139,13 +139,39 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    The whole chain's `offset` bench reads 18.5 µV at tt with the extracted amplifier and
    0.29 µV with the schematic one; the bench alone stands in for chop_clk's gap gates with
    sources, and 1 ns of PO against POB moves the figure about 14.5 µV, so its timing is the
-   likely difference. Open.
+   likely difference. Traced and mended in note 6.
 3. **Magic writes rhigh without EXTBlock and nSD**, and its pSD left parts bare, so nothing was
    extracted as rhigh. Fix: `layout/rhigh_layers.py` adds the three layers over each resistor.
 4. **TGO.f (0.84 µm) around 0.3 µm tap rings** and Magic's NW.e1 on the HV N-taps. Fix: 0.4 µm
    rings, 0.8 µm well margin.
 5. **A bench with a cell that has no layout fails in chopamp.toml**, so `amp_offset` builds
    chop_clk's drivers and rcfilt from kit devices at their sizes, with sources for the gap gates.
+6. **The whole chain read 19.05 µV at tt with the extracted amplifier** (its single run at
+   duty 49.95 % and the small output level, the CI run's figure 19.0 µV; mismatch samples mean
+   13.3 µV, σ 13.9 µV, so `offset_3sigma` missed). Traced in scratch copies of that `offset`
+   run, one change each, the means of the last periods compared:
+   - chop_clk replaced by the `amp_offset` bench's phase sources: 12.6 µV;
+   - VP fed from an ideal 1.0231 V through the same divider instead of from the core: 10.1 µV;
+   - IB from an ideal 0.9 µA source: 19.0 µV; all of the core replaced by its equivalents and
+     the ideal phases: 3.1 µV, as `amp_offset` reads;
+   - the extracted capacitors between {PH1, PH2, PH1B, PH2B, PO, POB} and {VP, VN, G1, G2}
+     removed (24 of 1063): 2.3 µV; only the four from PH1 and PH2 to VP and VN (7.6 fF each):
+     1.3 µV.
+   So the figure follows PH1's and PH2's coupling into the inputs: each phase edge kicks VP and
+   VN by about 12 mV, and the two nodes recover with unequal time constants (VP through the
+   core's 250 kΩ divider and VR, VN through Rc‖Rd), so a difference outlives the non-overlap gap
+   and is read as input. The clock timing and VR's reaction only scale that kick. The coupling
+   was wiring: every metal2 stub ran to the channel's last track (note 2), so each input
+   switch's gate stub ran 29 µm beside its drain's stub, 0.25 µm away. Fix: the chopped nodes'
+   tracks (VN, VP, G1, G2, S1, S2, F1, F2, T1, T2, M1, M2, in pairs) come first in every
+   channel, and every stub ends at its own track. PH1 and PH2 to VP now 2.7 fF and to VN
+   2.5 fF; the same scratch run reads 2.68 µV; `amp_offset` 3.05, 0.30 and −1.73 µV at tt,
+   slow and fast (signoff run of chopamp.toml, 2026-12-26 03:24, SIGNOFF PASS: DRC, LVS, area
+   55104 µm² as before). This is `offset_3sigma`'s third layout attempt.
+7. **`amp_offset`'s equivalents of the core were the first cut's**: VP from a 13 : 31 divider
+   (0.721 V) and VS at 0.684 V, where the 8:64:8 core gives 0.674 V and 0.633 V (the transfer
+   bench at tt), so its output sat at 1.78 V instead of 1.20 V. Fix: a 15 : 29 divider, VS
+   0.6326 V falling 1.27 mV/K, VR 1.0231 V, read from the transfer bench's VP, VS and VR.
 
 ## Integration (top level and benches)
 
@@ -319,3 +345,26 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     above: shorter whole-macro windows after the earlier READY (kept), the default relative
     tolerance (stalled with and without the breakpoint grid), xtrtol and KLU (note 13). Open in
     `signoff/pending` as `ci_time`.
+26. **The `offset` window was not settled on every sample**: the run released the ripple filter
+    as CLK started, and the filter's 35 µs tail (its input current moving the amplifier's
+    output level) still moved the residual by 0.2–0.3 µV a period at the window; on mismatch
+    sample 7 of the CI run of 2026-12-26 01:05 the mean of the last 8 periods read 10.5 µV where
+    the same run continued to 400 µs settles at 8.26 µV. Fix: PRE stays high until 40 µs, three
+    periods into chopping, so the filter starts at the chopped level; the window then moves by
+    at most about 0.3 µV over its 8 periods. With it and the layout of chopamp layout note 6,
+    the 20 samples at tt give −29.5…+8.8 µV, mean ± 3σ −32.5…+24.2 µV (σ 9.44 µV), and the
+    typical run 3.12 µV (signoff sim of offset at tt with 20 samples, 2026-12-26 03:39):
+    `offset_3sigma` is met.
+27. **Where a whole-chain run's time goes** (ci_time, fourth attempt: measuring before cutting).
+    The first 300 µs of `macro` at tt with `rusage all`: 119 s, of which 91 s loading the
+    devices, 15 s factoring and 6 s solving; 72 416 Newton iterations for 18 127 accepted and
+    5 115 rejected time points, 3 517 equations. One change each, same run: the schematic
+    amplifier instead of the extracted one 101 s; Q1, Q2 and QS as three instances with m
+    instead of 80 units 101 s (not a design option: each unit draws its own mismatch);
+    the 153 resistors as plain resistors 117 s; the breakpoint grid left out 127 s (more
+    rejected steps). `transfer` without `noopiter` is no faster: plain Newton fails and falls
+    back to stepping (singular matrix at Q2's units at tt, source stepping failing at slow).
+    The PSP transistors' evaluation at some 4 iterations a point sets the cost, and the rows'
+    22 whole-macro, 23 offset and 23 transfer runs need about 22 000 s of CPU, 46 minutes on
+    8 cores at best. No bench change measured here brings CI near 30 minutes; `ci_time` stays
+    open.
