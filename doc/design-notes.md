@@ -368,3 +368,22 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     22 whole-macro, 23 offset and 23 transfer runs need about 22 000 s of CPU, 46 minutes on
     8 cores at best. No bench change measured here brings CI near 30 minutes; `ci_time` stays
     open.
+28. **The corners in between** (`make crossings`, signoff sim of 2026-12-26 03:43, extracted
+    chopamp, the benches of this commit): slow and cold at 3.6 V, fast and hot at 2.7 V, and
+    fast MOS with slow passives (3.6 V, 85 °C) and slow MOS with fast passives (2.7 V,
+    −20 °C). Every binding row is met at all four: slope 15.931–15.956 mV/°C, linearity at
+    most 0.0201 °C, offset −3.17…+15.22 µV (the largest at fast and hot, 2.7 V), noise
+    estimate at most 99.0 µV rms, phase margins at least 65.6° (core, fast and hot at 85 °C) and
+    83.9° (amplifier), start-up at most 89.1 µs, error at 25 °C within ±0.74 °C, non-overlap at
+    least 47.9 ns, duty error at most −0.017 %. Two figures to watch: `adc_track` is 448.3 µs
+    at slow and cold, 3.6 V, against its 450 µs (the AVDD kick at the lowest VOUT, −20 °C,
+    with slow passives); and the stretch row `linearity_full` misses at slow MOS with fast
+    passives, 1.73 °C against 1.2 (the VR bump of bgr_core note 15 at 85 °C, with 2.7 V of
+    headroom), so it stands in `signoff/pending` though no CI run shows it.
+29. **READY's bound checked on the worst part at the slowest filter** (`make ready-bound`:
+    signoff sim of macro at slow, −20 °C, with 10 mismatch samples, 2026-12-26 04:04, extracted
+    chopamp). VOUT is within 0.8 mV of its final value 102.7–337.6 µs after PD falls (109.5 µs
+    without mismatch); READY rises at 575.0 µs in every run, and VOUT at READY lies within
+    0.017 mV of the final value. The slowest sample settles 237 µs before READY (READY at 1.70
+    times the slowest settling from PD, 1.3 was the margin asked for). A reading takes
+    16.4–17.0 nJ from AVDD up to READY there.
