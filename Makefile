@@ -4,8 +4,11 @@
 #   make test       what CI runs: build, signoff on each configuration, the project's own tests
 #   make sim BENCH=transfer CORNER=tt     one bench at one corner, through signoff
 #   make seq        the sequencer's bench alone, in Icarus
+#   make flow       the sequencer through the stock OpenROAD flow: slack at slow and fast, violations
 #   make crossings  each block's shortest bench at the corners in between (outside CI)
 #   make ready-bound  the macro's 10 mismatch samples at slow -20 C, READY's settling bound (outside CI)
+#   make review-runs  the whole-macro runs of design review F6 and F13 at tt (outside CI)
+#   make model-records  the model's linearity in 0.1 C steps and one-point calibration (outside CI)
 
 SHELL      := /bin/bash
 ifndef PDK_ROOT
@@ -24,7 +27,7 @@ CORNER     ?= tt
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl layout layout-png run test sim seq pytest signoff crossings ready-bound clean
+.PHONY: all netlists rtl layout layout-png run test sim seq flow pytest signoff crossings ready-bound review-runs model-records plots clean
 
 all: netlists rtl layout
 
@@ -71,6 +74,10 @@ $(BUILD)/gds/chopamp.rules: $(LAYOUT_GDS) layout/rules.py
 layout-png: $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/chopamp_layout.png
 
+# The datasheet's curves, from the last whole signoff run of the macro (make test or make signoff)
+plots:
+	python3 doc/plots.py $(BUILD)/signoff/dapple_therm/spec doc
+
 # signoff prints the figures; the transfer table is the transfer bench's own print-out.
 run: all
 	signoff sim $(CONFIG) transfer macro --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/run
@@ -82,6 +89,9 @@ sim: all
 
 seq:
 	tb/run_seq.sh
+
+flow:
+	flow/run.sh
 
 # Corners between the locked ones: slow and cold at 3.6 V, fast and hot at 2.7 V, and the passives
 # against the transistors. Results are recorded in doc/design-notes.md, failures too.
@@ -96,6 +106,32 @@ crossings: all
 # READY's place was derived. About 15 minutes a sample on one core.
 ready-bound: all
 	signoff sim $(CONFIG) macro --corner slow --samples 10 --at temp=-20 -j $(JOBS) --out $(BUILD)/ready-bound
+
+# Design review F6 and F13: CLK stopped after READY and an AVDD dip on the product, and the core
+# held off on a copy of the project with the planted start-up fault applied.
+REVIEW_CONFIG := signoff/review/dapple_therm_review.toml
+REVIEW_COPY   := $(BUILD)/review-core-off
+
+# Every run is made and printed; the target fails at the end if any gave no figure.
+review-runs: all
+	@status=0; \
+	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/review || status=1; \
+	rm -rf $(REVIEW_COPY) && mkdir -p $(REVIEW_COPY) && \
+	git ls-files -z | rsync -a --from0 --files-from=- ./ $(REVIEW_COPY)/ && \
+	patch -d $(REVIEW_COPY) -p1 < tests/faults/startup_su_open.patch && \
+	$(MAKE) -C $(REVIEW_COPY) all && \
+	(cd $(REVIEW_COPY) && signoff sim $(REVIEW_CONFIG) core_off --corner tt --samples 0 -j 1 --out build/review) || status=1; \
+	exit $$status
+
+# The model at the three corners, then its records: linearity over -20..85 C and 25..45 C in
+# 0.1 C steps, the PTAT trim at 25 C with the error it leaves, and the spread of the 25 C point
+# and the slope over MODEL_SAMPLES mismatch draws of the blocks at tt (about a minute each).
+MODEL_SAMPLES ?= 40
+
+model-records: all
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j $(JOBS) --out $(BUILD)/model-records
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/model-records/spice) $(PYTHON) benches/model_records.py \
+	    --samples $(MODEL_SAMPLES) --jobs $(JOBS) $(addprefix $(BUILD)/model-records/spec/model/,tt slow fast)
 
 signoff: all
 	@for config in $(CONFIGS); do \

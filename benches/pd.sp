@@ -32,6 +32,11 @@ xdpd pd pd_s dvdd_p 0 sg13g2_buf_2
 vck ck_s 0 pulse(0 {dvdd} 1.205m 2n 2n 4.998u 10u 80)
 xdck clk ck_s dvdd_p 0 sg13g2_buf_2
 xgrid 0 chop_grid first=1.205m period=10u duty=0.5 cycles=80
+* Breakpoints every 10 ns for 10 us from DVDD's fall, from a source that drives only its resistor:
+* without them the run at fast stopped with 'timestep too small' at QS while the analog blocks
+* powered down with DVDD (design notes, integration 31).
+vgd gd 0 pulse(0 1 1.9975m 10n 10n 10n 40n 250)
+rgd gd 0 1meg
 xdut avdd dvdd 0 pd clk ready vout dapple_therm
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbrdy rdy_l ready dvdd_p 0 sg13g2_buf_1

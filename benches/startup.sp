@@ -29,11 +29,13 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(vr) v(en_s) v(avdd)
-tran 10n 400u 0 0.2u
+* At most 0.1 us a step: with 0.2 us the start-up fault's core, starting late on leakage at fast
+* 85 C, stopped with 'timestep too small' at QS (design notes, integration 30).
+tran 5n 400u 0 0.1u
 wrdata startup_en.txt v(vr) v(en_s) v(avdd)
 alterparam ramp=1
 reset
-tran 10n 400u 0 0.2u
+tran 5n 400u 0 0.1u
 wrdata startup_ramp.txt v(vr) v(en_s) v(avdd)
 .endc
 .end

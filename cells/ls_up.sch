@@ -4,112 +4,205 @@ K {}
 V {}
 S {}
 E {}
-T {ls_up: DVDD-level A to AVDD-level Y (Y = A) and YB. Cross-coupled hv latch, no static current.} -400 -200 0 0 0.25 0.25 {}
-T {DVDD-present sense: MS holds S low while DVDD is up; with DVDD absent S rises (MPU while Y high, CS on an} -400 -175 0 0 0.25 0.25 {}
-T {AVDD ramp), MK keeps it, and MF forces the latch to Y low.} -400 -150 0 0 0.25 0.25 {}
-T {MI2: DVDD inverter pull-up, hv; 2x MI1 for the weak hv PMOS at DVDD 1.08 V} 40 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 0 {name=l1 lab=AB}
-C {lab_pin.sym} -20 100 0 0 {name=l2 lab=A}
-C {lab_pin.sym} 20 70 0 0 {name=l3 lab=DVDD}
-C {lab_pin.sym} 20 100 0 0 {name=l4 lab=DVDD}
-T {MI1: DVDD inverter pull-down, hv; makes AB for MN2} 540 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 0 {name=l5 lab=AB}
-C {lab_pin.sym} 480 100 0 0 {name=l6 lab=A}
-C {lab_pin.sym} 520 130 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 520 100 0 0 {name=l8 lab=VSS}
-T {MN1: set pull-down, gate at DVDD; 2/0.45 gives ~70 uA at 1.08 V ss -20 C, >3x MP1} 1040 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l9 lab=N1}
-C {lab_pin.sym} 980 100 0 0 {name=l10 lab=A}
-C {lab_pin.sym} 1020 130 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 1020 100 0 0 {name=l12 lab=VSS}
-T {MN2: reset pull-down, copy of MN1 so both latch edges match} 1540 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 0 {name=l13 lab=N2}
-C {lab_pin.sym} 1480 100 0 0 {name=l14 lab=AB}
-C {lab_pin.sym} 1520 130 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 1520 100 0 0 {name=l16 lab=VSS}
-T {MP1: cross-coupled load; 0.3/1 weak enough for MN1 to win, fast enough (ns) to restore} 40 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 350 0 0 {name=l17 lab=N1}
-C {lab_pin.sym} -20 320 0 0 {name=l18 lab=N2}
-C {lab_pin.sym} 20 290 0 0 {name=l19 lab=AVDD}
-C {lab_pin.sym} 20 320 0 0 {name=l20 lab=AVDD}
-T {MP2: cross-coupled load, copy of MP1} 540 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 320 0 0 {name=MP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 350 0 0 {name=l21 lab=N2}
-C {lab_pin.sym} 480 320 0 0 {name=l22 lab=N1}
-C {lab_pin.sym} 520 290 0 0 {name=l23 lab=AVDD}
-C {lab_pin.sym} 520 320 0 0 {name=l24 lab=AVDD}
-T {MF: S high forces N2 low (Y low); overpowers MP2 at any S above ~1 V} 1040 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 320 0 0 {name=MF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 290 0 0 {name=l25 lab=N2}
-C {lab_pin.sym} 980 320 0 0 {name=l26 lab=S}
-C {lab_pin.sym} 1020 350 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 1020 320 0 0 {name=l28 lab=VSS}
-T {MYP: Y pull-up; drives ~20 fF in ~1 ns} 1540 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 320 0 0 {name=MYP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 350 0 0 {name=l29 lab=Y}
-C {lab_pin.sym} 1480 320 0 0 {name=l30 lab=N1}
-C {lab_pin.sym} 1520 290 0 0 {name=l31 lab=AVDD}
-C {lab_pin.sym} 1520 320 0 0 {name=l32 lab=AVDD}
-T {MYN: Y pull-down} 40 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=MYN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 510 0 0 {name=l33 lab=Y}
-C {lab_pin.sym} -20 540 0 0 {name=l34 lab=N1}
-C {lab_pin.sym} 20 570 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 540 0 0 {name=l36 lab=VSS}
-T {MZP: YB pull-up, copy of MYP} 540 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 540 0 0 {name=MZP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l37 lab=YB}
-C {lab_pin.sym} 480 540 0 0 {name=l38 lab=N2}
-C {lab_pin.sym} 520 510 0 0 {name=l39 lab=AVDD}
-C {lab_pin.sym} 520 540 0 0 {name=l40 lab=AVDD}
-T {MZN: YB pull-down, copy of MYN} 1040 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 540 0 0 {name=MZN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 510 0 0 {name=l41 lab=YB}
-C {lab_pin.sym} 980 540 0 0 {name=l42 lab=N2}
-C {lab_pin.sym} 1020 570 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 1020 540 0 0 {name=l44 lab=VSS}
-T {MS: DVDD present pulls S low; 17 uA at 1.08 V ss -20 C, >5x MK+MPU, so S resets when DVDD returns} 1540 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 540 0 0 {name=MS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 510 0 0 {name=l45 lab=S}
-C {lab_pin.sym} 1480 540 0 0 {name=l46 lab=DVDD}
-C {lab_pin.sym} 1520 570 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 1520 540 0 0 {name=l48 lab=VSS}
-T {MPU: pulls S up only while Y high (YB low); 0.15/60 sets the reading current (0.14-0.48 uA) and sets S in <1 us at ss -20 C. One device: series stacks of long PMOS stall ngspice} 40 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 760 0 0 {name=MPU l=60u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 790 0 0 {name=l49 lab=S}
-C {lab_pin.sym} -20 760 0 0 {name=l50 lab=YB}
-C {lab_pin.sym} 20 730 0 0 {name=l51 lab=AVDD}
-C {lab_pin.sym} 20 760 0 0 {name=l52 lab=AVDD}
-T {MK: keeper holds S high once set; long L so MS resets it at DVDD return} 540 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 760 0 0 {name=MK l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 790 0 0 {name=l53 lab=S}
-C {lab_pin.sym} 480 760 0 0 {name=l54 lab=SB}
-C {lab_pin.sym} 520 730 0 0 {name=l55 lab=AVDD}
-C {lab_pin.sym} 520 760 0 0 {name=l56 lab=AVDD}
-T {MKP: keeper inverter pull-up} 1040 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 760 0 0 {name=MKP l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 790 0 0 {name=l57 lab=SB}
-C {lab_pin.sym} 980 760 0 0 {name=l58 lab=S}
-C {lab_pin.sym} 1020 730 0 0 {name=l59 lab=AVDD}
-C {lab_pin.sym} 1020 760 0 0 {name=l60 lab=AVDD}
-T {MKN: keeper inverter pull-down} 1540 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 760 0 0 {name=MKN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 730 0 0 {name=l61 lab=SB}
-C {lab_pin.sym} 1480 760 0 0 {name=l62 lab=S}
-C {lab_pin.sym} 1520 790 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 1520 760 0 0 {name=l64 lab=VSS}
-T {CS: ~55 fF S to AVDD: S rises with an AVDD ramp (DVDD absent) before leakage can hold it} 40 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 980 0 0 {name=CS model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 950 0 0 {name=l65 lab=S}
-C {lab_pin.sym} 0 1010 0 0 {name=l66 lab=AVDD}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=AVDD}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=DVDD}
-C {ipin.sym} -400 60 0 0 {name=p4 lab=A}
-C {opin.sym} -400 80 0 0 {name=p5 lab=Y}
-C {opin.sym} -400 100 0 0 {name=p6 lab=YB}
+T {ls_up: DVDD-level A to AVDD-level Y (Y = A) and YB. Cross-coupled hv latch, no static current.} -100 -560 0 0 0.25 0.25 {}
+T {DVDD-present sense: MS holds S low while DVDD is up; with DVDD absent S rises (MPU while Y high, CS on an} -100 -535 0 0 0.25 0.25 {}
+T {AVDD ramp), MK keeps it, and MF forces the latch to Y low.} -100 -510 0 0 0.25 0.25 {}
+C {iopin.sym} 440 -280 0 0 {name=p1 lab=AVDD}
+C {iopin.sym} 440 280 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -100 -140 0 0 {name=p3 lab=DVDD}
+C {ipin.sym} 0 0 0 0 {name=p4 lab=A}
+C {opin.sym} 1900 0 0 0 {name=p5 lab=Y}
+C {opin.sym} 1900 340 0 0 {name=p6 lab=YB}
+T {MI2: DVDD inverter pull-up, hv; 2x MI1 for the weak hv PMOS at DVDD 1.08 V} -60 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 80 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 200 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 1 {name=MP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 -200 0 0 {name=MP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1010 200 0 1 {name=MF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MYP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MYN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=MZP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MZN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 760 0 0 {name=MS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 520 0 0 {name=MPU l=60u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 520 0 1 {name=MK l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 520 0 0 {name=MKP l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 760 0 0 {name=MKN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 700 0 0 {name=CS model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+T {MI1: DVDD inverter pull-down, hv; makes AB for MN2} -60 240 0 0 0.15 0.15 {}
+T {MN1: set pull-down, gate at DVDD; 2/0.45 gives ~70 uA at 1.08 V ss -20 C, >3x MP1} 300 320 0 0 0.15 0.15 {}
+T {MN2: reset pull-down, copy of MN1 so both latch edges match} 300 345 0 0 0.15 0.15 {}
+T {MP1: cross-coupled load; 0.3/1 weak enough for MN1 to win, fast enough (ns) to restore} 400 -380 0 0 0.15 0.15 {}
+T {MP2: cross-coupled load, copy of MP1} 400 -355 0 0 0.15 0.15 {}
+T {MF: S high forces N2 low (Y low); overpowers MP2 at any S above ~1 V} 300 370 0 0 0.15 0.15 {}
+T {MYP: Y pull-up; drives ~20 fF in ~1 ns} 1200 -355 0 0 0.15 0.15 {}
+T {MYN: Y pull-down} 1200 345 0 0 0.15 0.15 {}
+T {MZP: YB pull-up, copy of MYP} 1200 -380 0 0 0.15 0.15 {}
+T {MZN: YB pull-down, copy of MYN} 1200 320 0 0 0.15 0.15 {}
+T {MS: DVDD present pulls S low; 17 uA at 1.08 V ss -20 C, >5x MK+MPU, so S resets when DVDD returns} 1100 880 0 0 0.15 0.15 {}
+T {MPU: pulls S up only while Y high (YB low); 0.15/60 sets the reading current (0.14-0.48 uA) and sets S in <1 us at ss -20 C. One device: series stacks of long PMOS stall ngspice} 1100 930 0 0 0.15 0.15 {}
+T {MK: keeper holds S high once set; long L so MS resets it at DVDD return} 1100 955 0 0 0.15 0.15 {}
+T {MKP: keeper inverter pull-up} 1100 980 0 0 0.15 0.15 {}
+T {MKN: keeper inverter pull-down} 1100 1005 0 0 0.15 0.15 {}
+T {CS: ~55 fF S to AVDD: S rises with an AVDD ramp (DVDD absent) before leakage can hold it} 1100 905 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 130 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 300 0 0 0 {name=l2 sig_type=std_logic lab=AB}
+C {lab_wire.sym} 540 60 0 0 {name=l3 sig_type=std_logic lab=N1}
+C {lab_wire.sym} 780 80 0 0 {name=l4 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1620 250 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 760 0 0 {name=l6 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 1320 730 0 0 {name=l7 sig_type=std_logic lab=AVDD}
+C {lab_wire.sym} 1100 600 0 0 {name=l8 sig_type=std_logic lab=S}
+C {lab_wire.sym} 1960 680 0 0 {name=l9 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 1420 440 0 0 {name=l10 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1160 840 0 0 {name=l11 sig_type=std_logic lab=VSS}
+N 0 0 140 0 {}
+N 140 -80 180 -80 {}
+N 140 -80 140 0 {}
+N 140 0 140 80 {}
+N 140 80 140 200 {}
+N 140 200 500 200 {}
+N 140 80 180 80 {}
+N 220 -50 220 0 {}
+N 220 0 220 50 {}
+N 220 -140 220 -110 {}
+N 220 -80 226 -80 {}
+N 226 -140 226 -80 {}
+N -100 -140 220 -140 {}
+N 220 -140 226 -140 {}
+N 220 110 220 130 {}
+N 220 80 226 80 {}
+N 226 80 226 130 {}
+N 220 130 226 130 {}
+N 220 0 300 0 {}
+N 300 0 300 140 {}
+N 300 140 700 140 {}
+N 700 140 700 200 {}
+N 700 200 740 200 {}
+N 540 -170 540 -100 {}
+N 540 -100 540 -40 {}
+N 540 -40 540 170 {}
+N 780 -170 780 -130 {}
+N 780 -130 780 40 {}
+N 780 40 780 120 {}
+N 780 120 780 170 {}
+N 580 -200 620 -200 {}
+N 620 -200 620 -130 {}
+N 620 -130 780 -130 {}
+N 700 -200 740 -200 {}
+N 700 -200 700 -100 {}
+N 540 -100 700 -100 {}
+N 990 120 990 170 {}
+N 780 120 990 120 {}
+N 540 -40 1540 -40 {}
+N 1540 -200 1580 -200 {}
+N 1540 -200 1540 -40 {}
+N 1540 -40 1540 200 {}
+N 1540 200 1580 200 {}
+N 1620 -170 1620 0 {}
+N 1620 0 1620 170 {}
+N 1620 0 1900 0 {}
+N 780 40 1240 40 {}
+N 1240 -200 1280 -200 {}
+N 1240 -200 1240 40 {}
+N 1240 40 1240 200 {}
+N 1240 200 1280 200 {}
+N 1320 -170 1320 100 {}
+N 1320 100 1320 170 {}
+N 1320 100 1380 100 {}
+N 1380 100 1380 340 {}
+N 1380 340 1380 520 {}
+N 1380 520 1420 520 {}
+N 1380 340 1900 340 {}
+N 440 -280 534 -280 {}
+N 534 -280 540 -280 {}
+N 540 -280 780 -280 {}
+N 780 -280 786 -280 {}
+N 786 -280 1320 -280 {}
+N 1320 -280 1326 -280 {}
+N 1326 -280 1620 -280 {}
+N 1620 -280 1626 -280 {}
+N 540 -280 540 -230 {}
+N 534 -200 540 -200 {}
+N 534 -280 534 -200 {}
+N 780 -280 780 -230 {}
+N 780 -200 786 -200 {}
+N 786 -280 786 -200 {}
+N 1320 -280 1320 -230 {}
+N 1320 -200 1326 -200 {}
+N 1326 -280 1326 -200 {}
+N 1620 -280 1620 -230 {}
+N 1620 -200 1626 -200 {}
+N 1626 -280 1626 -200 {}
+N 440 280 540 280 {}
+N 540 280 546 280 {}
+N 546 280 780 280 {}
+N 780 280 786 280 {}
+N 786 280 984 280 {}
+N 984 280 990 280 {}
+N 990 280 1320 280 {}
+N 1320 280 1326 280 {}
+N 540 230 540 280 {}
+N 540 200 546 200 {}
+N 546 200 546 280 {}
+N 780 230 780 280 {}
+N 780 200 786 200 {}
+N 786 200 786 280 {}
+N 990 230 990 280 {}
+N 984 200 990 200 {}
+N 984 200 984 280 {}
+N 1320 230 1320 280 {}
+N 1320 200 1326 200 {}
+N 1326 200 1326 280 {}
+N 1620 230 1620 250 {}
+N 1620 200 1626 200 {}
+N 1626 200 1626 250 {}
+N 1620 250 1626 250 {}
+N 1030 200 1070 200 {}
+N 1070 200 1070 600 {}
+N 1070 600 1220 600 {}
+N 1220 600 1320 600 {}
+N 1320 600 1460 600 {}
+N 1460 600 1680 600 {}
+N 1680 600 1680 700 {}
+N 1680 700 1880 700 {}
+N 1220 600 1220 730 {}
+N 1320 600 1320 670 {}
+N 1460 550 1460 600 {}
+N 1680 550 1680 600 {}
+N 1880 520 1920 520 {}
+N 1880 520 1880 700 {}
+N 1880 700 1880 760 {}
+N 1880 760 1920 760 {}
+N 1960 550 1960 640 {}
+N 1960 640 1960 730 {}
+N 1780 640 1960 640 {}
+N 1780 520 1780 640 {}
+N 1720 520 1780 520 {}
+N 1420 440 1460 440 {}
+N 1460 440 1466 440 {}
+N 1466 440 1674 440 {}
+N 1674 440 1680 440 {}
+N 1680 440 1960 440 {}
+N 1960 440 1966 440 {}
+N 1460 440 1460 490 {}
+N 1460 520 1466 520 {}
+N 1466 440 1466 520 {}
+N 1680 440 1680 490 {}
+N 1674 520 1680 520 {}
+N 1674 440 1674 520 {}
+N 1960 440 1960 490 {}
+N 1960 520 1966 520 {}
+N 1966 440 1966 520 {}
+N 1160 840 1220 840 {}
+N 1220 840 1226 840 {}
+N 1226 840 1960 840 {}
+N 1960 840 1966 840 {}
+N 1220 790 1220 840 {}
+N 1220 760 1226 760 {}
+N 1226 760 1226 840 {}
+N 1960 790 1960 840 {}
+N 1960 760 1966 760 {}
+N 1966 760 1966 840 {}

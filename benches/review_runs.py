@@ -1,0 +1,124 @@
+"""Post script of the whole-macro runs of design review F6 and F13 (make review-runs).
+
+    python3 benches/review_runs.py core_off   READY with the bandgap core held off
+    python3 benches/review_runs.py avdd_dip   READY through an AVDD dip after it rose
+    python3 benches/review_runs.py clk_stop   VOUT's drift once CLK stops after READY
+
+core_off and clk_stop read macro.txt (benches/macro.sp), avdd_dip reads dip.txt
+(benches/macro_dip.sp), from $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+import macro
+import measure
+
+TOLERANCE = 0.8e-3                     # the ADC's band around the final value
+DIP_DEPTH = 0.1                        # AVDD this far below its level marks the dip
+DIP_FINAL = 100e-6                     # avdd_dip's final value: the run's last 10 periods
+
+
+# ---- edges ----
+def logic_levels(pd):
+    """Half of the logic swing, from PD, which is high at some point of every run."""
+    high = float(np.max(pd))
+    if high < 0.5:
+        raise measure.MeasureError("PD is never high")
+    return 0.5 * high
+
+
+def pd_fall(t, pd, half):
+    high_from = t[0] if pd[0] >= half else measure.first_crossing(t, pd, half, rising=True)
+    return measure.first_crossing(t, pd, half, rising=False, start=high_from)
+
+
+# ---- core held off ----
+def core_off(data):
+    """READY's high time after PD falls (it must be zero) and the highest VR seen."""
+    t, ready, pd, vr = data["time"], data["v(ready)"], data["v(pd)"], data["v(xdut.vr)"]
+    half = logic_levels(pd)
+    start = pd_fall(t, pd, half)
+    return {
+        "ready_high_us": measure.high_time(t, ready, half, start, t[-1]) * 1e6,
+        "vrok_high_us": measure.high_time(t, data["v(xdut.xchain.vrok)"], half, start, t[-1]) * 1e6,
+        "vr_max_v": float(np.max(vr[t >= start])),
+    }
+
+
+# ---- AVDD dip ----
+def avdd_dip(data):
+    """When READY falls after AVDD dips below its level, when it rises again, and VOUT at that
+    second READY against the run's final value."""
+    t, ready, pd, avdd, vout = data["time"], data["v(ready)"], data["v(pd)"], data["v(avdd)"], data["v(vout)"]
+    half = logic_levels(pd)
+    start = pd_fall(t, pd, half)
+    first = measure.first_crossing(t, ready, half, rising=True, start=start)
+    level = float(np.median(avdd[t >= start]))
+    dip = measure.first_crossing(t, avdd, level - DIP_DEPTH, rising=False, start=first)
+    try:
+        fall = measure.first_crossing(t, ready, half, rising=False, start=first)
+    except measure.MeasureError:
+        raise measure.MeasureError("READY never fell after the AVDD dip") from None
+    try:
+        again = measure.first_crossing(t, ready, half, rising=True, start=fall)
+    except measure.MeasureError:
+        raise measure.MeasureError("READY never rose again after the AVDD dip") from None
+    final = measure.window_mean(t, vout, t[-1] - DIP_FINAL, t[-1])
+    if again > t[-1] - DIP_FINAL:
+        raise measure.MeasureError("READY rose again inside the final window")
+    return {
+        "t_ready_us": (first - start) * 1e6,
+        "dip_depth_v": level - float(np.min(avdd[t >= dip])),
+        "ready_fall_us": (fall - dip) * 1e6,
+        "ready_again_us": (again - dip) * 1e6,
+        "ready_again_error_mv": abs(measure.value_at(t, vout, again) - final) * 1e3,
+    }
+
+
+# ---- CLK stopped after READY ----
+def clk_stop(data):
+    """VOUT held in each phase against the chopped final, and how long after CLK stops VOUT
+    stays within 0.8 mV of that final (the whole hold if it never leaves)."""
+    t, vout, clk = data["time"], data["v(vout)"], data["v(clk)"]
+    base = macro.figures(data)
+    final = base["vout_final_v"]
+    half = 0.5 * float(np.max(clk))
+    stop = measure.crossings(t, clk, half, False, macro.FINAL[0], macro.HOLD_A[1])
+    if not stop:
+        raise measure.MeasureError("CLK does not stop low after the final window")
+    stopped = stop[-1]
+    held = (t >= stopped) & (t <= macro.HOLD_A[1])
+    outside = np.nonzero(np.abs(vout[held] - final) > TOLERANCE)[0]
+    leaves = t[held][outside[0]] - stopped if len(outside) else macro.HOLD_A[1] - stopped
+    return {
+        "t_ready_us": base["t_ready_us"],
+        "drift_a_mv": (measure.window_mean(t, vout, *macro.HOLD_A) - final) * 1e3,
+        "drift_b_mv": (measure.window_mean(t, vout, *macro.HOLD_B) - final) * 1e3,
+        "t_in_band_us": leaves * 1e6,
+    }
+
+
+RUNS = {
+    "core_off": ("macro.txt", macro.COLUMNS, core_off),
+    "avdd_dip": ("dip.txt", macro.COLUMNS, avdd_dip),
+    "clk_stop": ("macro.txt", macro.COLUMNS, clk_stop),
+}
+
+
+def main(folder, run):
+    if run not in RUNS:
+        raise measure.MeasureError(f"no run '{run}': one of {', '.join(RUNS)}")
+    name, columns, figures = RUNS[run]
+    data = measure.read_columns(os.path.join(folder, name), columns)
+    for key, value in figures(data).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: review_runs.py core_off|avdd_dip|clk_stop", file=sys.stderr)
+        sys.exit(2)
+    measure.run_post("review_runs.py", main, sys.argv[1])

@@ -1,0 +1,239 @@
+# ==============================================================================
+# test_model.py: known answers and refusals of the model and its bench
+# ==============================================================================
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import dapple_model  # noqa: E402
+import measure  # noqa: E402
+import model as bench  # noqa: E402
+
+RUN_FILES = ("model_blocks.txt", "model_loop.txt", "model_chain.txt", "model_noise_core.txt",
+             "model_noise_amp.txt", "model_noise_filter.txt", "model_noise_chain.txt")
+
+
+def copy_run(folder):
+    for name in RUN_FILES:
+        shutil.copy(CASE / name, folder / name)
+    return folder
+
+
+def rewrite(path, change):
+    lines = path.read_text().splitlines()
+    header, rows = lines[0].split(), [line.split() for line in lines[1:]]
+    change(header, rows)
+    path.write_text("\n".join([" ".join(header)] + [" ".join(row) for row in rows]) + "\n")
+
+
+# ---- equations ----
+
+def test_transfer_at_a_hand_point():
+    # 13.5 * 0.674 - 12.5 * 0.633 = 1.1865 V
+    assert dapple_model.transfer(0.674, 0.633, 12.5, math.inf) == pytest.approx(1.1865, abs=1e-9)
+    assert dapple_model.transfer(0.674, 0.633, 12.5, 1000.0) == pytest.approx(1.1865 / 1.001, abs=1e-9)
+    assert dapple_model.transfer(0.674, 0.633, 12.5, math.inf, vos=1e-4) == pytest.approx(1.18785, abs=1e-9)
+
+
+def test_sense_voltage_with_and_without_the_rd_load():
+    n_vt, vr, current = 0.026, 1.0, 1.8e-6
+    rs = (vr - 0.6) / current
+    saturation = current * math.exp(-0.6 / n_vt)
+    # VN = VS: Rd carries nothing, QS takes the feed alone
+    assert dapple_model.sense_voltage(vr, 0.6, saturation, n_vt, rs, 1e5) == pytest.approx(0.6, abs=1e-9)
+    # at VS = 0.626 V QS takes e times the current: the feed gives (1 - 0.026/0.4) of it, Rd the rest
+    rd = 0.074 / (current * (math.e - (vr - 0.626) / (vr - 0.6)))
+    assert dapple_model.sense_voltage(vr, 0.7, saturation, n_vt, rs, rd) == pytest.approx(0.626, abs=1e-9)
+
+
+def test_emission_voltage_from_a_one_to_eight_core():
+    # equal leg currents: Q1's units run at 8 times Q2's density
+    assert dapple_model.emission_voltage(0.70, 0.70 - 0.026 * math.log(8), 2e-6, 2e-6) == pytest.approx(0.026)
+    with pytest.raises(dapple_model.ModelError):
+        dapple_model.emission_voltage(0.70, 0.65, 2e-6, 32e-6)
+
+
+def test_loop_gain_from_two_injections():
+    # Tv = Ti = 1000 gives T = (1e6 - 1) / 2002
+    loop = dapple_model.loop_gain_double(-1.0, 1e-3, -1 / 1001)
+    assert loop == pytest.approx((1e6 - 1) / 2002, rel=1e-9)
+
+
+def test_noise_adds_in_power():
+    frequency = np.array([0.1, 1.0, 10.0])
+    total = dapple_model.output_noise_density(np.full(3, 3e-6), np.full(3, 4e-6), np.zeros(3))
+    assert np.allclose(total, 5e-6)
+    assert dapple_model.noise_rms(frequency, total, 0.1, 10.0) == pytest.approx(5e-6 * math.sqrt(9.9))
+    with pytest.raises(dapple_model.ModelError):
+        dapple_model.noise_rms(frequency, total, 0.01, 10.0)
+
+
+# ---- the model from a recorded run (tt, extracted chopamp) ----
+
+def recorded_model():
+    blocks = measure.read_columns(CASE / "model_blocks.txt", bench.phase_columns(bench.BLOCK_NAMES))
+    loop = measure.read_columns(CASE / "model_loop.txt", bench.LOOP_NAMES)
+    return dapple_model.DappleModel(bench.block_points(blocks, loop))
+
+
+def test_recorded_model_parameters():
+    parameters = recorded_model().parameters()
+    assert parameters["g"] == pytest.approx(75 / 6, rel=1e-3)
+    assert parameters["beta"] == pytest.approx(29 / 44, rel=1e-3)
+    assert parameters["vr_v"] == pytest.approx(1.0231, abs=1e-3)
+    assert 1.0 < parameters["n"] < 1.05
+    assert parameters["rd_kohm"] == pytest.approx(125.7, rel=1e-3)
+    assert parameters["loop_gain_db"] > 90
+
+
+def test_recorded_model_stays_inside_its_range():
+    with pytest.raises(dapple_model.ModelError):
+        recorded_model().output([90.0])
+
+
+def test_bench_figures_of_the_recorded_run(tmp_path):
+    _, _, figures = bench.analyse(str(copy_run(tmp_path)), 3.0)
+    assert figures["err_max_mv"] == pytest.approx(0.056, abs=0.002)
+    assert figures["err_at_c"] == 70
+    assert figures["chain_slope_mv_per_c"] == pytest.approx(15.963, abs=1e-3)
+    assert figures["model_slope_mv_per_c"] == pytest.approx(figures["chain_slope_mv_per_c"], abs=0.01)
+    assert figures["chain_noise_held_uvrms"] == pytest.approx(137.6, abs=0.1)
+    assert figures["model_noise_held_uvrms"] == pytest.approx(148.8, abs=0.1)
+
+
+def test_a_chain_that_moved_fails_agreement(tmp_path):
+    copy_run(tmp_path)
+
+    def raise_vout_at_45(header, rows):
+        for row in rows:
+            if float(row[0]) == 45.0:
+                for name in ("vout_a", "vout_b"):
+                    i = header.index(name)
+                    row[i] = repr(float(row[i]) + 3e-3)
+
+    rewrite(tmp_path / "model_chain.txt", raise_vout_at_45)
+    _, _, figures = bench.analyse(str(tmp_path), 3.0)
+    assert figures["err_max_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["err_signed_mv"] < 0
+    assert figures["err_at_c"] == 45
+
+
+def test_largest_error_in_both_orders():
+    celsius = np.array([0.0, 10.0, 20.0])
+    assert bench.largest_error(celsius, [1.0, 2.0, 3.0], [1.0, 2.5, 2.2]) == pytest.approx((20.0, 0.8))
+    assert bench.largest_error(celsius[::-1], [3.0, 2.0, 1.0], [2.2, 2.5, 1.0]) == pytest.approx((20.0, 0.8))
+    assert bench.largest_error(celsius, [1.0, 2.0, 3.0], [1.0, 2.9, 2.2]) == pytest.approx((10.0, -0.9))
+
+
+# ---- refusals ----
+
+def test_a_garbled_chain_file_gives_no_figure(tmp_path):
+    copy_run(tmp_path)
+    shutil.copy(CASE / "model_chain_garbled.txt", tmp_path / "model_chain.txt")
+    with pytest.raises(measure.MeasureError):
+        bench.analyse(str(tmp_path), 3.0)
+
+
+@pytest.mark.parametrize("missing", RUN_FILES)
+def test_a_missing_file_gives_no_figure(tmp_path, missing):
+    copy_run(tmp_path)
+    os.remove(tmp_path / missing)
+    with pytest.raises(measure.MeasureError):
+        bench.analyse(str(tmp_path), 3.0)
+
+
+def test_an_unstarted_point_gives_no_figure(tmp_path):
+    copy_run(tmp_path)
+
+    def unstarted_at_85(header, rows):
+        rows[-1][header.index("vr_b")] = "0.03"
+
+    rewrite(tmp_path / "model_chain.txt", unstarted_at_85)
+    with pytest.raises(measure.MeasureError, match="wrong state"):
+        bench.analyse(str(tmp_path), 3.0)
+
+
+def test_vrok_low_in_the_blocks_gives_no_figure(tmp_path):
+    copy_run(tmp_path)
+
+    def vrok_low(header, rows):
+        rows[0][header.index("vrok_a")] = "0.1"
+
+    rewrite(tmp_path / "model_blocks.txt", vrok_low)
+    with pytest.raises(measure.MeasureError, match="wrong state"):
+        bench.analyse(str(tmp_path), 3.0)
+
+
+def test_ngspice_errors_in_a_log():
+    bench.check_log("Note: Simulation executed from .control section\n", "deck")
+    for text in ("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n",
+                 "Error: no such vector onoise_spectrum\n",
+                 "ngspice: simulation(s) aborted\n"):
+        with pytest.raises(measure.MeasureError):
+            bench.check_log(text, "deck")
+
+
+def test_the_bench_refuses_to_run_outside_signoff(tmp_path):
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "err_max_mv" not in result.stdout
+
+
+# ---- calibration and records ----
+
+def test_trimmed_reference_at_hand_points():
+    assert dapple_model.trimmed_reference(1.0, 0.6, 0.026, 1.0) == pytest.approx(1.0, abs=1e-12)
+    assert dapple_model.trimmed_reference(1.0, 0.6, 0.026, math.e) == pytest.approx(0.626 + 0.4 * math.e)
+
+
+def test_calibration_puts_25c_on_target():
+    model = recorded_model()
+    trim = model.calibrate(25.0, 1.200)
+    assert model.output([25.0], trim)[0] == pytest.approx(1.200, abs=1e-9)
+    assert trim > 1
+    with pytest.raises(dapple_model.ModelError):
+        model.calibrate(25.0, 3.0)
+
+
+def test_records_of_the_recorded_model():
+    import model_records
+
+    figures = model_records.records(recorded_model())
+    assert figures["slope_mv_per_c"] == pytest.approx(15.963, abs=2e-3)
+    assert figures["trimmed_err_fit_c"] < figures["untrimmed_err_fit_c"] / 4
+    assert figures["dev_fit_c"] < figures["dev_full_c"]
+
+
+def test_records_need_the_corner_vdd(tmp_path):
+    import model_records
+
+    (tmp_path / "header.spice").write_text(".temp 25\n.param dvdd=1.2\n")
+    with pytest.raises(measure.MeasureError):
+        model_records.corner_vdd(str(tmp_path))
+    (tmp_path / "header.spice").write_text(".temp 25\n.param vdd=2.7\n")
+    assert model_records.corner_vdd(str(tmp_path)) == 2.7
+
+
+def test_mismatch_header_of_the_typical_corner():
+    import model_records
+
+    typical = (CASE / "header_tt.spice").read_text()
+    text = model_records.mismatch_header(typical, 7)
+    assert text.count("_mismatch") == 5
+    assert "dio_tt\n" in text
+    assert "seed=7 " in text and "seed=1 " not in text
+    with pytest.raises(measure.MeasureError):
+        model_records.mismatch_header(typical.replace("mos_tt", "mos_ss"), 7)

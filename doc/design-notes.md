@@ -173,6 +173,95 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
    bench at tt), so its output sat at 1.78 V instead of 1.20 V. Fix: a 15 : 29 divider, VS
    0.6326 V falling 1.27 mV/K, VR 1.0231 V, read from the transfer bench's VP, VS and VR.
 
+## Sequencer through the stock flow
+
+1. **The stock power grid stopped on a 40 µm core** ("Insufficient width" for its TopMetal1
+   stripes). Fix: a 60 µm core; the 62 logic cells fill 31 % of it.
+2. **Hold repair ran to its buffer limit** (193 buffers, −4999.9 ns) with the slang front end,
+   which turns `gate_l`'s clear into part of the latch enable, so PD lay in CLK's path to the
+   latch. Fix: yosys' own front end, which maps the latch to `sg13g2_dllrq_1` with a real reset;
+   the RTL is unchanged.
+3. **`chop_ck` timed as a data output missed hold by 0.02 ns at fast**, on the clock path where
+   the flow cannot repair it. Fix: a generated clock on its port.
+4. **OpenSTA inferred no clock-gating check at the AND gate that makes `chop_ck`**, because that
+   clock reaches no register. Fix: two data checks on the gate's enable stand in for it (0.12 ns
+   of margin at fast, 0.36 ns at slow).
+5. **Counting fanout violations crashed OpenROAD** (signal 11) unless the fanout report ran
+   first. Fix: the timing script runs it first.
+6. **The core's lower edge was snapped off the row grid.** Fix: y = 22.68 µm.
+
+With these the routed sequencer has 0.3099 ns of slack at slow and 0.1003 ns at fast (the
+worst is hold at the latch input `gate_l`), with 0 violations of routing DRC, antenna, placement,
+slew, capacitance or fanout (signoff sim of flow, 2026-12-26 04:30, 63 s on one thread). Not
+timed: PD through the latch's reset to `chop_ck` (OpenSTA leaves reset arcs out), so PD rising
+while CLK is high can cut one chopper pulse short; the parasitics are one nominal extraction at
+both corners.
+
+## Cell sheets
+
+The sheets of ls_dn, ls_up, startup, rcfilt, chop_clk and chopamp are drawn with wires along the
+signal path; bgr_core is still a grid of labelled devices. Each redrawn sheet netlists to the same
+circuit as before (netgen: circuits match uniquely; every device with its nodes and sizes), and
+`signoff run signoff/chopamp.toml` passed on the new chopamp sheet (2026-12-26, amp_offset −1.730,
+0.304 and 3.054 µV as before).
+
+1. **Wires shorted nets where one wire's corner lay on another wire** (D1 and D2 with CKB and CK
+   in chop_clk; M1 with M2 and F1 with F2 in chopamp): xschem joins a wire end that lands on
+   another wire. Fix: no corner at a crossing.
+2. **MA3/MA4 and MB3/MB4 in chop_clk's NOR pull-downs came out swapped** in the first redraw;
+   the device-by-device comparison caught it.
+3. **xschem exited with code 10 ("undriven node")** for MA2's and MB2's bulks and the chopamp
+   dummies' gates left unwired. Fix: wired.
+4. **The figures moved with the device order alone**: the first redrawn netlists, with the same
+   circuit, gave a slope of 15.96306 instead of 15.96335 mV/°C and 3.542 instead of 3.116 µV of
+   offset at tt. ngspice's result depends on the order in which it loads the devices, at the
+   level of its tolerances. Fix: the sheets keep the old device order, so the netlists of ls_dn,
+   ls_up, startup, rcfilt and chop_clk are identical to the old ones, and chopamp's differs only
+   in the names of the nets between its resistor units.
+
+## Model
+
+`model/dapple_model.py` builds VOUT(T) from block simulations at the same corner, run by the
+`model` bench (`benches/model.py`): the core with its start-up (VR, β, the junction's saturation
+current law fitted to QS, the currents in RS and Rd), the amplifier (G, Rd, offset, loop gain by
+injection at 0.01 Hz), the filter's DC gain, and each block's .noise. The bench then runs the whole
+chain's operating points at 15 temperatures and compares. At tt, slow and fast the model is within
+0.056, 0.046 and 0.078 mV of the transistors over −20…85 °C, slope 15.963, 15.934 and
+15.952 mV/°C against the chain's 15.963, 15.932 and 15.952 (signoff sim of model at each corner,
+2026-12-26 04:33–04:39). The planted fault `sense_feed_wrong_tap` (QS's feed resistor taken from the
+wrong tap of the core) moves the chain 63 mV from the model at every corner.
+
+1. **Fast missed agreement at 2.89 mV at 80 °C** with block points every 15 °C: VR rises 1.1 mV
+   between 80 and 85 °C at fast (bgr_core note 15), and a spline through 70 and 85 °C put it
+   0.3 mV high at 80 °C, times β(1 + G) ≈ 8.9. Fix: block points at 65, 75, 80 and 85 °C.
+2. **The finite loop gain could not be measured from two DC copies**: at about 110 dB, 1/T lies
+   below the operating point's precision and came out negative. Fix: voltage and current
+   injection at 0.01 Hz at three temperatures.
+3. **The first noise runs wrote nothing**: the supply source had no AC value, which ngspice
+   reports only as an error line. Fix: `ac 1` on the supply, and the bench voids any run whose
+   log holds an error.
+4. **Open: the model's held-phase noise reads 6–11 % above the chain's** (148.8 against
+   137.6 µV rms at tt). Not traced; the core's noise is taken with VS unloaded, while in the
+   chain Rd carries part of VP's noise into VS.
+
+Records from the model (benches/model_records.py on the model runs above, outside CI; 40 mismatch
+draws of the blocks deck at tt, seeds 1–40):
+
+| record | tt | slow | fast |
+|---|---|---|---|
+| linearity in 0.1 °C steps, 25–45 °C | 0.0197 °C | 0.0194 °C | 0.0204 °C |
+| linearity in 0.1 °C steps, −20…85 °C | 0.62 °C | 0.62 °C | 1.12 °C |
+| one-point PTAT trim at 25 °C | 1.00155 | 1.0037 | 1.0028 |
+| error left after the trim, 25–45 °C | 0.041 °C | 0.040 °C | 0.037 °C |
+| error left after the trim, −20…85 °C | 1.04 °C | 1.04 °C | 1.30 °C |
+
+Over the 40 draws the untrimmed 25 °C error has a mean of −0.37 °C and σ 4.00 °C; the slope
+15.954 mV/°C, σ 0.293 mV/°C (1.8 %), range 15.33–16.90 mV/°C, one draw above the
+`slope_mismatch` limit; the trim σ 2.0 %. The trim leaves up to 0.48 °C over 25–45 °C and
+2.65 °C over −20…85 °C on the worst draw, so the mismatch error is not purely PTAT and a one-point
+trim alone does not reach ±0.1 °C on every part. Each draw is a different part from any chain
+sample, and the model's own probe copies draw mismatch too.
+
 ## Integration (top level and benches)
 
 1. **The operating point failed at −20 °C** (NaN in the npn13G2): the VBIC self-heating node
@@ -387,3 +476,24 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     0.017 mV of the final value. The slowest sample settles 237 µs before READY (READY at 1.70
     times the slowest settling from PD, 1.3 was the margin asked for). A reading takes
     16.4–17.0 nJ from AVDD up to READY there.
+30. **The start-up fault went uncaught**: in the CI run of 2026-12-26 04:11 the faulted copy's
+    `startup` run at fast, 85 °C stopped with 'timestep too small' at QS at 194.8 µs, where the
+    faulted core starts late on leakage, so the row was in error rather than failed. Fix: the
+    `startup` bench steps at most 0.1 µs (0.2 µs before); the same faulted run then completed
+    (a scratch copy of that run).
+31. **`pd` at fast stopped again as DVDD fell** (1.99826 ms, CI run of 2026-12-26 04:11, with the
+    new chopamp layout): the analog blocks power down with DVDD there. Moving the fall to
+    2.0025 ms, after CLK's last edge, stopped at 2.00286 ms (QS named); a 10 µs fall stopped at
+    2.00391 ms; a 0.2 µs maximum step over the whole run completed. Fix: a breakpoint every
+    10 ns for 10 µs from DVDD's fall, from a source that drives only its resistor; the runs at
+    tt, slow and fast then completed with the same figures as before (0.2452, 0.1884 and
+    2.2231 nA; scratch copies of the CI run's decks).
+32. **Design review F6 and F13 runs** (`make review-runs`, signoff sim at tt, 2026-12-26 05:27):
+    - CLK stopped low after READY (F13): VOUT moves −0.053 mV in phase A and −0.054 mV in
+      phase B from the chopped final, and stays within 0.8 mV of it for the whole 250 µs hold.
+    - AVDD dipping to 1.2 V for 30 µs, 125 µs after READY (F6): **READY stays high**. VR falls
+      to 0.50 V, but the start-up cell's VROK follows AVDD down to 1.2 V instead of falling, and
+      ls_dn reads 1.2 V as high, so the sequencer never sees the core leave its window. VOUT
+      falls to 0.76 V under a high READY and is back within 0.8 mV of its final value
+      between 1.0 and 1.2 ms, 260–460 µs after AVDD returns. The window output must fall when AVDD is too low to hold VR; not fixed yet, open
+      in `signoff/pending`.
