@@ -60,8 +60,9 @@ The findings of the plan's review are listed in the following table.
      - READY as a bare count stays high over a dead core or an AVDD dip.
      - high
      - VROK through ``ls_dn``; the count runs only while VROK; READY = done and VROK.
-     - ``seq`` directed cases; planted fault ``ready_without_vrok``. The whole-macro runs
-       with the core held off and with an AVDD dip are open (``review_f6_macro_runs``).
+     - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``.
+       The AVDD dip run shows READY staying high: VROK follows AVDD down instead of falling
+       (design notes, integration 32). Open (``review_f6_avdd_dip``).
    * - F7
      - Benches judged against their own final value pass a dead core.
      - medium
@@ -98,8 +99,8 @@ The findings of the plan's review are listed in the following table.
      - CLK stopping after READY freezes the chopper.
      - medium
      - A running CLK until the ADC has sampled is part of READY's contract (README, pins).
-     - ``seq`` (no bias without CLK). The whole-macro run with CLK stopped after READY is open
-       (``review_f13_clk_stop_run``).
+     - ``seq`` (no bias without CLK); ``make review-runs``: with CLK stopped after READY VOUT
+       moves 0.05 mV and stays within 0.8 mV for the 250 µs held (design notes, integration 32).
    * - F14
      - No power-on reset on DVDD.
      - medium

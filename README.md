@@ -49,12 +49,12 @@ One leaf cell a file: `cells/*.sch` (xschem; netlisted into `build/` by `make`),
 ## Results
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
-run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 01:05 on a clean clone (about
-50 minutes). The chopper amplifier is simulated from its extracted layout (Magic, capacitance
+run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 05:52 on a clean clone (53
+minutes). The chopper amplifier is simulated from its extracted layout (Magic, capacitance
 only), the other blocks from their schematics with estimated wire loads; signoff labels such rows
-"on the schematic". No figure comes from a model: none exists yet. The slow and fast corners'
-figures are in `build/signoff/*/spec/table.md` after a run, and every row not met stands in
-`signoff/pending`.
+"on the schematic". model_agreement compares the Python model with those transistors. The slow
+and fast corners' figures are in `doc/datasheet.md` and in `build/signoff/*/spec/table.md` after
+a run, and every row not met stands in `signoff/pending`.
 
 | row | figure | limit | at tt |
 |---|---|---|---|
@@ -62,28 +62,30 @@ figures are in `build/signoff/*/spec/table.md` after a run, and every row not me
 | linearity | deviation from the best line, 25–45 °C | ≤ 0.1 °C | 0.020 °C |
 | error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | −0.31 °C |
 | linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.59 °C (1.04 fast) |
-| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 18.5 µV |
-| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 3.2 µV (1.8 slow, −4.3 fast) |
-| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (both chopper phase pairs), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 61.8 ns |
+| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 3.1 µV (2.3 slow, 3.4 fast) |
+| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 3.05 µV (0.30 slow, −1.73 fast) |
+| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (both chopper phase pairs), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 61.9 ns |
 | noise | VOUT noise estimate, 0.1–10 Hz (chopped devices' white density × π²/8) | ≤ 160 µV rms | 87.3 µV rms (held-phase total 135.0; a single reading, 10 Hz–100 kHz, 299.6) |
-| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 84.4 µs at −20 °C, 78.2 µs at 85 °C |
-| function | VOUT at READY against final (READY 575 µs after PD at −20 °C, 565 µs at 85 °C) | ≤ 0.8 mV | 0.00007 mV, 0.00004 mV |
-| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.965 mV/°C |
+| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 85.2 µs at −20 °C, 79.5 µs at 85 °C |
+| function | VOUT at READY against final (READY 575 µs after PD at −20 °C, 565 µs at 85 °C) | ≤ 0.8 mV | 0.00003 mV, 0.00001 mV |
+| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.964 mV/°C |
 | active_current | AVDD current while reading | ≤ 40 µA | 18.0 µA; 10.3 nC and 30.8 nJ from PD to READY |
 | pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.25 nA (2.2 nA fast) |
 | startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 86.7 µs at −20 °C, 78.7 µs at 85 °C |
-| bandgap_stability | core loop phase margin | ≥ 60° | 69.2° at −20 °C, 68.7° at 85 °C |
-| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 84.3° at −20 °C, 84.8° at 85 °C |
+| bandgap_stability | core loop phase margin | ≥ 60° | 69.2° at −20 °C, 68.7° at 85 °C (65.5° fast) |
+| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 84.4° at −20 °C, 84.9° at 85 °C |
 | adc_track | track time after a 2 pF sampling kick from 0 V or AVDD | ≤ 450 µs | 271 µs (426 slow) |
 | supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 24.7 dB: missed |
 | pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 0.68 nA (45.7 fast) |
-| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −7.6 to +41.9 µV |
-| offset_3sigma | the same samples, mean ± 3σ | ±50 µV | −28.3 to +54.9 µV: missed (`signoff/pending`) |
-| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.61 to 16.47 mV/°C; at most 0.021 °C |
-| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 196.8 to 316.0 µs; at most 0.0069 mV |
-| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −10.9 to +11.4 °C: untrimmed, missed |
+| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −29.5 to +8.8 µV |
+| offset_3sigma | the same samples, mean ± 3σ | ±50 µV | −32.5 to +24.2 µV |
+| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.56 to 16.64 mV/°C; at most 0.021 °C |
+| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 82.4 to 275.4 µs; at most 0.0026 mV |
+| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −11.0 to +11.4 °C: untrimmed, missed |
 | sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 |
-| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (55,362 µm²) |
+| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.056 mV (0.046 slow, 0.078 fast) |
+| flow_slack_slow, flow_slack_fast, flow_violations | the sequencer routed by the stock flow, 5 % derate | ≥ 0 ns, ≥ 0 ns, 0 | 0.310 ns, 0.100 ns, 0 |
+| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (55,104 µm²) |
 
 ## Use
 
@@ -92,15 +94,20 @@ figures are in `build/signoff/*/spec/table.md` after a run, and every row not me
     make test       # what CI runs: build, signoff on each configuration, the project's own tests
 
 `make sim BENCH=offset CORNER=slow` runs one bench at one corner; `make seq` the sequencer's
-bench alone; `make layout` draws, finishes and rule-checks the chopamp GDS; `make layout-png`
-draws its picture. Two longer records run outside CI: `make crossings` (each block's shortest
-bench at the corners in between) and `make ready-bound` (the whole macro's mismatch samples at
-slow, −20 °C). `.ci/run` installs what the project uses and runs `make test`.
+bench alone; `make flow` the sequencer through the kit's stock OpenROAD flow; `make layout` draws,
+finishes and rule-checks the chopamp GDS; `make layout-png` and `make plots` draw the documents'
+pictures. Longer records run outside CI and are recorded in `doc/design-notes.md`: `make
+crossings` (each block's shortest bench at the corners in between), `make ready-bound` (the whole
+macro's mismatch samples at slow, −20 °C), `make model-records` (linearity in 0.1 °C steps, the
+one-point trim and a longer mismatch run, from the model) and `make review-runs` (the whole
+macro with CLK stopped after READY, through an AVDD dip, and with the core held off). `.ci/run`
+installs what the project uses and runs `make test`.
 
 ## Tools the project needs
 
-ngspice 45 (with d_cosim and its Icarus bridge), xschem, Magic, Icarus Verilog 13, Python 3 with
-numpy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command
+ngspice 45 (with d_cosim and its Icarus bridge), xschem, Magic, Icarus Verilog 13, Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib,
+pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command
 (`signoff help`). `signoff run` prints the verdict on its last line, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -108,4 +115,5 @@ signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 - `doc/design-notes.md`: each design failure met, with its cause and fix.
 - `doc/design_review.rst`: the review findings and cases, and the test or run that shows each handled.
-- `doc/chopamp_layout.png`: the drawn chopper amplifier, made by `layout/plot.py`.
+- `doc/datasheet.md`: the datasheet, with the transfer, wake-up and noise curves made by
+  `doc/plots.py` and the layout picture made by `layout/plot.py`.

@@ -457,6 +457,8 @@ sample, and the model's own probe copies draw mismatch too.
     22 whole-macro, 23 offset and 23 transfer runs need about 22 000 s of CPU, 46 minutes on
     8 cores at best. No bench change measured here brings CI near 30 minutes; `ci_time` stays
     open.
+    The clean-clone CI run of 2026-12-26 05:52, with the model's and the flow's benches added,
+    took 53 minutes (its spec rows 44, its three faults 6).
 28. **The corners in between** (`make crossings`, signoff sim of 2026-12-26 03:43, extracted
     chopamp, the benches of this commit): slow and cold at 3.6 V, fast and hot at 2.7 V, and
     fast MOS with slow passives (3.6 V, 85 °C) and slow MOS with fast passives (2.7 V,
