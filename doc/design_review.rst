@@ -61,8 +61,9 @@ The findings of the plan's review are listed in the following table.
      - high
      - VROK through ``ls_dn``; the count runs only while VROK; READY = done and VROK.
      - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``.
-       The AVDD dip run shows READY staying high: VROK follows AVDD down instead of falling
-       (design notes, integration 32). Open (``review_f6_avdd_dip``).
+       With the core held off READY stays low. The AVDD dip run shows READY staying high:
+       VROK follows AVDD down instead of falling (design notes, integration 32). Open
+       (``review_f6_avdd_dip``).
    * - F7
      - Benches judged against their own final value pass a dead core.
      - medium

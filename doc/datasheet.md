@@ -14,7 +14,7 @@ from its extracted layout (Magic, capacitance only); the other blocks are simula
 schematics with estimated wire loads. The records in section 9 come from the Python model
 (`model/dapple_model.py`), whose parameters come from block simulations at each corner and
 which agrees with the whole chain within 0.056, 0.046 and 0.078 mV at tt, slow and
-fast over −20…85 °C.
+fast over −20…85 °C (`model` bench, CI run of 2026-12-26 05:52).
 
 ```
   DVDD (1.2 V)                            |  AVDD (2.7-3.6 V), sg13_hv devices
@@ -113,6 +113,12 @@ CLK must run from PD falling until the ADC has sampled VOUT. Without CLK the mac
 down. If CLK stops after READY, the chopper stops in one phase and VOUT moves by up to (1 + G)
 times the amplifier's held-phase offset. For the same reason CLK's duty must stay within
 50 % ± 0.05 %: the chopper passes (2D − 1) times the offset to the output.
+
+READY does not yet cover a dip of AVDD. In a run at tt with AVDD dipping to 1.2 V for 30 µs
+after READY (`make review-runs`, 2026-12-26 07:04), VR fell to 0.50 V but VROK followed AVDD down
+instead of falling, so READY stayed high while VOUT fell to 0.76 V; VOUT was back within 0.8 mV
+of its final value 291 µs after AVDD returned. Until the start-up cell's window output is
+mended, the patch must discard a reading taken during or within 500 µs after an AVDD dip.
 
 The worst part at the slowest filter was checked outside CI (`make ready-bound`, 10 mismatch
 samples at slow and −20 °C): VOUT settled within 102.7–337.6 µs, so READY at 575 µs leaves a

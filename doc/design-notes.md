@@ -490,12 +490,18 @@ sample, and the model's own probe copies draw mismatch too.
     10 ns for 10 µs from DVDD's fall, from a source that drives only its resistor; the runs at
     tt, slow and fast then completed with the same figures as before (0.2452, 0.1884 and
     2.2231 nA; scratch copies of the CI run's decks).
-32. **Design review F6 and F13 runs** (`make review-runs`, signoff sim at tt, 2026-12-26 05:27):
+32. **Design review F6 and F13 runs** (`make review-runs`, signoff sim at tt, 2026-12-26 07:04):
+    - The core held off (F6; the product with the planted start-up fault applied, in a copy):
+      READY is never high, VROK never high, and VR stays below 1.2 mV for the whole 1.3 ms.
     - CLK stopped low after READY (F13): VOUT moves −0.053 mV in phase A and −0.054 mV in
       phase B from the chopped final, and stays within 0.8 mV of it for the whole 250 µs hold.
     - AVDD dipping to 1.2 V for 30 µs, 125 µs after READY (F6): **READY stays high**. VR falls
       to 0.50 V, but the start-up cell's VROK follows AVDD down to 1.2 V instead of falling, and
       ls_dn reads 1.2 V as high, so the sequencer never sees the core leave its window. VOUT
-      falls to 0.76 V under a high READY and is back within 0.8 mV of its final value
-      between 1.0 and 1.2 ms, 260–460 µs after AVDD returns. The window output must fall when AVDD is too low to hold VR; not fixed yet, open
-      in `signoff/pending`.
+      falls to 0.76 V under a high READY and is back within 0.8 mV of its final value at
+      1.031 ms, 291 µs after AVDD returns. The likely cause, read from the netlist and not yet
+      shown by a step test: the start-up cell's node N is tied to AVDD by XCN (so that N rises
+      with AVDD at power-up and the pull starts), so it falls with AVDD in the dip, and the
+      40 µm PMOS stack that should lift it while VR is low is far too weak to do so in 30 µs;
+      VROK, the inverse of N, stays at AVDD's level. The window output must fall when AVDD is
+      too low to hold VR; not fixed yet, open in `signoff/pending`.
