@@ -499,9 +499,12 @@ sample, and the model's own probe copies draw mismatch too.
       to 0.50 V, but the start-up cell's VROK follows AVDD down to 1.2 V instead of falling, and
       ls_dn reads 1.2 V as high, so the sequencer never sees the core leave its window. VOUT
       falls to 0.76 V under a high READY and is back within 0.8 mV of its final value at
-      1.031 ms, 291 µs after AVDD returns. The likely cause, read from the netlist and not yet
-      shown by a step test: the start-up cell's node N is tied to AVDD by XCN (so that N rises
-      with AVDD at power-up and the pull starts), so it falls with AVDD in the dip, and the
-      40 µm PMOS stack that should lift it while VR is low is far too weak to do so in 30 µs;
-      VROK, the inverse of N, stays at AVDD's level. The window output must fall when AVDD is
-      too low to hold VR; not fixed yet, open in `signoff/pending`.
+      1.031 ms, 291 µs after AVDD returns. Step test on the start-up cell alone (a scratch
+      deck at tt: VR forced from 1.023 to 0.5 V while AVDD and EN fall from 3.0 to 1.2 V for
+      30 µs): node N is kicked to −0.5 V through XCN and XMCN and creeps back towards 0 V, and
+      VROK, the inverse of N, stays at AVDD's level; with both coupling capacitors taken out N
+      stays at 10 mV and VROK still stays high. So the couplings are not the cause. With AVDD at
+      1.2 V and VR at 0.5 V, the PMOS stack that lifts N sees only 0.7 V of gate drive, below
+      the hv PMOS threshold, so the detector cannot see VR low while AVDD itself is low. The
+      fix needs an AVDD-good condition in VROK (VROK low while AVDD is below what holds VR);
+      not fixed yet, open in `signoff/pending`.
