@@ -76,7 +76,7 @@ layout-png: $(LAYOUT_GDS)
 
 # The datasheet's curves, from the last whole signoff run of the macro (make test or make signoff)
 plots:
-	python3 doc/plots.py $(BUILD)/signoff/dapple_therm/spec doc
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/dapple_therm/spec doc
 
 # signoff prints the figures; the transfer table is the transfer bench's own print-out.
 run: all

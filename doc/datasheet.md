@@ -156,8 +156,9 @@ is 135.0 µV rms, and a single reading (10 Hz–100 kHz) sees 299.6 µV rms (`no
 The untrimmed error at 25 °C lies within ±0.74 °C at the three corners, but the mismatch run
 spreads it to ±11.4 °C at 3σ, mostly from the core's VR. A one-point calibration takes it: the
 PTAT term is trimmed at one temperature. The model gives the error that the trim leaves, and the
-linearity in 0.1 °C steps (`make model-records`, on the model runs of 2026-12-26 04:33–04:39; 40
-mismatch draws of the blocks at tt).
+linearity in 0.1 °C steps (`benches/model_records.py`, the script that `make model-records` runs,
+run on the model runs of 2026-12-26 04:33–04:39; 40 mismatch draws of the blocks at tt; the make
+target itself was not run).
 
 | record | tt | slow | fast |
 |---|---|---|---|

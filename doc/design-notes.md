@@ -240,6 +240,13 @@ wrong tap of the core) moves the chain 63 mV from the model at every corner.
 3. **The first noise runs wrote nothing**: the supply source had no AC value, which ngspice
    reports only as an error line. Fix: `ac 1` on the supply, and the bench voids any run whose
    log holds an error.
+What `err_max_mv` measures: the amplifier enters the model as its own transfer, measured on a
+copy fed with the core's VP and VS at each block temperature. Its offset term is the residual
+of that copy after G and the loop gain are taken out, so at the block temperatures the
+amplifier's part agrees by construction. The independent parts of the comparison are the core,
+the sense junction under Rd's load (solved from its saturation-current law), the filter, and the
+interpolation between block temperatures.
+
 4. **Open: the model's held-phase noise reads 6–11 % above the chain's** (148.8 against
    137.6 µV rms at tt). Not traced; the core's noise is taken with VS unloaded, while in the
    chain Rd carries part of VP's noise into VS.
