@@ -1,27 +1,19 @@
-* amp_offset: the drawn chopper amplifier's residual input-referred offset, alone
-*
-* chopamp as extracted from its layout. Every other part is a bench equivalent built from kit
-* devices, since a bench of the drawn block may hold no undrawn cell:
-*   VR     an ideal source at the core's typical level (1.0231 V at tt, transfer bench)
-*   VP     VR through the core's beta divider, drawn as one rhigh resistor each side of VP with
-*          the length of its units (15 above, 29 below, 2 x 35.9 um): about 250 kohm Thevenin
-*   VS     a source through 13 kohm, QS's small-signal resistance at 2 uA: 0.6326 V at 25 C,
-*          falling 1.27 mV/K (the transfer bench's VS at tt, -20 to 85 C)
-*   IB     0.9 uA from AVDD, the core's MIB at 25 C
-*   phases chop_clk's output stages and CK inverter at its sizes, from CK with 5 ns edges (the
-*          level shifter's output) and from two sources in place of its non-overlap gates, whose
-*          gap is the one chop_clk's schematic gives (74, 62 and 51 ns at 2.7, 3.0 and 3.6 V)
-*   load   rcfilt's two RC sections at its sizes, its series switch left out, the 2 pF ADC input
-*          and the macro's wire estimates
-* The residual offset, its two output levels (RX small and large between VAMP and VFB), the
-* CLK duty limits and the file layout are those of the offset bench, whose post script's
-* functions benches/amp_offset.py calls; the node names below match its columns.
+* dapple-therm amp_offset bench
+* ==============================================================================
+* amp_offset.sp: residual offset of the drawn chopper amplifier
+* ==============================================================================
+* chopamp is simulated from its extracted layout. A bench of the drawn block may hold no undrawn
+* cell, so its neighbours are bench equivalents built from kit devices. The offset bench's
+* method, columns and post script functions are reused, so the node names match its columns.
 .include chop_grid.inc
 .param vdd=3.0 duty=0.5 lx=1u
 .param first=10u period=10u edge=1n
+* The non-overlap gap of chop_clk's schematic at 2.7, 3.0 and 3.6 V.
 .param gap={vdd < 2.85 ? 74n : (vdd > 3.3 ? 51n : 62n)}
 
-* ---- chop_clk's output stages at its sizes ----
+* ==============================================================================
+* Chopper phases: chop_clk's output stages at its sizes
+* ==============================================================================
 .subckt inverter avdd vss out in wp=2u wn=1u
 xp out in avdd avdd sg13_hv_pmos w={wp} l=0.4u ng=1 m=1
 xn out in vss vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
@@ -34,11 +26,16 @@ xm  avdd vss m   n inverter wp=0.6u wn=0.3u
 xd  avdd vss ph  m inverter
 .ends
 
+* ==============================================================================
+* Amplifier with its bench neighbours
+* ==============================================================================
 .subckt amp_chain avdd vss vr vamp vfb vout
-* CK as the level shifter gives it; PO follows CKB and POB follows CK, each through two
-* inverters. The non-overlap gates' outputs N1 (high in phase A) and N2 (phase B) are sources:
-* each falls as CK crosses half its swing (N2 0.3 ns later, after chop_clk's CK inverter) and
-* rises a gap after the other one falls.
+
+* ---- phases ----
+* CK has the level shifter's 5 ns edges. The non-overlap gates' outputs N1 (high in phase A) and
+* N2 (phase B) are sources: each falls as CK crosses half its swing, N2 0.3 ns later after
+* chop_clk's CK inverter, and rises a gap after the other one falls. PO follows CKB and POB
+* follows CK, each through two inverters.
 vck  ck  vss pulse(0 {vdd} {first} 5n 5n {duty * period - 5n} {period})
 vn1  n1  vss pulse({vdd} 0 {first + 2n} {edge} {edge} {duty * period + gap - edge} {period})
 vn2  n2  vss pulse(0 {vdd} {first + 2n + gap} {edge} {edge} {duty * period - gap - edge + 0.3n} {period})
@@ -52,6 +49,9 @@ xod  avdd vss pob xob inverter wp=1u wn=0.5u
 xamp avdd vss avdd vss vp vs vamp vfb ib ph1 ph1b ph2 ph2b po pob chopamp
 
 * ---- neighbours: beta divider, sense junction, bias current ----
+* VP is VR through one rhigh resistor each side with the length of the divider's units (15 above,
+* 29 below), about 250 kohm Thevenin. VS is QS's small-signal resistance at 2 uA behind a source
+* that follows the transfer bench's VS at tt. IB is the core's MIB at 25 C.
 xrup vr vp vss rhigh w=2u l={15*35.9u} b=0 m=1
 xrlo vp vss vss rhigh w=2u l={29*35.9u} b=0 m=1
 bvs  vsrc vss v = 0.6326 - 1.27m * (temper - 25)
@@ -59,6 +59,7 @@ rvs  vsrc vs 13k
 iib  avdd ib 0.9u
 
 * ---- load: rcfilt's sections ----
+* The series switch is left out.
 xr1 vamp filt1 vss rhigh w=1u l=43.6u b=9 m=1
 xc1 filt1 vss cap_cmim w=85u l=85u m=4
 xr2 filt1 vout vss rhigh w=0.5u l=47.5u b=43 m=1
@@ -72,6 +73,10 @@ xwvamp vamp vss cparasitic c=40f
 xwvout vout vss cparasitic c=60f
 .ends
 
+* ==============================================================================
+* Bench
+* ==============================================================================
+* VR at the core's typical level from the transfer bench.
 vavdd avdd 0 {vdd}
 vvr   vr   0 1.0231
 xgrid 0 chop_grid first={first} period={period} duty={duty}
@@ -79,6 +84,9 @@ xdut avdd 0 vr vamp vfb vout amp_chain
 xrx vamp vfb 0 rhigh w=1u l={lx} b=0 m=1
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 
+* ==============================================================================
+* Four transients: two CLK duty limits, two output levels
+* ==============================================================================
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,22 +1,20 @@
-* ============================================================================
+* ==============================================================================
 * chop_grid.inc: transient breakpoints after every CLK edge
-* ============================================================================
+* ==============================================================================
 * Without these, ngspice 45 lets the step grow to some 34 ns after a CLK edge and cross the
-* delayed phase edges of chop_clk; Newton then runs away, the PSP model loads NaN and the run
-* stops with 'timestep too small' naming the core's npn13G2. The corners of these sources are
-* breakpoints, so the step is cut at 5 ns intervals from 5 to 35 ns and at 10 ns intervals from
-* 45 to 115 ns after each CLK edge (.option trtol=1 also cures it, at 5 times the run time).
+* delayed phase edges of chop_clk. Newton then runs away, the PSP model loads NaN and the run
+* stops with 'timestep too small' naming the core's npn13G2. (.option trtol=1 also cures it, at
+* five times the run time.)
 *
-* first is the start of CLK's first rising edge, period its period, duty its high time from the
-* start of a rise to the start of the next fall, as a fraction of the period, cycles the number of
-* CLK periods to cover (a bench whose CLK stops gives its count, so that no breakpoint is placed
-* where nothing switches).
-* Each source ramps between two offsets after the rising edge and back between the same two
-* offsets after the falling edge: four corners a period, and it drives nothing but its resistor.
-
+* first is the start of CLK's first rising edge and duty the high time from the start of a rise
+* to the start of the next fall. A bench whose CLK stops gives cycles, so that no breakpoint is
+* placed where nothing switches.
 .subckt chop_grid vss first=10u period=10u duty=0.5 cycles=1e6
 
 * ---- one source per pair of offsets ----
+* Each source ramps between two offsets after the rising edge and back between the same two
+* offsets after the falling edge. Its corners are the breakpoints, every 5 ns from 5 to 35 ns
+* and every 10 ns from 45 to 115 ns after each CLK edge.
 vg1 g1 vss pulse(0 1 {first+5n}   5n  5n  {duty*period-5n}  {period} {cycles})
 vg2 g2 vss pulse(0 1 {first+15n}  5n  5n  {duty*period-5n}  {period} {cycles})
 vg3 g3 vss pulse(0 1 {first+25n}  5n  5n  {duty*period-5n}  {period} {cycles})

@@ -1,5 +1,6 @@
+* dapple-therm model_blocks bench
 * ==============================================================================
-* model_blocks.sp: the transfer model's blocks, one operating point a temperature
+* model_blocks.sp: the transfer model's blocks at each temperature
 * ==============================================================================
 .param phase_b=0 delta=10m gain=12.5
 

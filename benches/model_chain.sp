@@ -1,3 +1,4 @@
+* dapple-therm model_chain bench
 * ==============================================================================
 * model_chain.sp: the whole chain's operating points, the model's reference
 * ==============================================================================
@@ -22,9 +23,6 @@ xdut avdd dvdd 0 bias_d chop_d filt_d pre_d vrok_d vout vr vr vamp vamp dapple_c
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 
-* ---- one operating point a temperature, phase A then B ----
-* Plain op points, not 'dc temp': a sweep can start in the unstarted state without an error, so
-* model.py checks VR and VROK at every point.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,6 +33,9 @@ setplot noise1
 wrdata model_noise_chain.txt onoise_spectrum
 destroy all
 
+* ---- one operating point a temperature, phase A then B ----
+* Use plain op points, not 'dc temp'. A sweep can start in the unstarted state without an error,
+* so model.py checks VR and VROK at every point.
 let count = 15
 let celsius = vector(count)
 foreach phase a b

@@ -1,3 +1,4 @@
+* dapple-therm transfer bench
 * ==============================================================================
 * transfer.sp: chopped transfer of the analog chain against temperature
 * ==============================================================================
@@ -25,9 +26,9 @@ xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 
 * ---- one operating point a temperature ----
-* A plain op at each temperature, not 'dc temp': at slow the sweep failed its first point, or
-* started unstarted (VOUT 0.03 V, VROK low) and ran on without an error. The post script checks
-* VR and VROK at every point for the same reason.
+* Use a plain op at each temperature, not 'dc temp'. At slow the sweep failed its first point, or
+* started unstarted (VOUT 0.03 V, VROK low) and ran on without an error, so the post script
+* checks VR and VROK at every point.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,27 +1,16 @@
-* dapple_therm: the whole macro, hand-written top level.
-*
-* Ports:  AVDD  analog supply 2.7-3.6 V          DVDD   the patch's logic supply, 1.2 V
-*         VSS   ground of both                    PD     power-down, DVDD level, high = off
-*         CLK   100 kHz, DVDD level, 50 % duty    READY  DVDD level: VOUT is valid
-*         VOUT  16 mV/C, 1.20 V at 25 C, into a 2 pF ADC input
-*
-* The sequencer dapple_seq (rtl/dapple_seq.sv) runs in Icarus through ngspice's d_cosim; its
-* flops' outputs are bridged with the edges of a DVDD stdcell output, and every signal between it
-* and the pins or the analog blocks passes a kit stdcell buffer on DVDD. The object
-* build/sim/dapple_seq.vvp is made by 'make'. $ROOT is the project's root (signoff sets it).
-*
-* Two levels: dapple_chain is the analog chain with its level shifters, driven by DVDD-level
-* controls (the benches of single figures drive it directly, through stdcell buffers);
-* dapple_therm adds the sequencer and the pins.
-*
-* Wire loads: the kit's cparasitic on each net between blocks, estimated from a floorplan of
-* about 350 x 400 um: 0.1 fF/um of Metal2 over substrate, plus the receiving pins.
+* ==============================================================================
+* dapple_therm.spice: macro top level and its analog chain
+* ==============================================================================
 
-* ---- the analog chain: controls at DVDD level in, VOUT and VROK (DVDD level) out ----
-* Its last four ports are the two loops' joints: bgr_core's amplifier output VRA and VR, and
-* chopamp's output VAMP and its feedback tap VFB. The level above joins each pair (VRA to VR,
-* VAMP to VFB); the loop benches break the loops there.
+* ==============================================================================
+* dapple_chain: analog chain with its level shifters
+* ==============================================================================
+* The benches of single figures drive the chain directly, through stdcell buffers. Its last four
+* ports are the two loops' joints, bgr_core's amplifier output VRA with VR and chopamp's output
+* VAMP with its feedback tap VFB. dapple_therm joins each pair, and the loop benches break the
+* loops there.
 .subckt dapple_chain AVDD DVDD VSS bias_d chop_d filt_d pre_d vrok_d VOUT VRA VR VAMP VFB
+
 * ---- level shifters: DVDD -> AVDD (with the DVDD-present sense), AVDD -> DVDD ----
 xls_bias AVDD VSS DVDD bias_d EN  ENB   ls_up
 xls_chop AVDD VSS DVDD chop_d CK  CKB   ls_up
@@ -37,6 +26,8 @@ xamp AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B PO POB chopamp
 xflt AVDD VSS FEN FENB PRE VAMP VOUT rcfilt
 
 * ---- estimated wire loads ----
+* The kit's cparasitic on each net between blocks, estimated from a floorplan of about
+* 350 x 400 um as 0.1 fF/um of Metal2 over substrate plus the receiving pins.
 xw_vr   VR   VSS cparasitic c=40f
 xw_vp   VP   VSS cparasitic c=30f
 xw_vs   VS   VSS cparasitic c=30f
@@ -58,13 +49,18 @@ xw_fen  FEN  VSS cparasitic c=20f
 xw_pre  PRE  VSS cparasitic c=20f
 .ends dapple_chain
 
+* ==============================================================================
+* dapple_therm: sequencer, pin buffers and the chain
+* ==============================================================================
 .subckt dapple_therm AVDD DVDD VSS PD CLK READY VOUT
 
 * ---- DVDD domain: pins, sequencer, buffers ----
+* dapple_seq runs in Icarus through ngspice's d_cosim, from build/sim/dapple_seq.vvp, which make
+* builds. signoff sets $ROOT to the project's root. Every signal between the sequencer and the
+* pins or the analog blocks passes a kit stdcell buffer on DVDD.
 xbin_pd  pd_b  PD  DVDD VSS sg13g2_buf_1
 xbin_ck  clk_b CLK DVDD VSS sg13g2_buf_1
 aadc [clk_b pd_b vrok_d] [dclk dpd dvrok] seq_in
-* A flop's output edge at 1.2 V: about 100 ps (the stdcell library's typical clock-to-q).
 aseq [dclk dpd dvrok] [dbias dchop dfilt dpre drdy] null seq_rtl
 adac [dbias dchop dfilt dpre drdy] [bias_q chop_q filt_q pre_q rdy_q] seq_out
 xbo_bias bias_d bias_q DVDD VSS sg13g2_buf_1
@@ -72,11 +68,12 @@ xbo_chop chop_d chop_q DVDD VSS sg13g2_buf_1
 xbo_filt filt_d filt_q DVDD VSS sg13g2_buf_1
 xbo_pre  pre_d  pre_q  DVDD VSS sg13g2_buf_1
 xbo_rdy  READY  rdy_q  DVDD VSS sg13g2_buf_2
-* One switching threshold, half DVDD, as a CMOS input has: with two, adc_bridge passes 'unknown'
-* while an edge crosses the band, and Verilog counts 0->x and x->1 as two rising edges, so every
-* flop clocked twice per CLK edge (design notes, integration 12).
+* Give adc_bridge one switching threshold at half DVDD, as a CMOS input has. With two, it passes
+* 'unknown' while an edge crosses the band, and Verilog counts 0->x and x->1 as two rising
+* edges, so every flop clocked twice per CLK edge.
 .model seq_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=50p fall_delay=50p
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/dapple_seq.vvp"]
+* Output edges of about 100 ps, the stdcell library's typical clock-to-q at 1.2 V.
 .model seq_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p input_load=1f
 xchain AVDD DVDD VSS bias_d chop_d filt_d pre_d vrok_d VOUT VR VR VAMP VAMP dapple_chain
 .ends dapple_therm
