@@ -1,10 +1,6 @@
-"""Post script of the adc_sample bench: VOUT's track time after the ADC's sampling kick.
-
-Reads adc_sample.txt (time, v(vout), v(cs)) from $SIGNOFF_DIR. The unloaded value is VOUT's
-mean over 10..19.9 us, before the first connection. Each kick (the 2 pF capacitor from 0 V at
-20 us, from AVDD at 520 us) must move VOUT by more than 10 mV the right way, else the switch did
-not close and the run gives no figure. Prints track_0v_us, track_avdd_us and track_us, the
-longer: the time from the connection until VOUT stays within 0.8 mV of the unloaded value."""
+# ==============================================================================
+# adc_sample.py: track time after the ADC sampling kick
+# ==============================================================================
 
 import os
 
@@ -12,9 +8,11 @@ import numpy as np
 
 import measure
 
-UNLOADED = (10e-6, 19.9e-6)
+UNLOADED = (10e-6, 19.9e-6)            # before the first connection
 KICKS = {"0v": (20e-6, 500e-6, -1), "avdd": (520e-6, 1.02e-3, +1)}
 TOLERANCE = 0.8e-3
+# A kick that moves VOUT by less than SEEN the expected way means the switch did not close, so
+# the run gives no figure.
 SEEN = 10e-3
 
 

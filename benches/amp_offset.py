@@ -1,9 +1,6 @@
-"""Post script of the amp_offset bench: the drawn chopper amplifier's residual offset.
-
-The bench writes the offset bench's files (offset_runs.txt and one offset_N.txt a transient,
-with the same columns), so the offset bench's reader and intercept are used as they are. Prints
-each duty limit's intercept, its differential input VP - VN, and vos_uv, the larger in size with
-its sign."""
+# ==============================================================================
+# amp_offset.py: post script of the drawn amplifier's offset bench
+# ==============================================================================
 
 import measure
 import offset

@@ -1,10 +1,6 @@
-"""Post script of the loop benches (bg_loop, amp_loop): loop gain and phase margin.
-
-Usage: python3 benches/loop.py PREFIX. Reads PREFIX_v.txt (run 1: the voltages of the break's
-driver and load sides, v(drv) and v(lod)) and PREFIX_i.txt (run 2: i(vinj), the current through
-the 0 V source) from $SIGNOFF_DIR. The injected current is 1 A (ac) into the driver side; the share
-into the load side is -i(vinj) (ngspice counts a source's current from its + terminal, on the load
-side, through it). Prints pm_deg, ugf_khz and loop_gain_db."""
+# ==============================================================================
+# loop.py: loop gain and phase margin of the loop benches
+# ==============================================================================
 
 import os
 import sys
@@ -20,6 +16,8 @@ def main(folder, prefix):
     freq = np.real(volts["frequency"])
     if len(freq) != len(amps["frequency"]) or np.any(np.abs(np.real(amps["frequency"]) / freq - 1) > 1e-9):
         raise measure.MeasureError("the two runs' frequencies differ")
+    # 1 A (ac) is injected into the driver side. ngspice counts the 0 V source's current from its
+    # + terminal, on the load side, through it, so the load side's share is -i(vinj).
     i_load = -np.asarray(amps["i(vinj)"], complex)
     loop = measure.tian_loop_gain(volts["v(drv)"], volts["v(lod)"], 1.0 - i_load, i_load)
     f_unity, pm, dc_db = measure.phase_margin(freq, loop)

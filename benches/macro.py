@@ -1,19 +1,6 @@
-"""Post script of the macro bench: wake-up, READY error and active current of the whole macro.
-
-Reads macro.txt (the transient written by benches/macro.sp) from $SIGNOFF_DIR. The run is valid
-only if (design review F7):
-  - READY rose after PD fell;
-  - VR ended in its started window (VR_MIN..VR_MAX over the final window) with VROK high;
-  - the chopped final value agrees within 2 mV with the same run's held-phase static output,
-    the mean of VOUT held in phase A (CLK stopped low) and in phase B (CLK stopped high).
-A run that is not valid prints no figure and exits non-zero. Otherwise it prints
-  t_wake_us       PD falling to VOUT within 0.8 mV of final, ripple included
-  ready_error_mv  |VOUT at READY's rising edge - final|
-  i_avdd_ua       mean AVDD current over whole CLK periods after READY
-  q_ready_nc      AVDD charge from PD falling to READY
-  e_ready_nj      AVDD energy from PD falling to READY: what a reading costs the coin cell
-and the values behind them.
-"""
+# ==============================================================================
+# macro.py: wake-up, READY error and current of the macro
+# ==============================================================================
 
 import math
 import os
@@ -34,6 +21,8 @@ def figures(data):
     t, vout, ready, pd = data["time"], data["v(vout)"], data["v(ready)"], data["v(pd)"]
     vr, vrok, iavdd = data["v(xdut.vr)"], data["v(xdut.xchain.vrok)"], data["i(vavdd)"]
     avdd = data["v(avdd)"]
+
+    # PD and READY edges
     logic_high = pd.max()
     if logic_high < 0.5:
         raise measure.MeasureError("PD is never high: no power-down to wake from")
@@ -46,17 +35,23 @@ def figures(data):
         raise measure.MeasureError("READY never rose") from None
     if t_ready > FINAL[0]:
         raise measure.MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, inside the final window")
+
+    # started state at the end
     vr_final = measure.window_mean(t, vr, *FINAL)
     vrok_final = measure.window_mean(t, vrok, *FINAL)
     if not VR_MIN <= vr_final <= VR_MAX:
         raise measure.MeasureError(f"VR ended at {vr_final:.4f} V, outside its started window")
     if vrok_final < 0.8 * logic_high:
         raise measure.MeasureError("VROK is not high at the end")
+
+    # chopped final against the held phases
     final = measure.window_mean(t, vout, *FINAL)
     static = 0.5 * (measure.window_mean(t, vout, *HOLD_A) + measure.window_mean(t, vout, *HOLD_B))
     if abs(final - static) > AGREEMENT:
         raise measure.MeasureError(
             f"the chopped final {final:.5f} V and the held-phase static output {static:.5f} V differ by more than 2 mV")
+
+    # figures
     chopping = t <= FINAL[1]
     t_wake = measure.settle_time(t[chopping], vout[chopping], final, TOLERANCE, t_pd)
     v_ready = measure.value_at(t, vout, t_ready)

@@ -1,10 +1,6 @@
-"""Measurements of the dapple-therm benches, from the data that their decks write.
-
-Each function takes plain arrays and raises MeasureError when its input can't give the figure
-(too few points, a window outside the data, a signal that never settles). The benches' post
-scripts print what these return as 'name = value' lines; a raised error prints nothing and
-exits non-zero, so the figure is missing and the row fails.
-"""
+# ==============================================================================
+# measure.py: measurements on the benches' written data
+# ==============================================================================
 
 import math
 import os

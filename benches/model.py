@@ -1,9 +1,6 @@
 # ==============================================================================
-# model.py: the model bench, blocks simulated and the chain compared
+# model.py: model bench, blocks simulated and chain compared
 # ==============================================================================
-"""The model is built from the blocks' figures alone and only then compared with the chain's own
-operating points. A failed simulation, a point not in its started state or a missing figure
-prints no err_max_mv and exits 1."""
 
 import os
 import re
@@ -227,6 +224,7 @@ def main():
         raise measure.MeasureError("runs under signoff: SIGNOFF_DIR, _HEADER, _NETLIST and _VDD must be set")
     here = os.path.dirname(os.path.abspath(__file__))
     top = os.path.join(here, "..", "top", "dapple_therm.spice")
+    # The model is built from the blocks' figures alone, and only then compared with the chain.
     blocks = write_blocks_deck(folder, header, netlist)
     chain = write_deck(folder, "model_chain.sp", "model: the whole chain", header, netlist,
                        deck_body(os.path.join(here, "model_chain.sp")), top=os.path.abspath(top))

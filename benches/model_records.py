@@ -1,10 +1,6 @@
 # ==============================================================================
-# model_records.py: the model's long records from model bench runs
+# model_records.py: model linearity, trim and mismatch records
 # ==============================================================================
-"""Usage: model_records.py [--samples N --jobs J] RUN_FOLDER... (model bench runs, one a corner).
-The calibration is the PTAT trim that puts VOUT at 1.200 V at 25 C; its errors are against the
-ideal transfer. With --samples, the blocks deck runs again on N mismatch draws of the typical
-corner (seeds 1..N, the kit's _mismatch sections), from the first folder's header and netlist."""
 
 import argparse
 import os
@@ -19,7 +15,10 @@ import model as bench
 
 STEP = 0.1
 NOMINAL_V25, NOMINAL_SLOPE = 1.200, 0.016
+# The calibration is the PTAT trim that puts VOUT at 1.200 V at 25 C, and its errors are against
+# the ideal transfer.
 CALIBRATION_C = 25.0
+# The mismatch draws rerun the blocks deck at the typical corner with the kit's _mismatch sections.
 MISMATCH_SECTIONS = ("mos_tt", "res_typ", "cap_typ", "hbt_typ")
 
 

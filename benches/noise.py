@@ -1,23 +1,6 @@
-"""Post script of the noise bench: output noise over 0.1..10 Hz, an estimate from .noise.
-
-Reads noise_spectra.raw (ngspice's noise1 plot as an ASCII rawfile: onoise_spectrum and each
-device's output noise density and its components, V/sqrt(Hz)) and cells.spice (the cells as
-simulated, schematic or extracted) from $SIGNOFF_DIR. ngspice has no
-periodic noise analysis, so the chopped chain's noise is estimated from the held-phase .noise by
-the stated method of the noise budget: the devices between the input chopper and the output or
-mirror choppers (the input pair, the folding sinks and the load mirror, found in chopamp by their
-connections, since an extracted netlist names its devices anew) have their flicker noise
-moved to the chopping frequency, where the filter takes it, and count with their white density
-times pi^2/8 for the folded harmonics (the true factor is nearer 1). Every other device counts as
-.noise gives it.
-
-Prints vn_uvrms (the estimate over 0.1..10 Hz, the row's figure), vn_held_uvrms (the held-phase
-total, flicker of every device kept), each block's share of the estimate, vn_reading_uvrms (the
-estimate over 10 Hz..100 kHz, what a single reading sees), the five largest devices as comments,
-and rhigh_flicker_uvrms, the rms of the kit rhigh resistors' 1/f components, which must not be
-zero (else the models make no resistor flicker noise and the estimate would miss it). A missing
-or garbled file, a chopped device missing from the run, or device densities that do not add up to
-the total print no figure."""
+# ==============================================================================
+# noise.py: 0.1 to 10 Hz output noise estimate from .noise
+# ==============================================================================
 
 import math
 import os
@@ -27,6 +10,9 @@ import numpy as np
 import measure
 
 BLOCKS = {"xbg": "bgr", "xamp": "chopamp", "xflt": "rcfilt", "xsu": "startup", "xck": "chop_clk"}
+# The chopped devices' flicker noise is moved to the chopping frequency, where the filter takes
+# it. Their white density counts times pi^2/8 for the folded harmonics, although the true factor
+# is nearer 1.
 FOLDED = math.pi ** 2 / 8
 FLICKER = ("_flicker", "_body 1/f noise", "_1overf", "_1overfbe", "_1overfbep")
 BAND = (0.1, 10.0)
@@ -70,7 +56,8 @@ def chopped_instances(text):
     """The chopamp instances inside its choppers, by their connections: the input pair (PMOS, gate
     G1 or G2, between TAIL and F1 or F2), the folding sinks (NMOS, gate IB, between F1 or F2 and
     VSS) and the load mirror (PMOS, gate D1, between M1 or M2 and AVDD). Each of the six places
-    must hold a device, and each side as many as the other."""
+    must hold a device, and each side as many as the other. An extracted netlist names its devices
+    anew, so they are found by connection, not by name."""
     groups = {("pair", "g1", "tail", "f1"): [], ("pair", "g2", "tail", "f2"): [],
               ("sink", "ib", "vss", "f1"): [], ("sink", "ib", "vss", "f2"): [],
               ("mirror", "d1", "avdd", "m1"): [], ("mirror", "d1", "avdd", "m2"): []}
@@ -158,6 +145,7 @@ def main(folder):
     reading = math.sqrt(sum(measure.noise_rms(freq, density, *READING) ** 2 for density in by_device.values()))
     rhigh_flicker = math.sqrt(sum(measure.noise_rms(freq, density, *BAND) ** 2 for name, density in pairs
                                   if name.startswith("onoise_") and name.endswith("_body 1/f noise")))
+    # A zero here means the models make no resistor flicker noise and the estimate would miss it.
     if rhigh_flicker <= 0:
         raise measure.MeasureError("the rhigh resistors make no 1/f noise in this run")
 

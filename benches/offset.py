@@ -1,21 +1,6 @@
-"""Post script of the offset bench: the residual offset, intercept at VAMP = VN, worst duty.
-
-Reads offset_runs.txt from $SIGNOFF_DIR (a header, then one row a transient: its number, the CLK
-duty and the length of RX) and each run's offset_N.txt: v(vfb), v(xdut.vs), v(vr),
-v(xdut.xamp.vn), v(vamp), v(xdut.vp) from t = 0. G and beta come from the first point (the
-held-phase operating point), the means from the last WINDOW of whole chopper periods. For each
-duty, vos = (VFB + G*VS)/(1+G) - beta*VR at each output level, and the straight line through them
-is evaluated at VAMP - VN = 0. Prints vos_uv (the larger in size of the duties' intercepts, with
-its sign), each duty's intercept, its finite-gain slope and its differential input VP - VN (whose
-difference from vos is what the chopper's input currents add). Needs two levels for each duty.
-
-It also prints what chop_clk does to CLK's duty (design review F11), from v(xdut.ph1) and
-v(xdut.ph2) over the same periods, each phase high above half its swing. Phase A (PH1) runs while
-CLK is low, so the clock path's own duty error is the phase-A share tA / (tA + tB) minus CLK's
-low fraction 1 - duty (input_duty_error_pct). The output and mirror choppers run on PO, high in
-phase A, whose share of the period minus the same low fraction is output_duty_error_pct.
-chop_duty_error_pct is the worse of the two over the runs, with its sign, in % of the period.
-nonoverlap_ns is the shortest gap from a phase falling to the other rising."""
+# ==============================================================================
+# offset.py: residual offset and chopper clock duty
+# ==============================================================================
 
 import os
 
@@ -63,6 +48,7 @@ def high_share(t, v, start, stop):
 def run_row(path, duty, lx):
     """One transient as a row: G, beta from its first point, the means over its last periods."""
     data = measure.read_columns(path, ["time"] + list(COLUMNS.values()) + PHASES + [OUTPUT_PHASE])
+    # G and beta from the held-phase operating point at t = 0, before CLK starts
     first = {key: data[name][0] for key, name in COLUMNS.items()}
     if abs(first["vn"] - first["vs"]) < 1e-3 or first["vr"] < 0.5:
         raise measure.MeasureError(f"{path}: the held-phase operating point is not a working one")
@@ -97,7 +83,8 @@ def read(folder):
 
 
 def residual(row):
-    """Input-referred error of the amplifier around the ideal transfer, volts."""
+    """Input-referred error of the amplifier around the ideal transfer, volts. Beside VP - VN it
+    holds what the chopper's input currents add through Rc||Rd and the divider."""
     return (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"]) - row["beta"] * row["vr"]
 
 
@@ -130,6 +117,8 @@ def main(folder):
         print(f"gain_term_duty_{tag}_uv_per_v = {slope * 1e6:.3f}")
     worst = max((values[0] for values in found.values()), key=abs)
     print(f"vos_uv = {worst * 1e6:.3f}")
+    # Phase A (PH1) runs while CLK is low, so the clock path's own duty error is the phase-A share
+    # minus CLK's low fraction. PO is high in phase A and gives the output choppers' error.
     input_error = max((row["share_a"] - (1 - row["duty"]) for row in rows), key=abs)
     output_error = max((row["share_po"] - (1 - row["duty"]) for row in rows), key=abs)
     print(f"input_duty_error_pct = {input_error * 100:.4f}")

@@ -1,18 +1,17 @@
-"""Post script of the pd bench: power-down currents, worst of the ways power-down is entered.
-
-Reads pd.txt from $SIGNOFF_DIR (i(vavdd), i(vdvdd), v(ready), v(dvdd) of benches/pd.sp). Prints
-the mean AVDD current of each window, i_avdd_na (the worst) and i_dvdd_na (the worse current into
-the macro's DVDD pin of the windows with DVDD up), in nA. Prints no figure if READY did not rise
-during the reading, since the case 'DVDD absent, entered from a reading' would then not have been
-run."""
+# ==============================================================================
+# pd.py: power-down currents, worst of four ways in
+# ==============================================================================
 
 import os
 
 import measure
 
+# Each window opens 300 us after its event, so a current still decaying counts against the limit.
 WINDOWS = {"ramp_dvdd_absent": (0.40e-3, 0.60e-3), "pd_dvdd_up": (0.95e-3, 1.15e-3),
            "reading_dvdd_absent": (2.30e-3, 2.50e-3), "pd_dvdd_back": (2.90e-3, 3.10e-3)}
 DVDD_UP = ("pd_dvdd_up", "pd_dvdd_back")
+# READY must rise before DVDD falls, else the case 'DVDD absent, entered from a reading' was not
+# run and no figure is printed.
 READING = (1.2e-3, 1.9975e-3)
 
 

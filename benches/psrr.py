@@ -1,8 +1,6 @@
-"""Post script of the psrr bench: rejection of 1 kHz supply ripple at VOUT, worse held phase.
-
-Reads psrr_a.txt and psrr_b.txt (ac analyses with AVDD driven, phase A and phase B held) from
-$SIGNOFF_DIR and prints rej_1khz_db = -20 log10 |v(vout)/v(avdd)| at 1 kHz for each phase and the
-smaller of the two as rej_1khz_db."""
+# ==============================================================================
+# psrr.py: 1 kHz supply rejection, worse held phase
+# ==============================================================================
 
 import math
 import os

@@ -1,12 +1,6 @@
-"""Post script of the whole-macro runs of design review F6 and F13 (make review-runs).
-
-    python3 benches/review_runs.py core_off   READY with the bandgap core held off
-    python3 benches/review_runs.py avdd_dip   READY through an AVDD dip after it rose
-    python3 benches/review_runs.py clk_stop   VOUT's drift once CLK stops after READY
-
-core_off and clk_stop read macro.txt (benches/macro.sp), avdd_dip reads dip.txt
-(benches/macro_dip.sp), from $SIGNOFF_DIR.
-"""
+# ==============================================================================
+# review_runs.py: READY and VOUT in the design review's runs
+# ==============================================================================
 
 import os
 import sys

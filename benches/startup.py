@@ -1,20 +1,13 @@
-"""Post script of the startup bench: the bandgap's start time, worst of two ways of powering up.
-
-Reads startup_en.txt (case a: enabled at 20 us with AVDD up) and startup_ramp.txt (case b: AVDD
-ramps from 0 at t = 0 with the enable high) from $SIGNOFF_DIR. Each time runs from its event to
-the moment VR enters, for good, the band of 1 % around its final value (the mean of the last
-20 us). A VR that ends outside the started window is judged against that window, not against its
-own final value (design review F7): a core that stays off, or sticks, has not started by the end
-of the run, and its start time is printed as the time from the event to the end of the run, a
-lower bound that fails any start limit shorter than the run, with a '#' line that says so.
-Prints t_start_us (the worse), t_start_en_us and t_start_ramp_us."""
+# ==============================================================================
+# startup.py: bandgap start time, worse of two power-ups
+# ==============================================================================
 
 import os
 
 import measure
 
-VR_MIN, VR_MAX = 0.90, 1.20
-END_WINDOW = 20e-6
+VR_MIN, VR_MAX = 0.90, 1.20             # started window
+END_WINDOW = 20e-6                      # final value: the mean of the last 20 us
 
 
 def start_time(t, vr, event):

@@ -1,8 +1,6 @@
-"""The slope between two whole-macro readings at READY, at 25 C and at 45 C.
-
-Usage: python3 benches/tracking.py RUN25 RUN45, two folders each holding a macro.txt written by
-benches/macro.sp. Each run must be valid as benches/macro.py judges it; prints the two readings
-and slope_mv_per_c = (V45 - V25) / 20 C, in mV/C."""
+# ==============================================================================
+# tracking.py: slope between two macro readings at READY
+# ==============================================================================
 
 import os
 import sys

@@ -1,9 +1,6 @@
 # ==============================================================================
-# transfer.py: slope, linearity and 25 C error of the chopped transfer
+# transfer.py: slope, linearity and 25 C error of the transfer
 # ==============================================================================
-"""Post script of the transfer bench. A point where VR lies outside its started window, or VROK
-is low, voids the whole run: an operating point can converge into the unstarted state without an
-error."""
 
 import os
 
@@ -78,6 +75,8 @@ def figures(data):
 def main(folder):
     data = measure.read_columns(os.path.join(folder, "transfer.txt"), COLUMNS)
     check_temperatures(data["celsius"])
+    # Any point outside the started state voids the run, because an operating point can converge
+    # into the unstarted state without an error.
     wrong = wrong_states(data)
     for phase, t, reason in wrong:
         print(f"# phase {phase.upper()} at {t:g} C: {reason}")

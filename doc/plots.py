@@ -1,11 +1,6 @@
-# ============================================================================
+# ==============================================================================
 # plots.py: the datasheet's curves from a signoff run
-# ============================================================================
-"""Writes doc/transfer.png, doc/wake.png and doc/noise.png from the bench outputs of a signoff run
-of signoff/dapple_therm.toml (build/signoff/dapple_therm/spec after `make test` or `signoff run`).
-
-    python3 doc/plots.py build/signoff/dapple_therm/spec doc
-"""
+# ==============================================================================
 
 import math
 import os

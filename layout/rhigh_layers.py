@@ -1,19 +1,14 @@
-# ============================================================================
+# ==============================================================================
 # rhigh_layers.py: pSD, nSD and EXTBlock over Magic's rhigh resistors
-# ============================================================================
-"""Magic writes an rhigh resistor without nSD (7/0) and EXTBlock (111/0), and in the chopamp
-layout its pSD (14/0) leaves parts of the resistor arrays bare. The kit's PCell draws all three
-over the whole resistor, its contacted poly ends included, 0.18 um beyond it. This adds them to
-every resistor of a GDS: the body (PolyRes, 128/0) with the GatPoly ends that touch it, as one
-box grown by 0.18 um.
-
-    python3 layout/rhigh_layers.py IN.gds OUT.gds
-"""
+# ==============================================================================
 
 import sys
 
 import klayout.db as db
 
+# Magic writes an rhigh resistor without nSD and EXTBlock, and in the chopamp layout its pSD leaves
+# parts of the resistor arrays bare. The kit's PCell draws all three over the whole resistor,
+# its contacted poly ends included, 0.18 um beyond it, so the same box is added here.
 POLYRES = (128, 0)
 GATPOLY = (5, 0)
 ADDED = [(14, 0), (7, 0), (111, 0)]

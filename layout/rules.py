@@ -1,18 +1,7 @@
-# ============================================================================
-# rules.py: latch-up tie distance and wide-metal spacing on a GDS
-# ============================================================================
-"""Measures two of the kit's rules on a GDS through KLayout's Python and lists every violation.
-
-    python3 layout/rules.py build/gds/chopamp.gds [--cell chopamp]
-
-LU.b: every part of an N+ area (Activ without pSD, outside NWell) lies within 20 um of a
-substrate tie (Activ with pSD and a contact, outside NWell).
-
-Wide metal: beside a line wider than the threshold, the space to other metal over a parallel run
-longer than the run threshold is at least the spacing of the table below.
-
-Prints each violation as a line, then lu_b_violations and wide_space_violations, and exits 1
-when either is not zero or the GDS can't be read."""
+# ==============================================================================
+# rules.py: latch-up tie distance and wide-metal spacing
+# ==============================================================================
+"""Measures two of the kit's rules on a GDS through KLayout's Python and lists every violation."""
 
 import argparse
 import sys
@@ -23,6 +12,8 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 CONT = (6, 0)
+# LU.b: every part of an N+ area (Activ without pSD, outside NWell) lies within 20 um of a
+# substrate tie (Activ with pSD and a contact, outside NWell).
 TIE_REACH_UM = 20.0
 
 # ---- wide-metal rules: layer, name, width above, run above, least space, um ----

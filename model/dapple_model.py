@@ -1,14 +1,6 @@
 # ==============================================================================
 # dapple_model.py: transfer and noise model of the analog chain
 # ==============================================================================
-"""The chain as equations, with parameters taken from simulations of its blocks:
-
-    V0 = ((1 + G) * (VP + Vos) - G * VS) / (1 + 1/T),   VP = beta * VR,   G = Rc / Rd
-    Is(T) * exp(VS / (n VT)) = (VR - VS) / RS + (VP - VS) / Rd,   RS = R
-
-VR, beta and the junction come from the bandgap core, G, Rd, Vos and the loop gain T from the
-chopper amplifier, and the DC gain of the ripple filter from rcfilt. Each block's output noise
-reaches VOUT with the gain that the first equation gives it, and the blocks add in power."""
 
 import math
 from dataclasses import dataclass
@@ -36,6 +28,10 @@ def thermal_voltage(celsius):
 
 
 # ---- equations ----
+#   V0 = ((1 + G) (VP + Vos) - G VS) / (1 + 1/T),   VP = beta VR,   G = Rc / Rd
+#   Is(T) exp(VS / (n VT)) = (VR - VS) / RS + (VP - VS) / Rd,   RS = R
+# VR, beta and the junction come from the bandgap core, G, Rd, Vos and the loop gain T from the
+# chopper amplifier, and the DC gain of the ripple filter from rcfilt.
 
 def transfer(vp, vs, gain, loop_gain, vos=0.0):
     """The amplifier's output: ((1 + G)(VP + Vos) - G VS) / (1 + 1/T)."""

@@ -1,5 +1,6 @@
-"""Tests of benches/amp_offset.py on transient files written by the offset tests' writer: the
-worst duty with its sign in both orders, and a missing or garbled run that gives no figure."""
+# ==============================================================================
+# test_amp_offset.py: tests of the drawn amplifier's offset post script
+# ==============================================================================
 
 import pathlib
 import subprocess

@@ -1,6 +1,6 @@
-"""Tests of the benches' post scripts on data written here, with known answers: a run that is
-valid gives its figures, each rule of validity refuses a run that breaks it, and a garbled or
-missing file gives no figure."""
+# ==============================================================================
+# test_benches.py: known answers and refusals of the post scripts
+# ==============================================================================
 
 import math
 import pathlib

@@ -1,5 +1,6 @@
-"""Tests of the benches' measurements: known answers tight enough to catch a factor of 2 or a
-swapped sign or edge, worst-of picks in both orders, and inputs that must fail."""
+# ==============================================================================
+# test_measure.py: known answers of the benches' measurements
+# ==============================================================================
 
 import math
 import pathlib

@@ -1,4 +1,6 @@
-"""Tests of benches/review_runs.py on runs written here, with known answers."""
+# ==============================================================================
+# test_review_runs.py: known answers of the design review runs' script
+# ==============================================================================
 
 import pathlib
 import sys

@@ -1,5 +1,6 @@
-"""Tests of layout/rhigh_layers.py: the layers added over an rhigh unit written as text in
-tests/cases/, and inputs that must fail."""
+# ==============================================================================
+# test_rhigh_layers.py: layers added over an rhigh unit
+# ==============================================================================
 
 import pathlib
 import subprocess

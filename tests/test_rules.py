@@ -1,5 +1,6 @@
-"""Tests of layout/rules.py on small layouts written as text in tests/cases/ (layer, datatype and
-a box in um a line), each turned into a GDS here: one violation a case, and a case with none."""
+# ==============================================================================
+# test_rules.py: latch-up and wide-metal checks on small layouts
+# ==============================================================================
 
 import pathlib
 import sys
