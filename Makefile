@@ -1,14 +1,6 @@
-# dapple-therm: build, run and test.
-#   make            netlists of the xschem cells and the sequencer's Icarus object, into build/
-#   make run        the whole macro at typical: the transfer table, wake-up and current
-#   make test       what CI runs: build, signoff on each configuration, the project's own tests
-#   make sim BENCH=transfer CORNER=tt     one bench at one corner, through signoff
-#   make seq        the sequencer's bench alone, in Icarus
-#   make flow       the sequencer through the stock OpenROAD flow: slack at slow and fast, violations
-#   make crossings  each block's shortest bench at the corners in between (outside CI)
-#   make ready-bound  the macro's 10 mismatch samples at slow -20 C, READY's settling bound (outside CI)
-#   make review-runs  the whole-macro runs of design review F6 and F13 at tt (outside CI)
-#   make model-records  the model's linearity in 0.1 C steps and one-point calibration (outside CI)
+# ==============================================================================
+# Makefile: build, run and test dapple-therm
+# ==============================================================================
 
 SHELL      := /bin/bash
 ifndef PDK_ROOT
@@ -31,10 +23,13 @@ PYTHON     ?= python3
 
 all: netlists rtl layout
 
+# ==============================================================================
+# Cell netlists
+# ==============================================================================
 netlists: $(NETLISTS)
 
-# xschem needs a writable ~/.xschem, which an empty HOME lacks; undo_type memory lets several
-# run at once.
+# xschem needs a writable ~/.xschem, which an empty HOME lacks. undo_type memory lets several
+# instances run at once.
 $(BUILD)/cells/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(BUILD)/xschem-home/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -42,14 +37,19 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	    || { cat $(BUILD)/cells/$*.log; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
-# The sequencer as an Icarus object for ngspice's d_cosim (the whole-macro benches).
+# ==============================================================================
+# Sequencer object for d_cosim
+# ==============================================================================
 rtl: $(BUILD)/sim/dapple_seq.vvp
 
 $(BUILD)/sim/dapple_seq.vvp: rtl/dapple_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
-# ---- chopamp layout: Magic draws it, KLayout adds the rhigh layers, the project's rule check ----
+# ==============================================================================
+# chopamp layout
+# ==============================================================================
+# Magic draws it, KLayout adds the rhigh layers and the project's script checks its rules.
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUT_GDS     := $(BUILD)/gds/chopamp.gds
@@ -66,7 +66,7 @@ $(LAYOUT_GDS): layout/chopamp.tcl layout/rhigh_layers.py
 	    { tail -20 $(BUILD)/gds/chopamp_magic.log; echo "Magic wrote no GDS"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/rhigh_layers.py $(BUILD)/gds/chopamp_magic.gds $@
 
-# LU.b and the wide-metal spacing, measured by the project's own script: any violation fails.
+# LU.b and wide-metal spacing: any violation fails
 $(BUILD)/gds/chopamp.rules: $(LAYOUT_GDS) layout/rules.py
 	$(KLAYOUT_PYTHON) layout/rules.py $< > $@.log || { cat $@.log; exit 1; }
 	mv $@.log $@
@@ -74,11 +74,17 @@ $(BUILD)/gds/chopamp.rules: $(LAYOUT_GDS) layout/rules.py
 layout-png: $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/chopamp_layout.png
 
-# The datasheet's curves, from the last whole signoff run of the macro (make test or make signoff)
+# ==============================================================================
+# Documents' pictures
+# ==============================================================================
+# The datasheet's curves come from the last whole signoff run of the macro.
 plots:
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/dapple_therm/spec doc
 
-# signoff prints the figures; the transfer table is the transfer bench's own print-out.
+# ==============================================================================
+# Runs
+# ==============================================================================
+# signoff prints the figures, and the transfer table is the transfer bench's own print-out.
 run: all
 	signoff sim $(CONFIG) transfer macro --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/run
 	@echo "== transfer at tt, schematic: VOUT held in phase A, in phase B, and their mean (the chopped output)"
@@ -93,8 +99,11 @@ seq:
 flow:
 	flow/run.sh
 
+# ==============================================================================
+# Records outside CI
+# ==============================================================================
 # Corners between the locked ones: slow and cold at 3.6 V, fast and hot at 2.7 V, and the passives
-# against the transistors. Results are recorded in doc/design-notes.md, failures too.
+# against the transistors.
 CROSS_CONFIG  := signoff/crossings/dapple_therm_crossings.toml
 CROSS_CORNERS := slow_cold_3v6,fast_hot_2v7,mos_fast_passive_slow,mos_slow_passive_fast
 CROSS_BENCHES := transfer bg_loop startup amp_loop offset noise adc_sample
@@ -102,17 +111,17 @@ CROSS_BENCHES := transfer bg_loop startup amp_loop offset noise adc_sample
 crossings: all
 	signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 
-# The worst part at the slowest filter: the whole macro's mismatch samples at slow, -20 C, where
-# READY's place was derived. About 15 minutes a sample on one core.
+# The worst part at the slowest filter, where READY's place was derived. About 15 minutes a
+# sample on one core.
 ready-bound: all
 	signoff sim $(CONFIG) macro --corner slow --samples 10 --at temp=-20 -j $(JOBS) --out $(BUILD)/ready-bound
 
-# Design review F6 and F13: CLK stopped after READY and an AVDD dip on the product, and the core
-# held off on a copy of the project with the planted start-up fault applied.
+# CLK stopped after READY and an AVDD dip on the product, and the core held off on a copy of the
+# project with the planted start-up fault applied.
 REVIEW_CONFIG := signoff/review/dapple_therm_review.toml
 REVIEW_COPY   := $(BUILD)/review-core-off
 
-# Every run is made and printed; the target fails at the end if any gave no figure.
+# Every run is made and printed, and the target fails at the end if any gave no figure.
 review-runs: all
 	@status=0; \
 	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/review || status=1; \
@@ -123,9 +132,8 @@ review-runs: all
 	(cd $(REVIEW_COPY) && signoff sim $(REVIEW_CONFIG) core_off --corner tt --samples 0 -j 1 --out build/review) || status=1; \
 	exit $$status
 
-# The model at the three corners, then its records: linearity over -20..85 C and 25..45 C in
-# 0.1 C steps, the PTAT trim at 25 C with the error it leaves, and the spread of the 25 C point
-# and the slope over MODEL_SAMPLES mismatch draws of the blocks at tt (about a minute each).
+# The model at the three corners, then its records. Each of the MODEL_SAMPLES mismatch draws of
+# the blocks takes about a minute.
 MODEL_SAMPLES ?= 40
 
 model-records: all
@@ -133,6 +141,9 @@ model-records: all
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/model-records/spice) $(PYTHON) benches/model_records.py \
 	    --samples $(MODEL_SAMPLES) --jobs $(JOBS) $(addprefix $(BUILD)/model-records/spec/model/,tt slow fast)
 
+# ==============================================================================
+# Sign-off and tests
+# ==============================================================================
 signoff: all
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -1,20 +1,19 @@
 #!/usr/bin/env bash
-# tracking: the whole macro, sequenced and chopped, read at READY at 25 C and at 45 C.
-#
-# A command bench: the sequencer runs in Icarus through d_cosim, and Icarus runs once in an
-# ngspice process, so the two temperatures are two runs of benches/macro.sp. Each run is the
-# macro deck with signoff's header (models, corner parameters; its temperature replaced) and
-# netlist of the cells. benches/tracking.py judges each run as macro.py does (READY rose, VR
-# started, final agrees with the held-phase static output) and prints slope_mv_per_c, the slope
-# between the two readings at READY. Exits non-zero if a run fails or gives no figure.
+# ==============================================================================
+# tracking.sh: the whole macro read at READY at 25 and 45 C
+# ==============================================================================
 set -euo pipefail
 dir=${SIGNOFF_DIR:?tracking.sh runs under signoff, which sets SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?no SIGNOFF_HEADER}
 netlist=${SIGNOFF_NETLIST:?no SIGNOFF_NETLIST}
 root=$(pwd)
+
+# ---- decks ----
 [ -f "$root/build/sim/dapple_seq.vvp" ] || { echo "tracking.sh: build/sim/dapple_seq.vvp is missing (run make)" >&2; exit 1; }
 # ngspice lowers the case of a path in sim_args: the object is linked beside each deck.
 sed 's|\$ROOT/build/sim/dapple_seq.vvp|./dapple_seq.vvp|' top/dapple_therm.spice > "$dir/dapple_therm.spice"
+# Icarus runs once in an ngspice process, so the two temperatures are two runs of macro.sp,
+# each with signoff's header and its temperature replaced.
 for temp in 25 45; do
     run="$dir/t$temp"
     mkdir -p "$run"
@@ -30,6 +29,8 @@ for temp in 25 45; do
     grep -q "^\.temp $temp\$" "$run/macro.sp" || { echo "tracking.sh: the header sets no .temp" >&2; exit 1; }
     ( cd "$run" && ngspice -b macro.sp > run.log 2>&1 ) &
 done
+
+# ---- runs and figure ----
 status=0
 for job in $(jobs -p); do wait "$job" || status=1; done
 for temp in 25 45; do

@@ -1,8 +1,6 @@
-# ============================================================================
+# ==============================================================================
 # chopamp.tcl: chopper amplifier layout, drawn in Magic
-# ============================================================================
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#       layout/chopamp.tcl   (writes $GDS_OUT, default build/gds/chopamp.gds)
+# ==============================================================================
 
 # ---- Transistors: name kind w l units drain gate source body ----
 # w is the whole device's width: each unit is a separate single-finger device of w/units.
@@ -104,9 +102,9 @@ set wire          0.3
 set channel_gap   1.0
 set cap_gap       4.0
 
-# ============================================================================
+# ==============================================================================
 # Primitives
-# ============================================================================
+# ==============================================================================
 set drawing 1
 
 proc snap {x} {
@@ -139,9 +137,9 @@ proc ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# ============================================================================
+# ==============================================================================
 # Transistor unit
-# ============================================================================
+# ==============================================================================
 # Source and drain widen on short gates so that their metal2 stubs clear the gate's stub.
 proc source_drain_width {l} {
     return [snap [expr {max(0.40, 0.70 - $l / 2.0)}]]
@@ -187,9 +185,9 @@ proc mos_unit {kind x0 y0 w l drain gate source} {
     return $terminals
 }
 
-# ============================================================================
+# ==============================================================================
 # Rows
-# ============================================================================
+# ==============================================================================
 # Transistor units handed out so far, by device
 array set taken {}
 
@@ -417,18 +415,19 @@ proc capacitor_row {x0 y0} {
     return [list $top_y $terminals]
 }
 
-# ============================================================================
+# ==============================================================================
 # Routing
-# ============================================================================
+# ==============================================================================
 # Each row's terminals rise on metal2 (the capacitors' fall on metal4) to one metal3 track a
 # net in the channel above the row. A net that reaches more than one channel, and every port,
 # has a vertical metal4 spine left of the rows, joined to its tracks. Every track runs from the
-# cell's left edge to the channel's right end. A VSS shield runs between every two tracks and
-# every two spines. The chopped nodes take the tracks nearest the row, each pair on neighbouring
-# tracks, and every stub ends at its own track: a switch's gate stub then runs beside its
-# drain's and source's stubs for a few um only (design notes, chopamp layout 6). Stubs run to
-# the channel's last track put 7.6 fF from PH1 and PH2 onto VP and VN (19 uV at tt in the whole
-# chain); without the shields the clocks coupled into VN, G1, G2 and the chopped nodes (111 uV).
+# cell's left edge to the channel's right end.
+# The chopped nodes take the tracks nearest the row, each pair on neighbouring tracks, and every
+# stub ends at its own track, so a switch's gate stub runs beside its drain and source stubs for
+# a few um only. Stubs run to the channel's last track put 7.6 fF from PH1 and PH2 onto VP and
+# VN (19 uV at tt in the whole chain). A VSS shield runs between every two tracks and every two
+# spines, because without the shields the clocks coupled into VN, G1, G2 and the chopped nodes
+# (111 uV).
 proc shielded {a b} {
     return [expr {[lsearch {AVDD VSS} $a] < 0 && [lsearch {AVDD VSS} $b] < 0}]
 }
@@ -485,9 +484,9 @@ proc channel {terminals y0 spine_name from_above} {
     return [list [expr {$y0 + $track_pitch * $k}] $tracks]
 }
 
-# ============================================================================
+# ==============================================================================
 # Floorplan: a dry pass finds the nets of each channel, the drawing pass paints
-# ============================================================================
+# ==============================================================================
 proc build_rows {x0 spine_name} {
     global rows channel_gap drawing track_pitch taken
     upvar $spine_name spine_x
@@ -602,9 +601,9 @@ foreach net $ports {
     incr index
 }
 
-# ============================================================================
+# ==============================================================================
 # Output
-# ============================================================================
+# ==============================================================================
 select top cell
 expand
 if {[info exists env(GDS_OUT)]} {
