@@ -1,20 +1,12 @@
-// Self-checking bench of dapple_seq against a model of the wake-up sequence.
-//
-// The model states the sequence as the architecture gives it, in edges of CLK counted from the
-// release of PD, and is compared with the RTL just before every rising and falling edge:
-//   - bias_en and filt_en rise at the second rising edge after PD falls, never without CLK;
-//   - vrok is seen two edges late; k = the number of edges in a row, ending now, at which that
-//     delayed vrok was high (saturating at N_READY); any low clears it;
-//   - chop_ck's first rising edge comes at the edge where k reaches N_CHOP: the gate opens (and
-//     pre falls) one edge earlier, during CLK's low phase; pre = bias_en and not chopping;
-//   - ready = (k >= N_READY) and vrok, so it falls at once with vrok.
-// Directed cases add absolute times: with vrok at its latest (the core's 150 us start after
-// bias_en), chopping starts by cycle 30 and READY rises by cycle 90 after PD falls; READY never
-// rises less than 42 cycles after chopping starts; no CLK, no bias; READY falls with VROK and with PD.
-// Prints 'failures = N'.
+// =============================================================================
+// dapple_seq_tb.sv: sequencer benches, model check and reset
+// =============================================================================
 
 `timescale 1ns / 1ps
 
+// =============================================================================
+// Model check and directed cases
+// =============================================================================
 module dapple_seq_tb;
     localparam int    N_CHOP  = 10;
     localparam int    N_READY = 52;
@@ -32,6 +24,8 @@ module dapple_seq_tb;
     always #(T / 2) if (clk_on) clk = ~clk;
 
     // ---- the model ----
+    // The sequence in edges of CLK counted from PD's release. vrok is seen two edges late, and k
+    // counts the edges in a row, ending now, at which that delayed vrok was high.
     int  edges;        // rising edges since PD was released (saturating)
     bit  vd1, vd2;     // vrok as seen one and two edges late
     int  k;            // edges in a row with the delayed vrok high
@@ -137,7 +131,7 @@ module dapple_seq_tb;
         check(bias_en && pre && !ready && t_chop == 0, "no VROK: no chopping, no READY");
         power_down();
 
-        // 5. no CLK: PD released, but bias_en never rises (F13).
+        // 5. no CLK: PD released, but bias_en never rises.
         @(negedge clk); clk_on = 0;
         #(T / 4) pd = 0;
         #(20 * T) check(!bias_en && !filt_en && !pre && !ready && !chop_ck, "no bias without CLK");
@@ -169,9 +163,10 @@ module dapple_seq_tb;
 endmodule
 
 
-// Reset test: every register starts unknown (Icarus starts them at X); PD is high from time 0,
-// as the datasheet requires while DVDD ramps. Any output that is X or Z at any sample from then on
-// is counted. Prints 'unknowns = N'.
+// =============================================================================
+// Reset from unknown registers
+// =============================================================================
+// Icarus starts every register at X, and PD is high from time 0 as it must be while DVDD ramps.
 module dapple_seq_reset_tb;
     localparam real T = 10_000.0;
     logic clk = 1'b0, pd, vrok = 1'b0;
@@ -190,7 +185,8 @@ module dapple_seq_reset_tb;
         #0.001;
         forever begin
             samples++;
-            // (^ of the outputs is X if any is X or Z; Icarus 13's $isunknown of a concatenation is 1 always)
+            // Use ^ of the outputs, which is X if any is X or Z, because Icarus 13's $isunknown of
+            // a concatenation is always 1.
             if ((^{bias_en, chop_ck, filt_en, pre, ready}) === 1'bx) begin
                 unknowns++;
                 if (unknowns <= 10)
