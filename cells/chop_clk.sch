@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {chop_clk: two-phase non-overlapping clock. PH1 = NOR(CK, D2), PH2 = NOR(CKB, D1); D1, D2 = PH1, PH2 taken from} -100 -520 0 0 0.25 0.25 {}
-T {the loaded outputs and delayed on their falling edge, so a phase starts only after the other has fully ended.} -100 -495 0 0 0.25 0.25 {}
-T {The two halves are copies; CK stopped low holds phase A (PH1 high, PO high). All CMOS: no static current.} -100 -470 0 0 0.25 0.25 {}
+T {============================================================
+chop_clk.sch: two-phase non-overlapping chopper clock
+============================================================} -100 -640 0 0 0.3 0.3 {}
+T {PH1 = NOR(CK, D2) and PH2 = NOR(CKB, D1). D1 and D2 are PH1 and PH2 taken from the loaded outputs} -100 -520 0 0 0.25 0.25 {}
+T {and delayed on their falling edge, so a phase starts only after the other has fully ended.} -100 -495 0 0 0.25 0.25 {}
+T {The two halves are copies. CK stopped low holds phase A (PH1 high, PO high). No static current flows.} -100 -470 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -420 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -100 -390 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=CK}

@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {chopamp: chopped folded-cascode + class-A Miller amplifier, VAMP = VP(1+G) - G VS, G = Rc/Rd} -300 -1200 0 0 0.3 0.3 {}
-T {G = Rc/Rd = 75/6 equal rhigh units (~20.9 kohm): 16.0 mV/C at tt from the transfer bench with the 8 : 64 : 8 unit core. Change G in steps of 1/6: remove the last unit RC75 and wire the M pin of RC74 to VN (G - 1/6), or add a unit between RC75 and VN (G + 1/6). Rd sets the current it adds to QS, and with it the slope of VS: a larger Rd steepens VS, so G and Rd were chosen together. With the 13 kohm VS source in series with Rd the transfer slope is Rc/(Rd + 13 kohm).} -300 -1160 0 0 0.3 0.3 {}
-T {Chopping: phase A VN->G1, VP->G2, F1->S1, F2->S2, M1->T1, M2->T2; phase B the crossed connections. Input chopper breaks before make (PH1/PH2, NMOS with half-width dummies); output and mirror choppers swap at the CK edge on PO/POB with a short overlap of their own, so the folding and mirror nodes never float and the cascode sources are not joined through the input chopper's gap.} -300 -1120 0 0 0.3 0.3 {}
+T {============================================================
+chopamp.sch: chopped folded cascode with a class-A Miller output
+============================================================} -300 -1330 0 0 0.3 0.3 {}
+T {VAMP = (1 + G) VP - G VS, with G = Rc/Rd.} -300 -1200 0 0 0.3 0.3 {}
+T {G = Rc/Rd = 75/6 equal rhigh units (about 20.9 kohm each) gives 16.0 mV/C at tt with the 8 : 64 : 8 unit core. G changes in steps of 1/6. To lower it, remove the last unit RC75 and wire the M pin of RC74 to VN. To raise it, add a unit between RC75 and VN. Rd sets the current it adds to QS, and a larger Rd steepens VS, so G and Rd were chosen together. With the 13 kohm VS source in series with Rd the transfer slope is Rc/(Rd + 13 kohm).} -300 -1160 0 0 0.3 0.3 {}
+T {Phase A connects VN->G1, VP->G2, F1->S1, F2->S2, M1->T1 and M2->T2, and phase B the crossed pairs. The input chopper breaks before make on PH1/PH2 (NMOS with half-width dummies). The output and mirror choppers swap at the CK edge on PO/POB with a short overlap of their own, so the folding and mirror nodes never float and the cascode sources are not joined through the input chopper's gap.} -300 -1120 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -860 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -300 -830 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -800 0 0 {name=p3 lab=EN}

@@ -4,8 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {ls_dn: AVDD-level A to DVDD-level Y (Y = A). Two hv inverters on DVDD; A reaches only a thick gate,} -100 -330 0 0 0.25 0.25 {}
-T {so AVDD never meets a thin gate and never feeds DVDD (no junction or channel from A to DVDD).} -100 -305 0 0 0.25 0.25 {}
+T {============================================================
+ls_dn.sch: AVDD to DVDD level shifter, Y = A
+============================================================} -100 -450 0 0 0.3 0.3 {}
+T {Two hv inverters on DVDD. A reaches only a thick gate, so AVDD never meets a thin gate} -100 -330 0 0 0.25 0.25 {}
+T {and never feeds DVDD (no junction or channel from A to DVDD).} -100 -305 0 0 0.25 0.25 {}
 C {iopin.sym} -100 -180 0 0 {name=p1 lab=DVDD}
 C {iopin.sym} -100 180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=A}

@@ -4,8 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {ls_up: DVDD-level A to AVDD-level Y (Y = A) and YB. Cross-coupled hv latch, no static current.} -100 -560 0 0 0.25 0.25 {}
-T {DVDD-present sense: MS holds S low while DVDD is up; with DVDD absent S rises (MPU while Y high, CS on an} -100 -535 0 0 0.25 0.25 {}
+T {============================================================
+ls_up.sch: DVDD to AVDD level shifter with DVDD-present sense
+============================================================} -100 -680 0 0 0.3 0.3 {}
+T {Y = A and YB at AVDD level from a cross-coupled hv latch with no static current.} -100 -560 0 0 0.25 0.25 {}
+T {MS holds S low while DVDD is up. With DVDD absent S rises (through MPU while Y is high, or CS on an} -100 -535 0 0 0.25 0.25 {}
 T {AVDD ramp), MK keeps it, and MF forces the latch to Y low.} -100 -510 0 0 0.25 0.25 {}
 C {iopin.sym} 440 -280 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} 440 280 0 0 {name=p2 lab=VSS}

@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {rcfilt: two-section RC ripple filter VAMP -> VOUT (2 pF ADC input outside, on VOUT)} -100 -620 0 0 0.3 0.3 {}
-T {Sections: R1 660 kohm / C1 43.4 pF, R2 6.9 Mohm / (C2 2.5 pF + 2 pF ADC): tau ~30 us each; poles 3.8 and 7.2 kHz typ, slowest >= 2.5 kHz at slow -20 C; 100 kHz ripple -43 dB at fast 85 C.} -100 -590 0 0 0.3 0.3 {}
-T {PRE high shorts R1 and R2 (precharge); EN low opens the series switch and pulls VOUT to VSS. No DC path in the signal chain.} -100 -560 0 0 0.3 0.3 {}
+T {============================================================
+rcfilt.sch: two-section RC ripple filter, VAMP to VOUT
+============================================================} -100 -750 0 0 0.3 0.3 {}
+T {The 2 pF ADC input lies outside, on VOUT.} -100 -620 0 0 0.3 0.3 {}
+T {Sections R1 660 kohm with C1 43.4 pF, and R2 6.9 Mohm with C2 2.5 pF plus the 2 pF ADC, each about 30 us. Poles at 3.8 and 7.2 kHz typical, the slowest at 2.5 kHz or above at slow -20 C. 100 kHz ripple -43 dB at fast 85 C.} -100 -590 0 0 0.3 0.3 {}
+T {PRE high shorts R1 and R2 for the precharge. EN low opens the series switch and pulls VOUT to VSS. The signal chain has no DC path.} -100 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -480 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -100 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -420 0 0 {name=p3 lab=EN}
