@@ -61,8 +61,8 @@ The findings of the plan's review are listed in the following table.
      - high
      - VROK through ``ls_dn``; the count runs only while VROK; READY = done and VROK.
      - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``.
-       With the core held off READY stays low. The AVDD dip run shows READY staying high:
-       VROK follows AVDD down instead of falling (design notes, integration 32). Open
+       With the core held off READY stays low. The AVDD dip run shows READY staying high,
+       because VROK follows AVDD down instead of falling (design notes, integration 32). Open
        (``review_f6_avdd_dip``).
    * - F7
      - Benches judged against their own final value pass a dead core.
@@ -94,14 +94,15 @@ The findings of the plan's review are listed in the following table.
    * - F12
      - The hold-to-run step of (1 + G)·Vos must settle by READY.
      - medium
-     - Budgeted; READY placed from the settling bound (G5).
+     - Budgeted, with READY placed from the settling bound (G5).
      - ``wake_mismatch``, ``function_mismatch``
    * - F13
      - CLK stopping after READY freezes the chopper.
      - medium
      - A running CLK until the ADC has sampled is part of READY's contract (README, pins).
-     - ``seq`` (no bias without CLK); ``make review-runs``: with CLK stopped after READY VOUT
-       moves 0.05 mV and stays within 0.8 mV for the 250 µs held (design notes, integration 32).
+     - ``seq`` (no bias without CLK) and ``make review-runs``. With CLK stopped after READY,
+       VOUT moves 0.05 mV and stays within 0.8 mV for the 250 µs held (design notes,
+       integration 32).
    * - F14
      - No power-on reset on DVDD.
      - medium
@@ -160,14 +161,14 @@ The findings of the first cut's review are listed in the following table.
      - fix, or reason for none
      - covered by
    * - G1
-     - Single npn13G2 devices: each instance has a 10 % area spread, so VR, the 25 °C point and
-       the slope spread widely; a third of the seeds miss the slope row.
+     - Single npn13G2 devices each have a 10 % area spread, so VR, the 25 °C point and the
+       slope spread widely, and a third of the seeds miss the slope row.
      - high
      - Q1, Q2 and QS from separate unit instances, 8 : 64 : 8; R/R1, G and β derived again.
      - project rows ``slope_mismatch``, ``linearity_mismatch`` (20 samples of ``transfer``)
    * - G2
-     - Runs without a figure: slow ``offset`` and 6 of 20 samples stop with 'timestep too
-       small'; slow ``transfer`` lands unstarted.
+     - Runs without a figure. Slow ``offset`` and 6 of 20 samples stop with 'timestep too
+       small', and slow ``transfer`` lands unstarted.
      - high
      - Breakpoints after every CLK edge (``benches/chop_grid.inc``) in every chopping bench;
        ``transfer`` as a loop of operating points that checks VR and VROK at every point.
@@ -175,12 +176,12 @@ The findings of the first cut's review are listed in the following table.
    * - G3
      - ``noise`` counts the chopped devices' flicker noise, which chopping removes.
      - medium
-     - The stated method: chopped devices count with their white density × π²/8; the held-phase
-       total and the single-reading noise are printed too.
+     - Chopped devices count with their white density × π²/8. The held-phase total and the
+       single-reading noise are printed too.
      - ``noise`` (``vn_uvrms``, ``vn_held_uvrms``, ``vn_reading_uvrms``); its tests
    * - G4
-     - Residual offset mean ± 3σ outside ±50 µV: the output and mirror choppers conduct through
-       the input chopper's gap and let the cascodes' ΔVth reach the output.
+     - Residual offset mean ± 3σ outside ±50 µV, because the output and mirror choppers conduct
+       through the input chopper's gap and let the cascodes' ΔVth reach the output.
      - high
      - Output and mirror choppers on phases of their own with a short overlap; NMOS input
        switches.

@@ -4,24 +4,26 @@ A temperature-to-voltage hard macro on IHP SG13G2 for a wearable health patch: 1
 1.20 V at 25 °C, linear to ±0.1 °C over 25–45 °C. A bandgap core and a matched sense junction
 feed a chopped scaling amplifier, whose output passes a two-section RC ripple filter into the
 patch's ADC (2 pF). The macro is powered down between readings, woken once a second, and
-settled within 1 ms; a SystemVerilog sequencer on the patch's 1.2 V domain runs the wake-up and
+settled within 1 ms. A SystemVerilog sequencer on the patch's 1.2 V domain runs the wake-up and
 raises READY.
 
 Every block is at transistor level from xschem schematics, and the chopper amplifier is also
 drawn (Magic Tcl) and simulated from its extracted layout in every bench. The three corners and
-the fixed-seed mismatch runs are judged; what still misses stands in `signoff/pending`.
+the fixed-seed mismatch runs are judged, and what still misses stands in `signoff/pending`.
 
 ## Pins
+
+The macro has seven pins in two supply domains.
 
 | pin | domain | direction | level and contract |
 |---|---|---|---|
 | AVDD | analog supply | power | 2.7–3.6 V |
 | DVDD | logic supply | power | 1.2 V (1.08–1.32 V) |
 | VSS | ground of both | power | 0 V |
-| PD | DVDD | input | CMOS 1.2 V; high = power-down, clears the sequencer at once. Hold PD high while DVDD ramps (there is no power-on reset) |
-| CLK | DVDD | input | CMOS 1.2 V, 100 kHz, duty 50 % ± 0.05 % (the chopper passes CLK's duty on, and (2D − 1) times the amplifier's offset reaches the output); must run from PD falling until the ADC has sampled VOUT: without CLK the macro stays powered down, and if CLK stops after READY the chopping stops and the reading drifts |
-| READY | DVDD | output | CMOS 1.2 V; high once VOUT has settled and the bandgap is started, 42 CLK cycles after chopping starts (about 575 µs after PD falls); falls at once when PD rises or the bandgap leaves its started window |
-| VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C; pulled to VSS in power-down. Drives a 2 pF sampling ADC: after its sampling capacitor is connected (from 0 V or from AVDD) VOUT needs a track time of 450 µs to return within 0.8 mV; 100 pA of ADC input leakage moves VOUT by up to 1.05 mV (slow corner) |
+| PD | DVDD | input | CMOS 1.2 V. High powers the macro down and clears the sequencer at once. PD must be held high while DVDD ramps, because there is no power-on reset |
+| CLK | DVDD | input | CMOS 1.2 V, 100 kHz, duty 50 % ± 0.05 %. The chopper passes CLK's duty on, and (2D − 1) times the amplifier's offset reaches the output. CLK must run from PD falling until the ADC has sampled VOUT. Without CLK the macro stays powered down, and if CLK stops after READY the chopping stops and the reading drifts |
+| READY | DVDD | output | CMOS 1.2 V. High once VOUT has settled and the bandgap is started, 42 CLK cycles after chopping starts (about 575 µs after PD falls). Falls at once when PD rises or the bandgap leaves its started window |
+| VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C, pulled to VSS in power-down. Drives a 2 pF sampling ADC. After its sampling capacitor is connected (from 0 V or from AVDD), VOUT needs a track time of 450 µs to return within 0.8 mV. 100 pA of ADC input leakage moves VOUT by up to 1.05 mV (slow corner) |
 
 ## Block diagram
 
@@ -34,27 +36,28 @@ the fixed-seed mismatch runs are judged; what still misses stands in `signoff/pe
           +------------+ <- vrok -[ls_dn]-+<-- startup VROK          rcfilt ---> VOUT (2 pF ADC)
 ```
 
-One leaf cell a file: `cells/*.sch` (xschem; netlisted into `build/` by `make`), the top level
-`top/dapple_therm.spice` (hand-written SPICE), the sequencer `rtl/dapple_seq.sv`.
+Each leaf cell is an xschem sheet in `cells/`, netlisted into `build/` by `make`. The top level
+`top/dapple_therm.spice` is hand-written SPICE, and the sequencer is `rtl/dapple_seq.sv`. The
+cells are listed below.
 
 | cell | what it is |
 |---|---|
-| `bgr_core` | npn13G2 Kuijk core of 8 and 64 unit devices (1:8), rhigh R/R1, two-stage Miller amplifier with a large PMOS pair; the sense junction QS of 8 units fed through RS; the β divider VR→VP; IB for the amplifier |
-| `startup` | pulls SU while EN is high and VR is low; VROK while VR is in its started window |
+| `bgr_core` | npn13G2 Kuijk core of 8 and 64 unit devices (1:8), rhigh R/R1, two-stage Miller amplifier with a large PMOS pair, the sense junction QS of 8 units fed through RS, the β divider VR→VP, and IB for the amplifier |
+| `startup` | pulls SU while EN is high and VR is low, and raises VROK while VR is in its started window |
 | `chopamp` | chopped folded cascode (input, folding-node and load-mirror choppers) and a class-A Miller output stage; Rd and Rc as matched rhigh units (G = 75/6). Drawn by `layout/chopamp.tcl`: common-centroid input pair, interdigitated Rc/Rd, guard rings ([layout](doc/chopamp_layout.png)) |
-| `rcfilt` | two impedance-scaled rhigh/cap_cmim sections; PRE shorts the resistors; EN low opens the path and grounds VOUT |
-| `chop_clk` | symmetric non-overlapping two-phase drivers for the input chopper, and PO/POB crossing at the CK edge for the output and mirror choppers; CK stopped low holds phase A |
-| `ls_up`, `ls_dn` | DVDD→AVDD shifter with an AVDD-side DVDD-present sense; AVDD→DVDD for VROK |
+| `rcfilt` | two impedance-scaled rhigh/cap_cmim sections. PRE shorts the resistors, and EN low opens the path and grounds VOUT |
+| `chop_clk` | symmetric non-overlapping two-phase drivers for the input chopper, and PO/POB crossing at the CK edge for the output and mirror choppers. CK stopped low holds phase A |
+| `ls_up`, `ls_dn` | DVDD→AVDD shifter with an AVDD-side DVDD-present sense, and AVDD→DVDD for VROK |
 
 ## Results
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
 run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 05:52 on a clean clone (53
 minutes). The chopper amplifier is simulated from its extracted layout (Magic, capacitance
-only), the other blocks from their schematics with estimated wire loads; signoff labels such rows
-"on the schematic". model_agreement compares the Python model with those transistors. The slow
-and fast corners' figures are in `doc/datasheet.md` and in `build/signoff/*/spec/table.md` after
-a run, and every row not met stands in `signoff/pending`.
+only), and the other blocks from their schematics with estimated wire loads. signoff labels such
+rows "on the schematic". model_agreement compares the Python model with those transistors. The
+slow and fast corners' figures are in the datasheet (section 4) and in
+`build/signoff/*/spec/table.md` after a run, and every row not met stands in `signoff/pending`.
 
 | row | figure | limit | at tt |
 |---|---|---|---|
@@ -87,33 +90,36 @@ a run, and every row not met stands in `signoff/pending`.
 | flow_slack_slow, flow_slack_fast, flow_violations | the sequencer routed by the stock flow, 5 % derate | ≥ 0 ns, ≥ 0 ns, 0 | 0.310 ns, 0.100 ns, 0 |
 | chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (55,104 µm²) |
 
-## Use
+## Build and test
 
-    make            # netlists of the cells and the sequencer's simulation object, into build/
-    make run        # the main job: the whole macro at typical, the transfer table, wake-up and current
-    make test       # what CI runs: build, signoff on each configuration, the project's own tests
+    make        # netlists of the cells, the sequencer's simulation object and the chopamp layout, into build/
+    make test   # what CI runs: build, signoff on each configuration, the project's own tests
 
-`make sim BENCH=offset CORNER=slow` runs one bench at one corner; `make seq` the sequencer's
-bench alone; `make flow` the sequencer through the kit's stock OpenROAD flow; `make layout` draws,
-finishes and rule-checks the chopamp GDS; `make layout-png` and `make plots` draw the documents'
-pictures. Longer records run outside CI and are recorded in `doc/design-notes.md`: `make
-crossings` (each block's shortest bench at the corners in between), `make ready-bound` (the whole
-macro's mismatch samples at slow, −20 °C), `make model-records` (linearity in 0.1 °C steps, the
-one-point trim and a longer mismatch run, from the model) and `make review-runs` (the whole
-macro with CLK stopped after READY, through an AVDD dip, and with the core held off). `.ci/run`
-installs what the project uses and runs `make test`.
+`.ci/run` installs what the project uses and runs `make test`. `make run` simulates the whole
+macro at typical and prints the transfer table, wake-up and current. `make sim BENCH=offset
+CORNER=slow` runs one bench at one corner, `make seq` the sequencer's bench alone, and `make flow`
+the sequencer through the kit's stock OpenROAD flow. `make layout-png` and `make plots` draw the
+documents' pictures.
+
+Longer records run outside CI and are kept in the design notes. `make crossings` runs each
+block's shortest bench at the corners in between, and `make ready-bound` the whole macro's
+mismatch samples at slow, −20 °C. `make model-records` gives the linearity in 0.1 °C steps, the
+one-point trim and a longer mismatch run from the model. `make review-runs` runs the whole macro
+with CLK stopped after READY, through an AVDD dip, and with the core held off.
 
 ## Tools the project needs
 
-ngspice 45 (with d_cosim and its Icarus bridge), xschem, Magic, Icarus Verilog 13, Yosys and
-OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib,
-pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command
-(`signoff help`). `signoff run` prints the verdict on its last line, and only `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 (with d_cosim and its Icarus bridge), xschem, Magic, Icarus
+Verilog 13, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with
+numpy, scipy, matplotlib, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command (`signoff help`). `signoff run` prints the verdict
+on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`.
 
 ## Documents
 
-- `doc/design-notes.md`: each design failure met, with its cause and fix.
-- `doc/design_review.rst`: the review findings and cases, and the test or run that shows each handled.
-- `doc/datasheet.md`: the datasheet, with the transfer, wake-up and noise curves made by
-  `doc/plots.py` and the layout picture made by `layout/plot.py`.
+- [Datasheet](doc/datasheet.md), with the transfer, wake-up and noise curves drawn by
+  `doc/plots.py` and the layout picture drawn by `layout/plot.py`.
+- [Design review table](doc/design_review.rst), the review findings and cases with the test or
+  run that shows each handled.
+- [Design notes](doc/design-notes.md), each design failure met with its cause and fix.

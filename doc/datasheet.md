@@ -10,11 +10,12 @@ powered down between readings and woken once a second. A sequencer on the patch'
 runs the wake-up from CLK and raises READY once VOUT has settled, 565–575 µs after PD falls.
 
 Every figure below names its run and its source. The chopper amplifier is drawn and simulated
-from its extracted layout (Magic, capacitance only); the other blocks are simulated from their
+from its extracted layout (Magic, capacitance only). The other blocks are simulated from their
 schematics with estimated wire loads. The records in section 9 come from the Python model
 (`model/dapple_model.py`), whose parameters come from block simulations at each corner and
 which agrees with the whole chain within 0.056, 0.046 and 0.078 mV at tt, slow and
-fast over −20…85 °C (`model` bench, CI run of 2026-12-26 05:52).
+fast over −20…85 °C (`model` bench, CI run of 2026-12-26 05:52). The block diagram shows the
+two supply domains and the signal path.
 
 ```
   DVDD (1.2 V)                            |  AVDD (2.7-3.6 V), sg13_hv devices
@@ -34,27 +35,28 @@ The macro has seven pins in two supply domains.
 | AVDD | analog supply | power | 2.7–3.6 V |
 | DVDD | logic supply | power | 1.2 V (1.08–1.32 V) |
 | VSS | ground of both domains | power | 0 V |
-| PD | DVDD | input | CMOS; high powers the macro down and clears the sequencer |
+| PD | DVDD | input | CMOS, high powers the macro down and clears the sequencer |
 | CLK | DVDD | input | CMOS, 100 kHz, duty 50 % ± 0.05 % |
-| READY | DVDD | output | CMOS; high while VOUT is valid |
-| VOUT | AVDD | analog output | 0.48–2.16 V over −20…85 °C; VSS in power-down |
+| READY | DVDD | output | CMOS, high while VOUT is valid |
+| VOUT | AVDD | analog output | 0.48–2.16 V over −20…85 °C, VSS in power-down |
 
 ## 3. Transfer function
 
 The amplifier scales the difference between a fraction β of the bandgap voltage VR and the sense
-junction's base-emitter voltage VS:
+junction's base-emitter voltage VS.
 
     VOUT = β·VR·(1 + G) − G·VS,   G = Rc/Rd = 75/6,   β = 29/44
 
-VS falls 1.27 mV/K, so the slope is about G times that. G and β were set from simulated values,
-not from textbook junction figures: the kit's junction at the core's current density gives
-VS = 0.6326 V at 25 °C, and the core gives VR = 1.0231 V, so G = 12.5 sets the slope and the
+VS falls 1.27 mV/K, and the slope is about G times that. G and β were set from simulated values,
+not from textbook junction figures. The kit's junction at the core's current density gives
+VS = 0.6326 V at 25 °C and the core gives VR = 1.0231 V. G = 12.5 then sets the slope, and the
 divider tap 29 of 44 units puts VOUT at 1.20 V at 25 °C. Q1, Q2 and QS are built of 8, 64 and 8
 unit devices, so that their emitter-area spread averages out. Rc and Rd are matched rhigh units
 of 1 × 14 µm, interdigitated in the layout.
 
 The transfer and its deviation from the best straight line over 25–45 °C are shown below for the
-three corners (`transfer` bench, CI run of 2026-12-26 05:52; chopamp extracted, other blocks schematic).
+three corners (`transfer` bench, CI run of 2026-12-26 05:52, chopamp extracted, other blocks
+from their schematics).
 The deviation rises outside the band to about 1 °C at −20 °C, and at fast, 85 °C, where the
 core's amplifier nears the edge of its headroom.
 
@@ -102,8 +104,8 @@ The fixed-seed mismatch runs at tt give the following spread.
 PD must be held high while DVDD ramps, because the sequencer has no power-on reset of its own. A
 reading starts when PD falls. The sequencer releases the analog bias at the second CLK edge and
 precharges the ripple filter while the bandgap starts. It counts CLK cycles once VROK reports the
-core started, starts the chopper at count 10 and raises READY at count 52, 42 cycles later: 575 µs
-after PD falls, or 565 µs at 85 °C where the core starts a cycle sooner. READY falls at once when
+core started, starts the chopper at count 10 and raises READY at count 52, 42 cycles later. READY
+then rises 575 µs after PD falls, or 565 µs at 85 °C where the core starts a cycle sooner. READY falls at once when
 PD rises or the bandgap leaves its started window, and a new count starts when it returns. The wake-up
 below is the tt run at 25 °C (`macro` bench, CI run of 2026-12-26 05:52).
 
@@ -112,16 +114,16 @@ below is the tt run at 25 °C (`macro` bench, CI run of 2026-12-26 05:52).
 CLK must run from PD falling until the ADC has sampled VOUT. Without CLK the macro stays powered
 down. If CLK stops after READY, the chopper stops in one phase and VOUT moves by up to (1 + G)
 times the amplifier's held-phase offset. For the same reason CLK's duty must stay within
-50 % ± 0.05 %: the chopper passes (2D − 1) times the offset to the output.
+50 % ± 0.05 %, because the chopper passes (2D − 1) times the offset to the output.
 
 READY does not yet cover a dip of AVDD. In a run at tt with AVDD dipping to 1.2 V for 30 µs
 after READY (`make review-runs`, 2026-12-26 07:04), VR fell to 0.50 V but VROK followed AVDD down
-instead of falling, so READY stayed high while VOUT fell to 0.76 V; VOUT was back within 0.8 mV
+instead of falling. READY stayed high while VOUT fell to 0.76 V, and VOUT was back within 0.8 mV
 of its final value 291 µs after AVDD returned. Until the start-up cell's window output is
 mended, the patch must discard a reading taken during or within 500 µs after an AVDD dip.
 
 The worst part at the slowest filter was checked outside CI (`make ready-bound`, 10 mismatch
-samples at slow and −20 °C): VOUT settled within 102.7–337.6 µs, so READY at 575 µs leaves a
+samples at slow and −20 °C). VOUT settled within 102.7–337.6 µs, so READY at 575 µs leaves a
 margin of 1.7 over the slowest sample.
 
 ## 6. Power
@@ -131,7 +133,7 @@ The macro draws 18.0 µA from AVDD while reading at tt. From PD falling to READY
 current is at most 0.25 nA at tt and 2.2 nA at fast, 85 °C, worst of the four ways power-down
 is entered (supply ramp with DVDD absent, PD high with DVDD up, DVDD lost during a reading, and
 DVDD returning with PD high). The DVDD pin draws 0.68 nA in power-down at tt (45.7 nA at
-fast); the sequencer's own flip-flops are not in that figure.
+fast). The sequencer's own flip-flops are not in that figure.
 
 ## 7. ADC interface
 
@@ -143,8 +145,8 @@ must track for 450 µs. A leakage of 100 pA at the ADC input moves VOUT by up to
 ## 8. Noise
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise with the chopper
-held in one phase. The devices inside the choppers count with their white density times π²/8;
-every other device counts as .noise gives it. The estimate is 87.3 µV rms from 0.1 to 10 Hz at
+held in one phase. The devices inside the choppers count with their white density times π²/8,
+and every other device counts as .noise gives it. The estimate is 87.3 µV rms from 0.1 to 10 Hz at
 tt, of which 87.1 µV comes from the bandgap core. The held-phase total
 is 135.0 µV rms, and a single reading (10 Hz–100 kHz) sees 299.6 µV rms (`noise` bench, CI run of
 2026-12-26 05:52).
@@ -154,11 +156,11 @@ is 135.0 µV rms, and a single reading (10 Hz–100 kHz) sees 299.6 µV rms (`no
 ## 9. Accuracy before and after calibration
 
 The untrimmed error at 25 °C lies within ±0.74 °C at the three corners, but the mismatch run
-spreads it to ±11.4 °C at 3σ, mostly from the core's VR. A one-point calibration takes it: the
-PTAT term is trimmed at one temperature. The model gives the error that the trim leaves, and the
-linearity in 0.1 °C steps (`benches/model_records.py`, the script that `make model-records` runs,
-run on the model runs of 2026-12-26 04:33–04:39; 40 mismatch draws of the blocks at tt; the make
-target itself was not run).
+spreads it to ±11.4 °C at 3σ, mostly from the core's VR. A one-point calibration removes it by
+trimming the PTAT term at one temperature. The table gives the error that the trim leaves and
+the linearity in 0.1 °C steps, from the model (`benches/model_records.py`, the script that
+`make model-records` runs, run on the model runs of 2026-12-26 04:33–04:39 with 40 mismatch draws
+of the blocks at tt). The make target itself was not run.
 
 | record | tt | slow | fast |
 |---|---|---|---|
@@ -170,7 +172,7 @@ target itself was not run).
 
 Over the 40 mismatch draws the trim spans σ 2.0 % and leaves up to 0.48 °C over 25–45 °C on the
 worst draw, so a part with mismatch needs more than the one-point PTAT trim to reach ±0.1 °C
-absolute; the slope itself varies by σ 1.8 %. The trim circuit is not built in the macro.
+absolute. The slope itself varies by σ 1.8 %. The trim circuit is not built in the macro.
 
 ## 10. Layout
 
