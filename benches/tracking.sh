@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# tracking.sh: the whole macro read at READY at 25 and 45 C
+# tracking.sh: whole macro read at READY, 25 and 45 C
 # ==============================================================================
 set -euo pipefail
 dir=${SIGNOFF_DIR:?tracking.sh runs under signoff, which sets SIGNOFF_DIR}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_model.py: known answers and refusals of the model and its bench
+# test_model.py: known answers and refusals of the model bench
 # ==============================================================================
 
 import math
