@@ -14,11 +14,10 @@ class MeasureError(Exception):
 
 
 def read_columns(path, names):
-    """Columns of a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+    """{name: array} from a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} for each name asked for (the scale, 'time' or 'frequency', too). A
-    complex vector (from .ac or .noise) takes two columns under the same name, real then
-    imaginary, and is returned complex."""
+    A complex vector (from .ac or .noise) takes two columns under one name, real then imaginary,
+    and is returned complex."""
     try:
         with open(path) as handle:
             header = [name.lower() for name in handle.readline().split()]
@@ -188,16 +187,11 @@ def noise_rms(freq, density, lo, hi):
 
 
 def tian_loop_gain(v_driver, v_load, i_driver, i_load):
-    """Loop gain T from a double injection at one break point (Middlebrook; Tian's set-up).
+    """Complex loop gain T from Middlebrook's double injection at one break, in Tian's set-up.
 
-    At the break, a series voltage source joins the node that the loop's driver feeds (the driver
-    side) to the rest of the loop (the load side), its + terminal on the load side, and a shunt
-    current source feeds the driver side. Run 1 drives the voltage source (ac 1), the current
-    source off: v_driver, v_load are the two sides' voltages. Run 2 drives the current source
-    (ac 1), the voltage source at 0: i_driver, i_load are the injected current's shares flowing
-    into the driver side and into the load side. Then
-        Tv = -v_driver / v_load,   Ti = i_driver / i_load,   T = (Tv*Ti - 1) / (Tv + Ti + 2).
-    T > 0 at low frequency is negative feedback. Returns T, complex, point by point."""
+    The voltages come from the voltage injection and the currents from the current injection,
+    each on the driver and the load side of the break. The series source's + terminal must be on
+    the load side, because the signs assume it. T > 0 at low frequency is then negative feedback."""
     vd, vl = np.asarray(v_driver, complex), np.asarray(v_load, complex)
     idr, il = np.asarray(i_driver, complex), np.asarray(i_load, complex)
     if not (len(vd) == len(vl) == len(idr) == len(il)) or len(vd) == 0:
@@ -213,11 +207,9 @@ def tian_loop_gain(v_driver, v_load, i_driver, i_load):
 
 
 def phase_margin(freq, loop):
-    """Unity-gain frequency (Hz) and phase margin (degrees) of the loop gain `loop` (complex,
-    negative feedback taken as T > 0 at low frequency: PM = 180 + phase(T) where |T| = 1).
+    """Unity-gain frequency (Hz), phase margin (degrees) and low-frequency gain (dB) of `loop`.
 
-    Also returns the low-frequency loop gain in dB. Raises an error if |T| never falls through 1
-    or starts below 1."""
+    T > 0 at low frequency is taken as negative feedback, so PM = 180 + phase(T) where |T| = 1."""
     freq, loop = np.asarray(freq, float), np.asarray(loop, complex)
     if len(freq) < 3 or np.any(np.diff(freq) <= 0):
         raise MeasureError("the frequencies must rise, three or more")

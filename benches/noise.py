@@ -53,11 +53,10 @@ def subckt_instances(text, name):
 
 
 def chopped_instances(text):
-    """The chopamp instances inside its choppers, by their connections: the input pair (PMOS, gate
-    G1 or G2, between TAIL and F1 or F2), the folding sinks (NMOS, gate IB, between F1 or F2 and
-    VSS) and the load mirror (PMOS, gate D1, between M1 or M2 and AVDD). Each of the six places
-    must hold a device, and each side as many as the other. An extracted netlist names its devices
-    anew, so they are found by connection, not by name."""
+    """The chopamp instances inside its choppers (input pair, folding sinks, load mirror).
+
+    They are found by connection, not by name, because an extracted netlist names its devices
+    anew."""
     groups = {("pair", "g1", "tail", "f1"): [], ("pair", "g2", "tail", "f2"): [],
               ("sink", "ib", "vss", "f1"): [], ("sink", "ib", "vss", "f2"): [],
               ("mirror", "d1", "avdd", "m1"): [], ("mirror", "d1", "avdd", "m2"): []}

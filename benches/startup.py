@@ -11,9 +11,10 @@ END_WINDOW = 20e-6                      # final value: the mean of the last 20 u
 
 
 def start_time(t, vr, event):
-    """(seconds from event until VR settles within 1 % of its final value, VR's final value,
-    True) for a VR that ends in the started window; otherwise (seconds from event to the end of
-    the run, final value, False): not started yet, so the true time is longer."""
+    """(seconds from event until VR settles within 1 % of its final value, final VR, True).
+
+    A VR that ends outside the started window has not started, and gives the time to the end of
+    the run (a lower bound) and False."""
     final = measure.window_mean(t, vr, t[-1] - END_WINDOW, t[-1])
     if not VR_MIN <= final <= VR_MAX:
         if t[-1] <= event:

@@ -17,7 +17,7 @@ C {opin.sym} 1700 -260 0 0 {name=p4 lab=PH1}
 C {opin.sym} 1100 -260 0 0 {name=p5 lab=PH1B}
 C {opin.sym} 1700 1260 0 0 {name=p6 lab=PH2}
 C {opin.sym} 1100 1260 0 0 {name=p7 lab=PH2B}
-T {MI2: CK inverter, fast (<0.3 ns into one NOR input): its delay is the only A/B asymmetry} -60 -300 0 0 0.12 0.12 {}
+T {MI2: CK inverter, fast (<0.3 ns into one NOR input) because its delay is the only A/B asymmetry} -60 -300 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -170 0 0 {name=MA1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -62,10 +62,10 @@ T {MI1: CK inverter pull-down} -60 300 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 -150 0 0 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 150 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 260 0 0 0 {name=l3 sig_type=std_logic lab=CKB}
-T {MA1: NOR pull-up, gate = delayed other phase; 2/0.4 as it sits in series} 460 -322 0 0 0.12 0.12 {}
-T {MA2: NOR pull-up, gate = CK; copy of MA1} 620 -345 0 0 0.12 0.12 {}
+T {MA1: NOR pull-up on the delayed other phase, 2/0.4 because it sits in series} 460 -322 0 0 0.12 0.12 {}
+T {MA2: NOR pull-up on CK, copy of MA1} 620 -345 0 0 0.12 0.12 {}
 T {MA4: NOR pull-down by the delayed other phase} 460 322 0 0 0.12 0.12 {}
-T {MA3: NOR pull-down by CK: ends the phase within ~1 ns of the CK edge} 620 345 0 0 0.12 0.12 {}
+T {MA3: NOR pull-down by CK, ending the phase within ~1 ns of the CK edge} 620 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 540 -220 0 0 {name=l4 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 560 -70 0 1 {name=l5 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 540 150 0 0 {name=l6 sig_type=std_logic lab=VSS}
@@ -86,20 +86,20 @@ C {lab_wire.sym} 540 -120 0 0 {name=l19 sig_type=std_logic lab=Q1}
 C {lab_wire.sym} 760 0 0 0 {name=l20 sig_type=std_logic lab=N1}
 C {lab_wire.sym} 1400 0 0 0 {name=l21 sig_type=std_logic lab=M1}
 C {lab_wire.sym} 2000 0 0 0 {name=l22 sig_type=std_logic lab=E1}
-T {MA5: PH1B driver, 100 fF in ~2 ns; one stage from the NOR} 940 -344 0 0 0.12 0.12 {}
+T {MA5: PH1B driver, one stage from the NOR, 100 fF in ~2 ns} 940 -344 0 0 0.12 0.12 {}
 T {MA6: PH1B driver pull-down} 940 344 0 0 0.12 0.12 {}
 T {MA7: small inverter ahead of the PH1 driver (skew PH1/PH1B ~0.5 ns)} 1240 -300 0 0 0.12 0.12 {}
 T {MA8: small inverter pull-down} 1240 300 0 0 0.12 0.12 {}
 T {MA9: PH1 driver, copy of MA5} 1540 -322 0 0 0.12 0.12 {}
 T {MA10: PH1 driver pull-down} 1540 322 0 0 0.12 0.12 {}
-T {MA11: delay, weak pull-up (0.3/16u) charges CA on PH1 falling: sets the non-overlap gap} 1840 -344 0 0 0.12 0.12 {}
-T {MA12: delay pull-down, fast: the other phase is blocked at once} 1840 344 0 0 0.12 0.12 {}
-T {MA13: delay restore inverter; long L limits crowbar on the slow ramp} 2240 -300 0 0 0.12 0.12 {}
-T {MA14: delay restore pull-down; D1 = PH1 delayed on its falling edge} 2240 300 0 0 0.12 0.12 {}
-T {MB1: NOR pull-up, gate = delayed other phase; 2/0.4 as it sits in series} 460 678 0 0 0.12 0.12 {}
-T {MB2: NOR pull-up, gate = CKB; copy of MB1} 620 655 0 0 0.12 0.12 {}
+T {MA11: weak delay pull-up (0.3/16u). It charges CA when PH1 falls and sets the non-overlap gap.} 1840 -344 0 0 0.12 0.12 {}
+T {MA12: delay pull-down, fast so that the other phase is blocked at once} 1840 344 0 0 0.12 0.12 {}
+T {MA13: delay restore inverter. The long L limits crowbar current on the slow ramp.} 2240 -300 0 0 0.12 0.12 {}
+T {MA14: delay restore pull-down. D1 is PH1 delayed on its falling edge.} 2240 300 0 0 0.12 0.12 {}
+T {MB1: NOR pull-up on the delayed other phase, 2/0.4 because it sits in series} 460 678 0 0 0.12 0.12 {}
+T {MB2: NOR pull-up on CKB, copy of MB1} 620 655 0 0 0.12 0.12 {}
 T {MB4: NOR pull-down by the delayed other phase} 460 1322 0 0 0.12 0.12 {}
-T {MB3: NOR pull-down by CKB: ends the phase within ~1 ns of the CK edge} 620 1345 0 0 0.12 0.12 {}
+T {MB3: NOR pull-down by CKB, ending the phase within ~1 ns of the CK edge} 620 1345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 540 780 0 0 {name=l23 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 560 930 0 1 {name=l24 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 540 1150 0 0 {name=l25 sig_type=std_logic lab=VSS}
@@ -120,19 +120,19 @@ C {lab_wire.sym} 540 880 0 0 {name=l38 sig_type=std_logic lab=Q2}
 C {lab_wire.sym} 760 1000 0 0 {name=l39 sig_type=std_logic lab=N2}
 C {lab_wire.sym} 1400 1000 0 0 {name=l40 sig_type=std_logic lab=M2}
 C {lab_wire.sym} 2000 1000 0 0 {name=l41 sig_type=std_logic lab=E2}
-T {MB5: PH2B driver, 100 fF in ~2 ns; one stage from the NOR} 940 656 0 0 0.12 0.12 {}
+T {MB5: PH2B driver, one stage from the NOR, 100 fF in ~2 ns} 940 656 0 0 0.12 0.12 {}
 T {MB6: PH2B driver pull-down} 940 1344 0 0 0.12 0.12 {}
 T {MB7: small inverter ahead of the PH2 driver (skew PH2/PH2B ~0.5 ns)} 1240 700 0 0 0.12 0.12 {}
 T {MB8: small inverter pull-down} 1240 1300 0 0 0.12 0.12 {}
 T {MB9: PH2 driver, copy of MB5} 1540 678 0 0 0.12 0.12 {}
 T {MB10: PH2 driver pull-down} 1540 1322 0 0 0.12 0.12 {}
-T {MB11: delay, weak pull-up (0.3/16u) charges CB on PH2 falling: sets the non-overlap gap} 1840 656 0 0 0.12 0.12 {}
-T {MB12: delay pull-down, fast: the other phase is blocked at once} 1840 1344 0 0 0.12 0.12 {}
-T {MB13: delay restore inverter; long L limits crowbar on the slow ramp} 2240 700 0 0 0.12 0.12 {}
-T {MB14: delay restore pull-down; D2 = PH2 delayed on its falling edge} 2240 1300 0 0 0.12 0.12 {}
+T {MB11: weak delay pull-up (0.3/16u). It charges CB when PH2 falls and sets the non-overlap gap.} 1840 656 0 0 0.12 0.12 {}
+T {MB12: delay pull-down, fast so that the other phase is blocked at once} 1840 1344 0 0 0.12 0.12 {}
+T {MB13: delay restore inverter. The long L limits crowbar current on the slow ramp.} 2240 700 0 0 0.12 0.12 {}
+T {MB14: delay restore pull-down. D2 is PH2 delayed on its falling edge.} 2240 1300 0 0 0.12 0.12 {}
 C {lab_wire.sym} 2440 300 0 0 {name=l42 sig_type=std_logic lab=D1}
 C {lab_wire.sym} 2400 800 0 0 {name=l43 sig_type=std_logic lab=D2}
-T {PO, POB: output and mirror chopper phases, CKB and CK each through two inverters, so they cross near the CK edge} -100 1440 0 0 0.25 0.25 {}
+T {PO and POB, the output and mirror chopper phases, are CKB and CK each through two inverters. They cross near the CK edge} -100 1440 0 0 0.25 0.25 {}
 T {with both switch types half on (a short overlap of their own) and carry none of the input chopper's gap.} -100 1465 0 0 0.25 0.25 {}
 C {opin.sym} 820 1800 0 0 {name=p8 lab=PO}
 C {opin.sym} 1520 1800 0 0 {name=p9 lab=POB}

@@ -25,7 +25,7 @@ C {ipin.sym} 300 -800 0 0 {name=p11 lab=PH2}
 C {ipin.sym} 300 -770 0 0 {name=p12 lab=PH2B}
 C {ipin.sym} 500 -800 0 0 {name=p14 lab=PO}
 C {ipin.sym} 500 -770 0 0 {name=p15 lab=POB}
-T {MSI1N: input chopper phase A VN->G1; NMOS only, as a PMOS with its well at AVDD never conducts at 0.72 V; 0.6 um so that its dummy can be half} 100 -720 0 0 0.12 0.12 {}
+T {MSI1N: input chopper phase A VN->G1. The switches are NMOS only because a PMOS with its well at AVDD never conducts at 0.72 V. W is 0.6 um so that its dummy can be half as wide.} 100 -720 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MNB0 l=24u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 800 0 0 {name=MNB1 l=24u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 560 0 0 {name=MPB0 l=16u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 520 -400 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {MSI2N: input chopper phase A VP->G2} 100 -660 0 0 0.12 0.12 {}
 C {lab_pin.sym} 620 -400 0 0 {name=l7 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 680 -400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {MSD1: dummy of MSI1N, half width, source and drain on G1, complementary phase: takes back the channel charge MSI1N leaves on G1} 360 -60 0 0 0.12 0.12 {}
+T {MSD1: half-width dummy of MSI1N on the complementary phase, source and drain on G1. It takes back the channel charge MSI1N leaves on G1.} 360 -60 0 0 0.12 0.12 {}
 C {lab_pin.sym} 460 -160 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -160 0 0 {name=l10 sig_type=std_logic lab=PH1B}
 T {MSD4: dummy of MSI4N on G1 (PH2B)} 560 -60 0 0 0.12 0.12 {}
@@ -176,24 +176,24 @@ C {lab_pin.sym} 780 -420 0 0 {name=l14 sig_type=std_logic lab=PH1B}
 T {MSD3: dummy of MSI3N on G2 (PH2B)} 900 -520 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1000 -420 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 -420 0 0 {name=l16 sig_type=std_logic lab=PH2B}
-T {CVN: 1 pF on VN, twin of CVP; pole with Rd||Rc at 1.7 MHz, far above the loop UGF} -300 -300 0 0 0.12 0.12 {}
+T {CVN: 1 pF on VN, twin of CVP. Its pole with Rd||Rc is at 1.7 MHz, far above the loop UGF.} -300 -300 0 0 0.12 0.12 {}
 C {lab_pin.sym} -100 -350 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {CVP: 1 pF on VP, twin of CVN: the input switches see equal capacitance on VP and VN, so their clock-edge charge splits alike and no net current is pumped from VN to VP (without: ~150 pA, 40 uV residual)} -300 -620 0 0 0.12 0.12 {}
+T {CVP: 1 pF on VP, twin of CVN. The input switches see equal capacitance on VP and VN, so their clock-edge charge splits alike and no net current is pumped from VN to VP. Without CVP about 150 pA is pumped, leaving a 40 uV residual.} -300 -620 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 -590 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -200 -200 0 0 {name=l19 sig_type=std_logic lab=VN}
 C {lab_wire.sym} 260 -340 0 0 {name=l20 sig_type=std_logic lab=G1}
 C {lab_wire.sym} 720 -320 0 0 {name=l21 sig_type=std_logic lab=G2}
-T {MP1: input pair, weak inversion: gm/I ~25; WL 160 um2 -> sigma dVt 0.5 mV; body to source} 900 -60 0 0 0.12 0.12 {}
+T {MP1: input pair in weak inversion (gm/I ~25), body to source. WL 160 um2 gives sigma dVt 0.5 mV.} 900 -60 0 0 0.12 0.12 {}
 T {MP2: input pair twin of MP1} 900 -40 0 0 0.12 0.12 {}
-T {MPT: tail 1 uA: 0.5 uA per side keeps gm1 ~14 uS, Cc 6.5 pF for the loop UGF} 1000 -540 0 0 0.12 0.12 {}
+T {MPT: tail, 1 uA. At 0.5 uA per side gm1 is ~14 uS, which with Cc 6.5 pF sets the loop UGF.} 1000 -540 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1220 -380 0 0 {name=l22 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1180 -330 0 0 {name=l23 sig_type=std_logic lab=VBP}
 C {lab_wire.sym} 1180 -220 0 0 {name=l24 sig_type=std_logic lab=TAIL}
-T {MPM1: load mirror 0.5 uA, W/L 1 (gm/I ~8, Vdsat ~0.2 V); WL 64: sigma 0.8 mV x gm ratio 0.3} 1000 -960 0 0 0.12 0.12 {}
+T {MPM1: load mirror, 0.5 uA, W/L 1 (gm/I ~8, Vdsat ~0.2 V). WL 64 gives sigma 0.8 mV, which enters the input times the gm ratio 0.3.} 1000 -960 0 0 0.12 0.12 {}
 T {MPM2: load mirror twin} 2300 -960 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1540 -650 0 1 {name=l25 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2460 -650 0 0 {name=l26 sig_type=std_logic lab=AVDD}
-T {MSM1: mirror chopper, phase A straight, gated by POB (low in phase A); minimum PMOS switch} 1700 -900 0 0 0.12 0.12 {}
+T {MSM1: mirror chopper, phase A straight, minimum PMOS switch gated by POB (low in phase A)} 1700 -900 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1680 -440 0 0 {name=l27 sig_type=std_logic lab=POB}
 C {lab_pin.sym} 1740 -440 0 1 {name=l28 sig_type=std_logic lab=AVDD}
 T {MSM4: mirror chopper, phase B crossed (PO)} 1700 -880 0 0 0.12 0.12 {}
@@ -205,19 +205,19 @@ C {lab_pin.sym} 2100 -440 0 1 {name=l32 sig_type=std_logic lab=AVDD}
 T {MSM2: mirror chopper, phase A straight (POB)} 1700 -840 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2220 -440 0 0 {name=l33 sig_type=std_logic lab=POB}
 C {lab_pin.sym} 2280 -440 0 1 {name=l34 sig_type=std_logic lab=AVDD}
-T {MPC1: PMOS cascode 0.5 uA, W/L 1; WL 64 for the same reason as MNC (mirror chopper, 0.2 uV per mV at tt)} 1000 -940 0 0 0.12 0.12 {}
+T {MPC1: PMOS cascode, 0.5 uA, W/L 1. WL is 64 for the same reason as in MNC (mirror chopper, 0.2 uV per mV at tt).} 1000 -940 0 0 0.12 0.12 {}
 T {MPC2: PMOS cascode twin, drives the first-stage output OUT1} 2300 -940 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1580 -280 0 1 {name=l35 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 -280 0 0 {name=l36 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1520 -280 0 0 {name=l37 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2480 -280 0 1 {name=l38 sig_type=std_logic lab=AVDD}
-T {MNC1: NMOS cascode 0.5 uA, W/L 1; large WL: its dVt, swapped by the output chopper onto the folding-node capacitance, pumps a residual offset (1.0 uV per mV at tt, sigma dVt 0.7 mV)} 1300 380 0 0 0.12 0.12 {}
+T {MNC1: NMOS cascode, 0.5 uA, W/L 1. WL is large because its dVt, swapped by the output chopper onto the folding-node capacitance, pumps a residual offset (1.0 uV per mV at tt, sigma dVt 0.7 mV).} 1300 380 0 0 0.12 0.12 {}
 T {MNC2: NMOS cascode twin} 2300 400 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1580 -120 0 1 {name=l39 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2420 -120 0 0 {name=l40 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1520 -120 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2480 -120 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {MSO1: output chopper, phase A straight, gated by PO: PO and POB cross at the CK edge, so F1, F2 never float and S1, S2 are never joined through the input gap; minimum switch, Ron << 1/gm of cascode} 1700 520 0 0 0.12 0.12 {}
+T {MSO1: output chopper, phase A straight, minimum switch gated by PO (Ron << 1/gm of cascode). PO and POB cross at the CK edge, so F1 and F2 never float and S1 and S2 are never joined through the input gap.} 1700 520 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1680 60 0 0 {name=l43 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 1740 60 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {MSO3: output chopper, phase B crossed, gated by POB} 1700 540 0 0 0.12 0.12 {}
@@ -229,13 +229,13 @@ C {lab_pin.sym} 2100 60 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {MSO2: output chopper, phase A straight (PO)} 1700 580 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2220 60 0 0 {name=l49 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 2280 60 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {MN1: folding sink 1 uA, gm/I ~5: its dVt enters the input at gm ratio ~0.35} 1300 420 0 0 0.12 0.12 {}
+T {MN1: folding sink, 1 uA at gm/I ~5. Its dVt enters the input at a gm ratio of ~0.35.} 1300 420 0 0 0.12 0.12 {}
 T {MN2: folding sink twin of MN1} 2300 440 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1580 260 0 1 {name=l51 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2420 260 0 0 {name=l52 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1540 310 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2460 310 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {MPEN3: EN low: mirror gate D1 to AVDD. Twin of MPEN2: leakage into D1 is mirrored to OUT1 with opposite sign, cancelling that of MPEN2} 1000 -740 0 0 0.12 0.12 {}
+T {MPEN3: EN low pulls the mirror gate D1 to AVDD. It is a twin of MPEN2 because its leakage into D1 is mirrored to OUT1 with opposite sign and cancels that of MPEN2.} 1000 -740 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1400 -450 0 0 {name=l55 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1360 -400 0 0 {name=l56 sig_type=std_logic lab=EN}
 C {lab_wire.sym} 1620 -500 0 0 {name=l57 sig_type=std_logic lab=M1}
@@ -248,20 +248,20 @@ C {lab_wire.sym} 1620 0 0 0 {name=l63 sig_type=std_logic lab=S1}
 C {lab_wire.sym} 2360 -20 0 0 {name=l64 sig_type=std_logic lab=S2}
 C {lab_wire.sym} 1620 120 0 0 {name=l65 sig_type=std_logic lab=F1}
 C {lab_wire.sym} 2360 140 0 0 {name=l66 sig_type=std_logic lab=F2}
-T {MPO: output PMOS 3 uA: six mirror units, same density as MPM so no systematic offset; Vdsat ~0.2 V for VAMP 2.2 V at AVDD 2.7} 2700 -560 0 0 0.12 0.12 {}
-T {MNO: class-A sink 3 uA (3 units): sinks the Rc current at low VAMP and slews rcfilt} 2700 140 0 0 0.12 0.12 {}
+T {MPO: output PMOS, 3 uA in six mirror units. It runs at the same density as MPM to avoid systematic offset, and its Vdsat ~0.2 V allows VAMP 2.2 V at AVDD 2.7.} 2700 -560 0 0 0.12 0.12 {}
+T {MNO: class-A sink, 3 uA (3 units). It sinks the Rc current at low VAMP and slews rcfilt.} 2700 140 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2820 -350 0 0 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2820 -50 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -100 0 0 {name=l69 sig_type=std_logic lab=IB}
-T {CC: Miller cap 6.5 pF (66 x 66 um): GBW = gm1/(2 pi Cc) ~ 240 kHz, loop UGF ~17 kHz at beta 1/13.8; top plate on OUT1} 2700 160 0 0 0.12 0.12 {}
-T {MPEN2: EN low: OUT1 to AVDD, output PMOS off. Narrow and long: its off-leakage into OUT1 at fast 85 C is an offset outside the choppers; MPEN3 cancels the rest} 2700 -540 0 0 0.12 0.12 {}
+T {CC: Miller cap, 6.5 pF (66 x 66 um), top plate on OUT1. GBW = gm1/(2 pi Cc) ~ 240 kHz gives a loop UGF of ~17 kHz at beta 1/13.8.} 2700 160 0 0 0.12 0.12 {}
+T {MPEN2: EN low pulls OUT1 to AVDD and turns the output PMOS off. It is narrow and long because its off-leakage into OUT1 at fast 85 C is an offset outside the choppers. MPEN3 cancels the rest.} 2700 -540 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2640 -350 0 0 {name=l70 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2600 -300 0 0 {name=l71 sig_type=std_logic lab=EN}
-T {MNEN2: EN low: VAMP pulled to VSS} 2700 180 0 0 0.12 0.12 {}
+T {MNEN2: EN low pulls VAMP to VSS} 2700 180 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2960 -100 0 0 {name=l72 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3000 -50 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {MNEN0: EN low: master gate to VSS, every NMOS source off} -200 960 0 0 0.12 0.12 {}
-T {MNB0: diode master for IB 1 uA; W/L 1/6: gm/I ~5 so sinks add little offset; unit of all NMOS sources} -200 900 0 0 0.12 0.12 {}
+T {MNEN0: EN low pulls the master gate to VSS and turns every NMOS source off} -200 960 0 0 0.12 0.12 {}
+T {MNB0: diode master for IB 1 uA, unit of all NMOS sources. W/L 1/6 gives gm/I ~5 so that the sinks add little offset.} -200 900 0 0 0.12 0.12 {}
 T {MNB1: 1 uA unit into the PMOS bias diode MPB0} -200 920 0 0 0.12 0.12 {}
 T {MNB2: 1 uA unit into the PMOS-cascode bias diode} -200 940 0 0 0.12 0.12 {}
 C {lab_pin.sym} 0 800 0 0 {name=l74 sig_type=std_logic lab=ENB}
@@ -269,14 +269,14 @@ C {lab_pin.sym} 40 850 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 850 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 850 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 850 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {MPB0: PMOS bias diode, 1 uA; tail MPT is its copy} 200 440 0 0 0.12 0.12 {}
-T {MPEN0: EN low: PMOS bias to AVDD, tail and MPB1 off} 200 460 0 0 0.12 0.12 {}
-T {MPCB: PMOS diode W/L 1/4 at 1 uA: VCP ~AVDD - 1.2 V leaves ~0.25 V on the load mirror (Vdsat ~0.15 V)} 700 400 0 0 0.12 0.12 {}
-T {MPEN1: EN low: PMOS cascodes off} 700 420 0 0 0.12 0.12 {}
+T {MPB0: PMOS bias diode, 1 uA, copied by the tail MPT} 200 440 0 0 0.12 0.12 {}
+T {MPEN0: EN low pulls the PMOS bias to AVDD and turns the tail and MPB1 off} 200 460 0 0 0.12 0.12 {}
+T {MPCB: PMOS diode, W/L 1/4 at 1 uA. VCP ~AVDD - 1.2 V leaves ~0.25 V on the load mirror (Vdsat ~0.15 V).} 700 400 0 0 0.12 0.12 {}
+T {MPEN1: EN low turns the PMOS cascodes off} 700 420 0 0 0.12 0.12 {}
 T {MPB1: 1 uA copy of the tail into the NMOS-cascode bias diode} 1100 460 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1180 560 0 0 {name=l79 sig_type=std_logic lab=VBP}
-T {MNCB: long NMOS diode: VCN ~1.2 V puts the folding nodes ~0.45 V, above sink Vdsat} 1100 900 0 0 0.12 0.12 {}
-T {MNEN1: EN low: NMOS cascode bias to VSS} 1100 920 0 0 0.12 0.12 {}
+T {MNCB: long NMOS diode. VCN ~1.2 V puts the folding nodes at ~0.45 V, above the sink Vdsat.} 1100 900 0 0 0.12 0.12 {}
+T {MNEN1: EN low pulls the NMOS cascode bias to VSS} 1100 920 0 0 0.12 0.12 {}
 C {lab_pin.sym} 640 560 0 0 {name=l80 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 940 560 0 0 {name=l81 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1340 800 0 0 {name=l82 sig_type=std_logic lab=ENB}
@@ -291,9 +291,9 @@ C {lab_wire.sym} 100 740 0 0 {name=l90 sig_type=std_logic lab=IB}
 C {lab_wire.sym} 520 700 0 0 {name=l91 sig_type=std_logic lab=VBP}
 C {lab_wire.sym} 820 700 0 0 {name=l92 sig_type=std_logic lab=VCP}
 C {lab_wire.sym} 1220 660 0 0 {name=l93 sig_type=std_logic lab=VCN}
-T {RD1: Rd unit ~20.9 kohm (W 1 um, L 14 um); Rd = 6 units ~125 kohm} 420 1030 0 0 0.12 0.12 {}
-T {RC1: Rc unit, same as the Rd units; its top is VFB, joined to VAMP by the level above (the loop bench breaks the loop there); Rc = 75 units ~1.57 Mohm, G = 75/6} 420 1230 0 0 0.12 0.12 {}
-T {RC75: last Rc unit: G = 75/6 = 12.5 sets 16 mV/C at tt with the 8 : 64 : 8 unit core (transfer bench); remove or add units here to step G by 1/6} 2820 1630 0 0 0.12 0.12 {}
+T {RD1..RD6: Rd, 6 units of ~20.9 kohm (W 1 um, L 14 um), ~125 kohm in all} 420 1030 0 0 0.12 0.12 {}
+T {RC1..RC75: Rc, 75 units like those of Rd, ~1.57 Mohm for G = 75/6. The top of RC1 is VFB, which the level above joins to VAMP (the loop bench breaks the loop there).} 420 1230 0 0 0.12 0.12 {}
+T {RC75: last Rc unit. G = 75/6 = 12.5 sets 16 mV/C at tt with the 8 : 64 : 8 unit core (transfer bench), and units are removed or added here to step G by 1/6.} 2820 1630 0 0 0.12 0.12 {}
 N -150 -480 0 -480 {}
 N 0 -480 340 -480 {}
 N 340 -480 660 -480 {}

@@ -13,13 +13,13 @@ C {iopin.sym} -100 -180 0 0 {name=p1 lab=DVDD}
 C {iopin.sym} -100 180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=A}
 C {opin.sym} 900 0 0 0 {name=p4 lab=Y}
-T {M1: input pull-down, thick gate takes A at AVDD; W/L 0.5/0.45 beats M2 at A = 2.7 V, leaks < 30 pA} 170 210 0 0 0.15 0.15 {}
+T {M1: input pull-down. Its thick gate takes A at AVDD, and at W/L 0.5/0.45 it beats M2 at A = 2.7 V and leaks < 30 pA.} 170 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 80 0 0 {name=M1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=M2 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 80 0 0 {name=M3 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -80 0 0 {name=M4 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M2: pull-up from DVDD only (no AVDD path); gate at AVDD > DVDD holds it hard off; L 0.6 cuts leakage} 170 -230 0 0 0.15 0.15 {}
-T {M3: output pull-down at DVDD levels, drives one stdcell input (few fF); L 0.6 for leakage} 570 235 0 0 0.15 0.15 {}
+T {M2: pull-up from DVDD only (no AVDD path). With A high its gate is at AVDD, above DVDD, which holds it hard off. L 0.6 cuts leakage.} 170 -230 0 0 0.15 0.15 {}
+T {M3: output pull-down at DVDD levels, driving one stdcell input (few fF). L is 0.6 for leakage.} 570 235 0 0 0.15 0.15 {}
 T {M4: output pull-up, 2x M3 for the weaker hv PMOS at DVDD 1.08 V} 570 -205 0 0 0.15 0.15 {}
 C {lab_wire.sym} 300 0 0 0 {name=l1 sig_type=std_logic lab=AB}
 N 0 0 140 0 {}

@@ -16,7 +16,7 @@ C {iopin.sym} -100 -140 0 0 {name=p3 lab=DVDD}
 C {ipin.sym} 0 0 0 0 {name=p4 lab=A}
 C {opin.sym} 1900 0 0 0 {name=p5 lab=Y}
 C {opin.sym} 1900 340 0 0 {name=p6 lab=YB}
-T {MI2: DVDD inverter pull-up, hv; 2x MI1 for the weak hv PMOS at DVDD 1.08 V} -60 -200 0 0 0.15 0.15 {}
+T {MI2: DVDD inverter pull-up, hv, 2x MI1 for the weak hv PMOS at DVDD 1.08 V} -60 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 80 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -34,22 +34,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1700 520 0 1 {name=MK l=10u w=0.3u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 520 0 0 {name=MKP l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 760 0 0 {name=MKN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1320 700 0 0 {name=CS model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-T {MI1: DVDD inverter pull-down, hv; makes AB for MN2} -60 240 0 0 0.15 0.15 {}
-T {MN1: set pull-down, gate at DVDD; 2/0.45 gives ~70 uA at 1.08 V ss -20 C, >3x MP1} 300 320 0 0 0.15 0.15 {}
+T {MI1: DVDD inverter pull-down, hv, making AB for MN2} -60 240 0 0 0.15 0.15 {}
+T {MN1: set pull-down, gate at A. At 2/0.45 it gives ~70 uA with A at 1.08 V ss -20 C, >3x MP1.} 300 320 0 0 0.15 0.15 {}
 T {MN2: reset pull-down, copy of MN1 so both latch edges match} 300 345 0 0 0.15 0.15 {}
-T {MP1: cross-coupled load; 0.3/1 weak enough for MN1 to win, fast enough (ns) to restore} 400 -380 0 0 0.15 0.15 {}
+T {MP1: cross-coupled load. At 0.3/1 it is weak enough for MN1 to win and fast enough (ns) to restore.} 400 -380 0 0 0.15 0.15 {}
 T {MP2: cross-coupled load, copy of MP1} 400 -355 0 0 0.15 0.15 {}
-T {MF: S high forces N2 low (Y low); overpowers MP2 at any S above ~1 V} 300 370 0 0 0.15 0.15 {}
-T {MYP: Y pull-up; drives ~20 fF in ~1 ns} 1200 -355 0 0 0.15 0.15 {}
+T {MF: S high forces N2 low (Y low). It overpowers MP2 at any S above ~1 V.} 300 370 0 0 0.15 0.15 {}
+T {MYP: Y pull-up, ~20 fF in ~1 ns} 1200 -355 0 0 0.15 0.15 {}
 T {MYN: Y pull-down} 1200 345 0 0 0.15 0.15 {}
 T {MZP: YB pull-up, copy of MYP} 1200 -380 0 0 0.15 0.15 {}
 T {MZN: YB pull-down, copy of MYN} 1200 320 0 0 0.15 0.15 {}
-T {MS: DVDD present pulls S low; 17 uA at 1.08 V ss -20 C, >5x MK+MPU, so S resets when DVDD returns} 1100 880 0 0 0.15 0.15 {}
-T {MPU: pulls S up only while Y high (YB low); 0.15/60 sets the reading current (0.14-0.48 uA) and sets S in <1 us at ss -20 C. One device: series stacks of long PMOS stall ngspice} 1100 930 0 0 0.15 0.15 {}
-T {MK: keeper holds S high once set; long L so MS resets it at DVDD return} 1100 955 0 0 0.15 0.15 {}
+T {MS: pulls S low while DVDD is present. Its 17 uA at 1.08 V ss -20 C is >5x MK+MPU, so S resets when DVDD returns.} 1100 880 0 0 0.15 0.15 {}
+T {MPU: pulls S up only while Y is high (YB low). At 0.15/60 it sets the reading current (0.14-0.48 uA) and sets S in <1 us at ss -20 C. It is one device because series stacks of long PMOS stall ngspice.} 1100 930 0 0 0.15 0.15 {}
+T {MK: keeper, holds S high once set. The long L lets MS reset it when DVDD returns.} 1100 955 0 0 0.15 0.15 {}
 T {MKP: keeper inverter pull-up} 1100 980 0 0 0.15 0.15 {}
 T {MKN: keeper inverter pull-down} 1100 1005 0 0 0.15 0.15 {}
-T {CS: ~55 fF S to AVDD: S rises with an AVDD ramp (DVDD absent) before leakage can hold it} 1100 905 0 0 0.15 0.15 {}
+T {CS: ~55 fF from S to AVDD. S rises with an AVDD ramp (DVDD absent) before leakage can hold it.} 1100 905 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 130 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 300 0 0 0 {name=l2 sig_type=std_logic lab=AB}
 C {lab_wire.sym} 540 60 0 0 {name=l3 sig_type=std_logic lab=N1}

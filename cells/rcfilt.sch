@@ -17,7 +17,7 @@ C {ipin.sym} 0 -390 0 0 {name=p4 lab=ENB}
 C {ipin.sym} 100 -215 0 0 {name=p5 lab=PRE}
 C {ipin.sym} 100 100 0 0 {name=p6 lab=VAMP}
 C {opin.sym} 1800 160 0 0 {name=p7 lab=VOUT}
-T {MPI: inverter PRE -> PREB for the PMOS halves of the precharge gates; minimum size} -100 -350 0 0 0.12 0.12 {}
+T {MPI: inverter PRE -> PREB for the PMOS halves of the precharge gates, minimum size} -100 -350 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MPI l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -130 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 130 0 0 {name=MNS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -32,17 +32,17 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -30 0 0 {name=MNP2 l=0.45u w=0.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -30 2 0 {name=MPP2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 230 0 0 {name=MNPD l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MNI: inverter NMOS, minimum} -100 -80 0 0 0.12 0.12 {}
-T {MNS: series TG, NMOS half: conducts VAMP 0.48...1.5 V; Ron << R1, carries no DC} 160 260 0 0 0.12 0.12 {}
-T {MPS: series TG, PMOS half: conducts VAMP up to 2.2 V} 160 280 0 0 0.12 0.12 {}
-T {R1: R1 = 660 kohm: W 1 um, 10 segments of 43.6 um (b=9 bends); with C1 tau1 ~29 us} 620 330 0 0 0.12 0.12 {}
-T {C1: C1 = 43.4 pF (4 x 85 x 85 um MIM): tau1 = R1 C1 ~29 us} 620 350 0 0 0.12 0.12 {}
-T {R2: R2 = 6.9 Mohm: W 0.5 um, 44 segments of 47.5 um (b=43); 10x R1, C2+2 pF ~C1/10, so section 2 hardly loads C1} 620 370 0 0 0.12 0.12 {}
-T {C2: C2 = 2.5 pF, with the 2 pF ADC input: tau2 = R2 (C2 + 2 pF) ~29 us} 620 390 0 0 0.12 0.12 {}
+T {MNS: series TG, NMOS half, conducting VAMP 0.48...1.5 V. Ron << R1, and it carries no DC.} 160 260 0 0 0.12 0.12 {}
+T {MPS: series TG, PMOS half, conducting VAMP up to 2.2 V} 160 280 0 0 0.12 0.12 {}
+T {R1: 660 kohm in 10 segments of 43.6 um, W 1 um (b=9 bends), tau1 ~29 us with C1} 620 330 0 0 0.12 0.12 {}
+T {C1: 43.4 pF (4 x 85 x 85 um MIM), tau1 = R1 C1 ~29 us} 620 350 0 0 0.12 0.12 {}
+T {R2: 6.9 Mohm in 44 segments of 47.5 um, W 0.5 um (b=43). At 10x R1 with C2+2 pF ~C1/10, section 2 hardly loads C1.} 620 370 0 0 0.12 0.12 {}
+T {C2: 2.5 pF, which with the 2 pF ADC input gives tau2 = R2 (C2 + 2 pF) ~29 us} 620 390 0 0 0.12 0.12 {}
 T {MNP1: precharge TG across R1, NMOS half} 620 -400 0 0 0.12 0.12 {}
 T {MPP1: precharge TG across R1, PMOS half} 620 -380 0 0 0.12 0.12 {}
-T {MNP2: precharge TG across R2, NMOS half: minimum, its release charge lands on 4.5 pF} 620 -360 0 0 0.12 0.12 {}
+T {MNP2: precharge TG across R2, NMOS half. It is minimum size because its release charge lands on 4.5 pF.} 620 -360 0 0 0.12 0.12 {}
 T {MPP2: precharge TG across R2, PMOS half, minimum (cancels NMOS feed-through)} 620 -340 0 0 0.12 0.12 {}
-T {MNPD: EN low: VOUT to VSS; long L keeps its off-leakage (a DC load on VOUT) in the fA range} 620 410 0 0 0.12 0.12 {}
+T {MNPD: EN low pulls VOUT to VSS. The long L keeps its off-leakage (a DC load on VOUT) in the fA range.} 620 410 0 0 0.12 0.12 {}
 C {lab_pin.sym} 320 -350 0 0 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 320 -80 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 420 -200 0 0 {name=l3 sig_type=std_logic lab=PREB}

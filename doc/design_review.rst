@@ -10,7 +10,7 @@ second reading of the plan (R1 to R3), and the first cut was reviewed as it land
 Each row below gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A run names a bench of ``signoff/dapple_therm.toml`` or
 ``signoff/chopamp.toml``, and a row a ``[[spec]]`` entry. Items still open also stand in
-``signoff/pending``.
+the pending list that CI prints.
 
 Severity is *high* where a binding row or the reading itself would be wrong, *medium* where a
 check would be blind or a contract incomplete, and *low* for the project's own process.
@@ -99,14 +99,14 @@ The findings of the plan's review are listed in the following table.
    * - F13
      - CLK stopping after READY freezes the chopper.
      - medium
-     - A running CLK until the ADC has sampled is part of READY's contract (README, pins).
+     - A running CLK until the ADC has sampled is part of READY's contract (the README's pin table).
      - ``seq`` (no bias without CLK) and ``make review-runs``. With CLK stopped after READY,
        VOUT moves 0.05 mV and stays within 0.8 mV for the 250 µs held (design notes,
        integration 32).
    * - F14
      - No power-on reset on DVDD.
      - medium
-     - PD is held high while DVDD ramps (README, pins); PD clears every register.
+     - PD is held high while DVDD ramps (the README's pin table), and PD clears every register.
      - ``seq`` reset test, ``sequencer_reset``
    * - F15
      - CI time.

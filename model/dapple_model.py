@@ -79,28 +79,28 @@ def loop_gain_double(v_driver, v_load, i_injected):
 
 @dataclass
 class BlockPoints:
-    """Block figures at a set of temperatures, each an array over `celsius`.
-
-    Core: vr, vp, vs (VS with RS and QS only), na and nc (Q1's and Q2's junctions), i_rs, i_ra,
-    i_rb (the currents of RS, of Q1's leg and of Q2's leg). Amplifier, its inputs copies of the
-    core's VP and VS: amp and amp_raised (output with VS and with VS + delta), i_rd and
-    i_rd_raised (current from the VS input into Rd). Filter: filtered (its output from amp).
-    Loop gain: loop_celsius, v_driver, v_load, i_injected."""
+    """Block figures at a set of temperatures, each an array over `celsius`."""
     celsius: np.ndarray
+
+    # Core
     vr: np.ndarray
     vp: np.ndarray
-    vs: np.ndarray
-    na: np.ndarray
-    nc: np.ndarray
+    vs: np.ndarray              # with RS and QS only
+    na: np.ndarray              # Q1's junction
+    nc: np.ndarray              # Q2's junction
     i_rs: np.ndarray
-    i_ra: np.ndarray
-    i_rb: np.ndarray
+    i_ra: np.ndarray            # Q1's leg
+    i_rb: np.ndarray            # Q2's leg
+
+    # Amplifier on copies of VP and VS
     amp: np.ndarray
-    amp_raised: np.ndarray
-    i_rd: np.ndarray
+    amp_raised: np.ndarray      # with VS + delta
+    i_rd: np.ndarray            # from the VS input into Rd
     i_rd_raised: np.ndarray
-    filtered: np.ndarray
+    filtered: np.ndarray        # filter output from amp
     delta: float
+
+    # Loop gain
     loop_celsius: np.ndarray
     v_driver: np.ndarray
     v_load: np.ndarray
