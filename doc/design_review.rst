@@ -61,9 +61,10 @@ The findings of the plan's review are listed in the following table.
      - high
      - VROK through ``ls_dn``; the count runs only while VROK; READY = done and VROK.
      - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``.
-       With the core held off READY stays low. The AVDD dip run shows READY staying high,
-       because VROK follows AVDD down instead of falling (design notes, integration 32). Open
-       (``review_f6_avdd_dip``).
+       With the core held off READY stays low. The first AVDD dip run showed READY staying
+       high, because VROK followed AVDD down (design notes, integration 32). The start-up cell
+       now holds VROK low below a brown-out trip of 1.52 to 2.23 V, and READY falls 3.5 µs into
+       the dip and rises again after a new count (design notes, integration 33).
    * - F7
      - Benches judged against their own final value pass a dead core.
      - medium

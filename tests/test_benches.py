@@ -14,6 +14,7 @@ BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(BENCHES))
 import adc_sample # noqa: E402
+import brownout   # noqa: E402
 import macro      # noqa: E402
 import measure    # noqa: E402
 import noise      # noqa: E402
@@ -652,3 +653,53 @@ def test_adc_script_prints_the_longer_and_refuses_garbled(tmp_path):
     result = subprocess.run([sys.executable, str(BENCHES / "adc_sample.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode != 0 and "track_us" not in result.stdout
+
+
+# ---- brownout ----
+
+def brownout_sweep(trip=1.9, low=1.0, high=3.6, step=2e-3):
+    avdd = np.arange(low, high + step / 2, step)
+    vrok = np.where(avdd > trip, avdd, 0.0)
+    return avdd, vrok
+
+
+def test_brownout_known_trip():
+    avdd, vrok = brownout_sweep(trip=1.9)
+    assert brownout.trip(avdd, vrok) == pytest.approx(1.9, abs=2e-3)
+    avdd, vrok = brownout_sweep(trip=2.45)
+    assert brownout.trip(avdd, vrok) == pytest.approx(2.45, abs=2e-3)
+
+
+def test_brownout_takes_the_last_low_point():
+    avdd, vrok = brownout_sweep(trip=2.2)
+    vrok[(avdd > 1.5) & (avdd < 1.6)] = avdd[(avdd > 1.5) & (avdd < 1.6)]
+    assert brownout.trip(avdd, vrok) == pytest.approx(2.2, abs=2e-3)
+
+
+def test_brownout_refuses_inverted_or_stuck_vrok():
+    avdd, vrok = brownout_sweep()
+    with pytest.raises(measure.MeasureError, match="bottom"):
+        brownout.trip(avdd, np.where(vrok > 0, 0.0, avdd))
+    with pytest.raises(measure.MeasureError, match="top"):
+        brownout.trip(avdd, np.zeros_like(avdd))
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        brownout.trip(avdd[::-1], vrok[::-1])
+
+
+def test_brownout_script_prints_and_refuses_garbled(tmp_path):
+    avdd, vrok = brownout_sweep(trip=1.7)
+    write_columns(tmp_path / "brownout.txt", {"v-sweep": avdd, "v(vrok)": vrok, "i(vavdd)": -0.78e-6 * np.ones_like(avdd)})
+    result = subprocess.run([sys.executable, str(BENCHES / "brownout.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert figure(result.stdout, "trip_v") == pytest.approx(1.7, abs=2e-3)
+    assert figure(result.stdout, "cell_current_na") == pytest.approx(780.0, rel=1e-6)
+    (tmp_path / "brownout.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    result = subprocess.run([sys.executable, str(BENCHES / "brownout.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "= " not in result.stdout
+    (tmp_path / "brownout.txt").unlink()
+    result = subprocess.run([sys.executable, str(BENCHES / "brownout.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "= " not in result.stdout
+

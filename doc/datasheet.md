@@ -116,11 +116,13 @@ down. If CLK stops after READY, the chopper stops in one phase and VOUT moves by
 times the amplifier's held-phase offset. For the same reason CLK's duty must stay within
 50 % ± 0.05 %, because the chopper passes (2D − 1) times the offset to the output.
 
-READY does not yet cover a dip of AVDD. In a run at tt with AVDD dipping to 1.2 V for 30 µs
-after READY (`make review-runs`, 2026-12-26 07:04), VR fell to 0.50 V but VROK followed AVDD down
-instead of falling. READY stayed high while VOUT fell to 0.76 V, and VOUT was back within 0.8 mV
-of its final value 291 µs after AVDD returned. Until the start-up cell's window output is
-mended, the patch must discard a reading taken during or within 500 µs after an AVDD dip.
+READY also falls when AVDD dips. The start-up cell holds VROK low while AVDD is below its
+brown-out trip, 1.93 V at tt and 25 °C and 1.52 to 2.24 V over the three corners from −20 to
+85 °C (`brownout` bench, `signoff sim` of 2026-12-26 08:37, schematic). In a run at tt with
+AVDD dipping to 1.2 V for 30 µs after READY (`signoff sim` of the review configuration's
+avdd_dip, 2026-12-26 08:35, schematic), READY fell 3.5 µs after AVDD left its level and rose
+again 574.7 µs after the dip, with VOUT 0.016 µV from its final value. A dip that stays above
+the trip point is not reported.
 
 The worst part at the slowest filter was checked outside CI (`make ready-bound`, 10 mismatch
 samples at slow and −20 °C). VOUT settled within 102.7–337.6 µs, so READY at 575 µs leaves a

@@ -200,7 +200,8 @@ both corners.
 ## Cell sheets
 
 The sheets of ls_dn, ls_up, startup, rcfilt, chop_clk and chopamp are drawn with wires along the
-signal path; bgr_core is still a grid of labelled devices. Each redrawn sheet netlists to the same
+signal path, and bgr_core since 2026-12-26 as well (its netlist is byte-identical to the labelled
+grid's, and the planted fault's patch gives the same faulted netlist as before). Each redrawn sheet netlists to the same
 circuit as before (netgen: circuits match uniquely; every device with its nodes and sizes), and
 `signoff run signoff/chopamp.toml` passed on the new chopamp sheet (2026-12-26, amp_offset −1.730,
 0.304 and 3.054 µV as before).
@@ -515,3 +516,37 @@ sample, and the model's own probe copies draw mismatch too.
       the hv PMOS threshold, so the detector cannot see VR low while AVDD itself is low. The
       fix needs an AVDD-good condition in VROK (VROK low while AVDD is below what holds VR);
       not fixed yet, open in `signoff/pending`.
+33. **The start-up cell gets a brown-out condition** (the AVDD-dip defect of note 32). VROK is now
+    NOR(N, ENB, H): H is high while AVDD is below a trip point of one PMOS and one NMOS threshold.
+    MA1 (a 0.5/10 PMOS diode) runs on a sink of six 0.3/40 NMOS gated by EN, MG mirrors MA1 into
+    H, and MX (0.5/20, gate on MA1's drain) pulls H low once AVDD clears MA1's drop by an NMOS
+    threshold. MO5 and MO6 take H into the NOR. In power-down the sink is off, so nothing is
+    added to the power-down current. Three trials came first, each a DC sweep of AVDD from 1.0 to
+    3.6 V on a scratch deck at five MOS corners (tt, ss, ff, sf, fs) at −20 and 85 °C:
+    - A headroom inverter (PMOS from AVDD with its gate on VR against a long NMOS on EN). Its
+      pull-down grows with AVDD squared, so its trip in AVDD − VR moved from 1.3 V at AVDD 2.3 V
+      to 0.8 V at 1.3 V, and at 85 °C H was still 1.15 V at AVDD 1.3 V with VR at 0.5 V: no
+      margin at the dip. Not kept.
+    - Two PMOS diodes before the NMOS (gate-to-ground pull-up): trip 1.93 V (ff, 85 °C) to
+      2.84 V (ss, −20 °C), above the 2.7 V supply at slow and cold. Not kept.
+    - One 1/2 PMOS diode, its mirror as the pull-up, 0.3/10 NMOS: trip 1.25 to 1.94 V, 0.05 V
+      from the 1.2 V dip at ff, 85 °C. Not kept.
+    The kept sizes (0.5/10 diode and mirror, the longer diode's overdrive rising with temperature
+    against the falling thresholds) trip at 1.92 V at tt, 25 °C, and between 1.52 V (ff, 85 °C)
+    and 2.23 V (ss, −20 °C) over the fifteen corner and temperature points (the same scratch
+    sweep on the cell's own netlist, VR held at 1.02 V). The cell then draws 781 nA at 3.0 V, tt,
+    against 107 nA before. Results, schematic:
+    - `startup` at tt (signoff sim, 2026-12-26 08:21): 86.716 and 78.723 µs at −20 and 85 °C,
+      against 86.71 and 78.721 µs before the change.
+    - The AVDD dip of note 32 again (`signoff sim` of the review configuration's avdd_dip at tt,
+      2026-12-26 08:35): READY falls 3.5 µs after AVDD leaves its level, VROK stays low through
+      the dip and rises as AVDD returns, and READY rises again 574.7 µs later with VOUT 0.016 µV
+      from the run's final value. VOUT is back within 0.8 mV at 776.6 µs, 36.6 µs after AVDD
+      returns. On its return VR overshoots to 1.37 V for a few µs, which the VR window (a lower bound
+      only) does not flag; the count that follows covers it.
+    The trip point is now a bench and a project row: `brownout` sweeps AVDD on the cell alone with
+    VR held at 1.02 V, and `brownout_trip` holds it between 1.3 V (the review's 1.2 V dip is seen)
+    and 2.5 V (0.2 V below the 2.7 V supply) at −20, 25 and 85 °C at each corner. First run
+    (`signoff sim ... brownout --corner tt,slow,fast`, 2026-12-26 08:37): 1.525 V at fast, 85 °C
+    to 2.239 V at slow, −20 °C, and 1.931 V at tt, 25 °C. Mismatch on the trip point was not
+    simulated.
