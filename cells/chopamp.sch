@@ -65,6 +65,8 @@ C {sg13g2_pr/cap_cmim.sym} -100 -380 0 0 {name=CVN model=cap_cmim w=25.8e-6 l=25
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -300 0 0 {name=MPO l=8u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -100 0 0 {name=MNO l=24u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2560 -130 0 0 {name=CC model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 60 0 0 {name=CS1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 90 0 1 {name=l200 sig_type=std_logic lab=VAMP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 800 0 0 {name=MNEN0 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 560 0 0 {name=MPEN0 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 560 0 0 {name=MPEN1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -253,7 +255,8 @@ T {MNO: class-A sink, 3 uA (3 units). It sinks the Rc current at low VAMP and sl
 C {lab_pin.sym} 2820 -350 0 0 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2820 -50 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -100 0 0 {name=l69 sig_type=std_logic lab=IB}
-T {CC: Miller cap, 6.5 pF (66 x 66 um), top plate on OUT1. GBW = gm1/(2 pi Cc) ~ 240 kHz gives a loop UGF of ~17 kHz at beta 1/13.8.} 2700 160 0 0 0.12 0.12 {}
+T {CC: compensation cap, 6.5 pF (66 x 66 um), from VAMP to S2, the output cascode's source. GBW = gm1/(2 pi Cc) ~ 240 kHz gives a loop UGF of ~17 kHz at beta 1/13.8. Taken to S2 and not to OUT1, so that OUT1 follows AVDD through the PMOS mirror and MPO's Vsg stays put under supply ripple.} 2700 160 0 0 0.12 0.12 {}
+T {CS1: 5 x 5 um dummy on S1, routed as CC is, so that S1 carries the same wiring capacitance as S2 in layout.} 1720 60 0 0 0.12 0.12 {}
 T {MPEN2: EN low pulls OUT1 to AVDD and turns the output PMOS off. It is narrow and long because its off-leakage into OUT1 at fast 85 C is an offset outside the choppers. MPEN3 cancels the rest.} 2700 -540 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2640 -350 0 0 {name=l70 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2600 -300 0 0 {name=l71 sig_type=std_logic lab=EN}
@@ -412,7 +415,9 @@ N 1540 -200 1540 -150 {}
 N 2460 -250 2460 -200 {}
 N 2460 -200 2460 -150 {}
 N 1540 -90 1540 0 {}
-N 1540 0 1720 0 {}
+N 1540 0 1680 0 {}
+N 1680 0 1720 0 {}
+N 1680 0 1680 30 {}
 N 1720 0 2080 0 {}
 N 2460 -90 2460 -20 {}
 N 2260 -20 2460 -20 {}
@@ -476,7 +481,9 @@ N 2820 -200 2820 -130 {}
 N 2820 -200 2900 -200 {}
 N 2900 -200 3000 -200 {}
 N 3000 -200 3200 -200 {}
-N 2560 -200 2560 -160 {}
+N 2560 -160 2520 -160 {}
+N 2520 -160 2520 -20 {}
+N 2520 -20 2460 -20 {}
 N 2560 -100 2560 0 {}
 N 2560 0 2900 0 {}
 N 2900 -200 2900 0 {}

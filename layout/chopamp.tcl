@@ -60,9 +60,10 @@ set res_pitch  2.0
 
 # ---- MIM capacitors: name w l top bottom ----
 set capacitors {
-    XCC   66    66    OUT1  VAMP
+    XCC   66    66    S2    VAMP
     XCVP  25.8  25.8  VP    VSS
     XCVN  25.8  25.8  VN    VSS
+    XCS1  5     5     S1    VAMP
 }
 
 # ---- Device rows, bottom to top: name well ring members ----
