@@ -39,7 +39,8 @@ The findings of the plan's review are listed in the following table.
    * - F2
      - A single-stage amplifier into Rc + Rd has 25 to 35 dB of loop gain.
      - high
-     - Two stages: chopped folded cascode and class-A Miller output.
+     - Two stages: chopped folded cascode and class-A output, compensated through the output
+       cascode so that supply ripple does not reach VOUT (design notes, chopamp 11).
      - ``amp_loop`` prints the DC loop gain; ``amplifier_stability``
    * - F3
      - The bandgap amplifier's input noise reaches VOUT about 75 times; rhigh flicker.

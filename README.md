@@ -44,7 +44,7 @@ cells are listed below.
 |---|---|
 | `bgr_core` | npn13G2 Kuijk core of 8 and 64 unit devices (1:8), rhigh R/R1, two-stage Miller amplifier with a large PMOS pair, the sense junction QS of 8 units fed through RS, the β divider VR→VP, and IB for the amplifier |
 | `startup` | pulls SU while EN is high and VR is low, and raises VROK while VR is in its started window and AVDD is above the brown-out trip |
-| `chopamp` | chopped folded cascode (input, folding-node and load-mirror choppers) and a class-A Miller output stage; Rd and Rc as matched rhigh units (G = 75/6). Drawn by `layout/chopamp.tcl`: common-centroid input pair, interdigitated Rc/Rd, guard rings ([layout](doc/chopamp_layout.png)) |
+| `chopamp` | chopped folded cascode (input, folding-node and load-mirror choppers) and a class-A output stage, compensated from VAMP to the output cascode's source; Rd and Rc as matched rhigh units (G = 75/6). Drawn by `layout/chopamp.tcl`: common-centroid input pair, interdigitated Rc/Rd, guard rings ([layout](doc/chopamp_layout.png)) |
 | `rcfilt` | two impedance-scaled rhigh/cap_cmim sections. PRE shorts the resistors, and EN low opens the path and grounds VOUT |
 | `chop_clk` | symmetric non-overlapping two-phase drivers for the input chopper, and PO/POB crossing at the CK edge for the output and mirror choppers. CK stopped low holds phase A |
 | `ls_up`, `ls_dn` | DVDD→AVDD shifter with an AVDD-side DVDD-present sense, and AVDD→DVDD for VROK |

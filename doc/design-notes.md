@@ -125,6 +125,31 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     against POB (layout note 2) the 72 ps difference is worth about 1 µV, far below the
     extracted chain's 18.5 µV, so it is not that offset's cause. A CK inverter in POB's path too
     would make the two edges alike; not applied, open.
+11. **Supply rejection was 24.7 dB at 1 kHz, all of it through the output stage.** Found on
+    scratch copies of the `psrr` deck at tt, 25 °C, phase A, each block's AVDD pin on its own
+    source with the 1 kHz ripple on one at a time: the amplifier's pin gave −24.7 dB at VOUT, the
+    bandgap's −66.7 dB, chop_clk's −77.1 dB, the rest below −97 dB. Inside the amplifier (its
+    schematic, split the same way) MPO's source gave −24.8 dB, the mirror and cascodes −76.6 dB
+    and the bias −91.9 dB. With the Miller cap from VAMP to OUT1, OUT1 is held to VAMP above the
+    dominant pole and cannot follow AVDD, so MPO's Vsg carries the ripple and the loop corrects
+    it only by its gain at 1 kHz: VOUT/AVDD ≈ (1 + G) · 2π f Cc / gm1.
+    - Attempt 1: CC from VAMP to S2, the output cascode's source (indirect compensation), so that
+      OUT1 follows AVDD through the PMOS mirror. On the schematic (`signoff sim ... --schematic`
+      of 2026-12-26 08:44 and 08:50): supply rejection 73.8, 67.2 and 46.4 dB at tt, slow and fast, phase
+      margin 89.9–90.3°, offset 1.05, 1.89 and 1.95 µV, noise 87.3, 80.6 and 97.0 µV rms, adc
+      track 273, 428 and 169 µs, within a few percent of the extracted figures of CI before the
+      change. Extracted (signoff sim of 2026-12-26 09:00): 64.3,
+      60.5 and 46.4 dB, but the offset rose to 9.0, 16.7 and 1.6 µV. S2's route to the
+      capacitor row added 69 fF to VSS and 20 fF to AVDD on S2 alone (S1 35 fF), and the output
+      chopper moves the folding nodes between these unequal loads at every edge.
+    - Attempt 2 (kept): CS1, a 5 × 5 µm MIM from S1 to VAMP routed as CC is, so that S1 carries a
+      matching route (extracted S1 114.5 fF to VSS, S2 104.6 fF to VSS and 20.0 fF to AVDD).
+      Extracted (signoff sim of 2026-12-26 09:08 and 09:09): offset 4.35, 7.57 and 0.78 µV; supply rejection 64.0, 60.3
+      and 46.4 dB; phase margin 89.2–89.7°. The drawn amplifier alone (`amp_offset` of its own
+      configuration, 09:13): 1.29, 0.45 and −12.99 µV, against 3.05, 0.30 and −1.73 µV before. LVS and
+      DRC pass, and the area is 56 466 µm² (55 104 before). The whole chain's 20 mismatch samples
+      at tt (signoff sim of 2026-12-26 09:15, with CI running alongside): −11.3…+19.8 µV, mean ±
+      3σ −26.3…+32.4 µV, against −29.5…+8.8 and −32.5…+24.2 µV before.
 
 ## chopamp layout
 
