@@ -22,7 +22,7 @@ The macro has seven pins in two supply domains.
 | VSS | ground of both | power | 0 V |
 | PD | DVDD | input | CMOS 1.2 V. High powers the macro down and clears the sequencer at once. PD must be held high while DVDD ramps, because there is no power-on reset |
 | CLK | DVDD | input | CMOS 1.2 V, 100 kHz, duty 50 % ± 0.05 %. The chopper passes CLK's duty on, and (2D − 1) times the amplifier's offset reaches the output. CLK must run from PD falling until the ADC has sampled VOUT. Without CLK the macro stays powered down, and if CLK stops after READY the chopping stops and the reading drifts |
-| READY | DVDD | output | CMOS 1.2 V. High once VOUT has settled and the bandgap is started, 42 CLK cycles after chopping starts (about 575 µs after PD falls). Falls at once when PD rises or the bandgap leaves its started window |
+| READY | DVDD | output | CMOS 1.2 V. High once VOUT has settled and the bandgap is started, 42 CLK cycles after chopping starts (about 575 µs after PD falls). Falls at once when PD rises, the bandgap leaves its started window or AVDD falls below the brown-out trip (1.5–2.2 V) |
 | VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C, pulled to VSS in power-down. Drives a 2 pF sampling ADC. After its sampling capacitor is connected (from 0 V or from AVDD), VOUT needs a track time of 450 µs to return within 0.8 mV. 100 pA of ADC input leakage moves VOUT by up to 1.05 mV (slow corner) |
 
 ## Block diagram
@@ -52,7 +52,7 @@ cells are listed below.
 ## Results
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
-run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 05:52 on a clean clone (53
+run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 10:09 on a clean clone (63
 minutes). The chopper amplifier is simulated from its extracted layout (Magic, capacitance
 only), and the other blocks from their schematics with estimated wire loads. signoff labels such
 rows "on the schematic". model_agreement compares the Python model with those transistors. The
@@ -65,30 +65,31 @@ slow and fast corners' figures are in the datasheet (section 4) and in
 | linearity | deviation from the best line, 25–45 °C | ≤ 0.1 °C | 0.020 °C |
 | error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | −0.31 °C |
 | linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.59 °C (1.04 fast) |
-| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 3.1 µV (2.3 slow, 3.4 fast) |
-| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 3.05 µV (0.30 slow, −1.73 fast) |
+| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 4.4 µV (7.6 slow, 0.8 fast) |
+| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 1.29 µV (0.45 slow, −12.99 fast) |
 | chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (both chopper phase pairs), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 61.9 ns |
-| noise | VOUT noise estimate, 0.1–10 Hz (chopped devices' white density × π²/8) | ≤ 160 µV rms | 87.3 µV rms (held-phase total 135.0; a single reading, 10 Hz–100 kHz, 299.6) |
-| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 85.2 µs at −20 °C, 79.5 µs at 85 °C |
-| function | VOUT at READY against final (READY 575 µs after PD at −20 °C, 565 µs at 85 °C) | ≤ 0.8 mV | 0.00003 mV, 0.00001 mV |
-| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.964 mV/°C |
-| active_current | AVDD current while reading | ≤ 40 µA | 18.0 µA; 10.3 nC and 30.8 nJ from PD to READY |
-| pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.25 nA (2.2 nA fast) |
-| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 86.7 µs at −20 °C, 78.7 µs at 85 °C |
+| noise | VOUT noise estimate, 0.1–10 Hz (chopped devices' white density × π²/8) | ≤ 160 µV rms | 87.3 µV rms (held-phase total 135.0; a single reading, 10 Hz–100 kHz, 298.4) |
+| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 107.5 µs at −20 °C, 87.5 µs at 85 °C |
+| function | VOUT at READY against final (READY 575 µs after PD at −20 °C, 565 µs at 85 °C) | ≤ 0.8 mV | 0.00002 mV, 0.00004 mV |
+| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.963 mV/°C |
+| active_current | AVDD current while reading | ≤ 40 µA | 18.7 µA; 10.7 nC and 32.2 nJ from PD to READY |
+| pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.61 nA (2.6 nA fast) |
+| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 86.7 µs at −20 °C, 78.8 µs at 85 °C |
+| brownout_trip | AVDD above which VROK may be high, at −20, 25 and 85 °C | 1.3–2.5 V | 1.93 V at 25 °C (1.53–2.24 V over the corners) |
 | bandgap_stability | core loop phase margin | ≥ 60° | 69.2° at −20 °C, 68.7° at 85 °C (65.5° fast) |
-| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 84.4° at −20 °C, 84.9° at 85 °C |
-| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD | ≤ 450 µs | 271 µs (426 slow) |
-| supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 24.7 dB: missed |
+| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 89.5° at −20 °C, 89.5° at 85 °C |
+| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD | ≤ 450 µs | 271 µs (427 slow) |
+| supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 64.0 dB (60.3 slow, 46.4 fast) |
 | pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 0.68 nA (45.7 fast) |
-| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −29.5 to +8.8 µV |
-| offset_3sigma | the same samples, mean ± 3σ | ±50 µV | −32.5 to +24.2 µV |
-| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.56 to 16.64 mV/°C; at most 0.021 °C |
-| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 82.4 to 275.4 µs; at most 0.0026 mV |
-| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −11.0 to +11.4 °C: untrimmed, missed |
+| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −11.3 to +19.8 µV |
+| offset_3sigma | the same samples, mean ± 3σ | ±50 µV | −26.3 to +32.4 µV |
+| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.44 to 16.39 mV/°C; at most 0.021 °C |
+| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 100.4 to 323.9 µs; at most 0.0074 mV |
+| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −10.7 to +12.5 °C: untrimmed, missed |
 | sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 |
-| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.056 mV (0.046 slow, 0.078 fast) |
+| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.042 mV (0.036 slow, 0.099 fast) |
 | flow_slack_slow, flow_slack_fast, flow_violations | the sequencer routed by the stock flow, 5 % derate | ≥ 0 ns, ≥ 0 ns, 0 | 0.310 ns, 0.100 ns, 0 |
-| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (55,104 µm²) |
+| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (56,466 µm²) |
 
 ## Build and test
 

@@ -13,8 +13,8 @@ Every figure below names its run and its source. The chopper amplifier is drawn 
 from its extracted layout (Magic, capacitance only). The other blocks are simulated from their
 schematics with estimated wire loads. The records in section 9 come from the Python model
 (`model/dapple_model.py`), whose parameters come from block simulations at each corner and
-which agrees with the whole chain within 0.056, 0.046 and 0.078 mV at tt, slow and
-fast over −20…85 °C (`model` bench, CI run of 2026-12-26 05:52). The block diagram shows the
+which agrees with the whole chain within 0.042, 0.036 and 0.099 mV at tt, slow and
+fast over −20…85 °C (`model` bench, CI run of 2026-12-26 10:09). The block diagram shows the
 two supply domains and the signal path.
 
 ```
@@ -55,7 +55,7 @@ unit devices, so that their emitter-area spread averages out. Rc and Rd are matc
 of 1 × 14 µm, interdigitated in the layout.
 
 The transfer and its deviation from the best straight line over 25–45 °C are shown below for the
-three corners (`transfer` bench, CI run of 2026-12-26 05:52, chopamp extracted, other blocks
+three corners (`transfer` bench, CI run of 2026-12-26 10:09, chopamp extracted, other blocks
 from their schematics).
 The deviation rises outside the band to about 1 °C at −20 °C, and at fast, 85 °C, where the
 core's amplifier nears the edge of its headroom.
@@ -67,37 +67,38 @@ core's amplifier nears the edge of its headroom.
 The table gives each figure at the three corners of the sign-off: tt (3.0 V, 25 °C), slow (ss,
 2.7 V, −20 °C, slow passives) and fast (ff, 3.6 V, 85 °C, fast passives). Rows marked "both
 ends" were run at −20 °C and at 85 °C at each corner, and the worse is given. All figures come
-from the CI run of 2026-12-26 05:52 (`signoff run` of the macro's configuration on a clean clone), with
+from the CI run of 2026-12-26 10:09 (`signoff run` of the macro's configuration on a clean clone), with
 the chopper amplifier extracted and the other blocks from their schematics.
 
 | parameter | condition | tt | slow | fast | limit |
 |---|---|---|---|---|---|
 | slope | least squares, 25–45 °C | 15.963 | 15.933 | 15.953 | 15.2–16.8 mV/°C |
-| linearity | deviation from the line, 25–45 °C | 0.020 | 0.019 | 0.019 | ≤ 0.1 °C |
+| linearity | deviation from the line, 25–45 °C | 0.020 | 0.019 | 0.021 | ≤ 0.1 °C |
 | linearity, full range | deviation from the line, −20…85 °C | 0.59 | 0.58 | 1.04 | ≤ 1.2 °C (goal) |
 | error at 25 °C | untrimmed, as a temperature | −0.31 | −0.74 | −0.57 | ±3 °C (goal) |
-| residual offset | input-referred, worse CLK duty limit | 3.1 | 2.3 | 3.4 | ±50 µV |
+| residual offset | input-referred, worse CLK duty limit | 4.4 | 7.6 | 0.8 | ±50 µV |
 | noise | VOUT, 0.1–10 Hz, estimate (section 8) | 87.3 | 80.6 | 97.0 | ≤ 160 µV rms |
-| wake-up time | PD falling to VOUT within 0.8 mV of final, both ends | 85.2 | 109.5 | 78.8 | ≤ 1000 µs |
-| VOUT at READY | against its final value, both ends | 0.00003 | 0.00024 | 0.00009 | ≤ 0.8 mV |
-| start-up | VR within 1 % of its value, both ends | 86.7 | 90.6 | 70.7 | ≤ 300 µs |
+| wake-up time | PD falling to VOUT within 0.8 mV of final, both ends | 107.5 | 104.5 | 88.5 | ≤ 1000 µs |
+| VOUT at READY | against its final value, both ends | 0.00004 | 0.00041 | 0.00026 | ≤ 0.8 mV |
+| start-up | VR within 1 % of its value, both ends | 86.7 | 89.8 | 70.7 | ≤ 300 µs |
 | core loop phase margin | both ends | 68.7 | 71.4 | 65.5 | ≥ 60° |
-| amplifier loop phase margin | loaded by the filter and ADC, both ends | 84.4 | 84.8 | 83.9 | ≥ 60° |
-| ADC track time | section 7 | 271 | 426 | 168 | ≤ 450 µs |
-| supply rejection | AVDD to VOUT, 1 kHz | 24.7 | 21.9 | 28.4 | ≥ 40 dB (goal, missed) |
-| active current | AVDD, reading | 18.0 | | | ≤ 40 µA |
-| power-down current | AVDD, worst of four ways in | 0.25 | 0.19 | 2.2 | ≤ 50 nA |
+| amplifier loop phase margin | loaded by the filter and ADC, both ends | 89.5 | 89.7 | 89.2 | ≥ 60° |
+| ADC track time | section 7 | 271 | 427 | 169 | ≤ 450 µs |
+| supply rejection | AVDD to VOUT, 1 kHz | 64.0 | 60.3 | 46.4 | ≥ 40 dB (goal) |
+| active current | AVDD, reading | 18.7 | | | ≤ 40 µA |
+| power-down current | AVDD, worst of four ways in | 0.61 | 0.20 | 2.6 | ≤ 50 nA |
+| brown-out trip | AVDD above which VROK may be high, both ends and 25 °C | 1.68–2.10 | 1.82–2.24 | 1.53–1.95 | 1.3–2.5 V |
 
 The fixed-seed mismatch runs at tt give the following spread.
 
 | parameter | samples | range | limit |
 |---|---|---|---|
-| slope | 20 | 15.56–16.64 mV/°C | 15.2–16.8 mV/°C |
+| slope | 20 | 15.44–16.39 mV/°C | 15.2–16.8 mV/°C |
 | linearity | 20 | at most 0.021 °C | ≤ 0.1 °C |
-| residual offset | 20 | −29.5…+8.8 µV (mean ± 3σ −32.5…+24.2 µV) | ±50 µV |
-| wake-up time | 10 | 82.4–275.4 µs | ≤ 1000 µs |
-| VOUT at READY | 10 | at most 0.0026 mV | ≤ 0.8 mV |
-| error at 25 °C | 20 | mean ± 3σ −11.0…+11.4 °C | ±3 °C (goal, missed) |
+| residual offset | 20 | −11.3…+19.8 µV (mean ± 3σ −26.3…+32.4 µV) | ±50 µV |
+| wake-up time | 10 | 100.4–323.9 µs | ≤ 1000 µs |
+| VOUT at READY | 10 | at most 0.0074 mV | ≤ 0.8 mV |
+| error at 25 °C | 20 | mean ± 3σ −10.7…+12.5 °C | ±3 °C (goal, missed) |
 
 ## 5. Operating sequence
 
@@ -105,9 +106,9 @@ PD must be held high while DVDD ramps, because the sequencer has no power-on res
 reading starts when PD falls. The sequencer releases the analog bias at the second CLK edge and
 precharges the ripple filter while the bandgap starts. It counts CLK cycles once VROK reports the
 core started, starts the chopper at count 10 and raises READY at count 52, 42 cycles later. READY
-then rises 575 µs after PD falls, or 565 µs at 85 °C where the core starts a cycle sooner. READY falls at once when
+then rises 575 µs after PD falls, or 565 µs at fast, 85 °C, where the core starts a cycle sooner. READY falls at once when
 PD rises or the bandgap leaves its started window, and a new count starts when it returns. The wake-up
-below is the tt run at 25 °C (`macro` bench, CI run of 2026-12-26 05:52).
+below is the tt run at 25 °C (`macro` bench, CI run of 2026-12-26 10:09).
 
 ![wake-up](wake.png)
 
@@ -130,9 +131,10 @@ margin of 1.7 over the slowest sample.
 
 ## 6. Power
 
-The macro draws 18.0 µA from AVDD while reading at tt. From PD falling to READY a reading takes
-10.3 nC and 30.8 nJ from AVDD at tt (16.4–17.0 nJ at slow, −20 °C). In power-down the AVDD
-current is at most 0.25 nA at tt and 2.2 nA at fast, 85 °C, worst of the four ways power-down
+The macro draws 18.7 µA from AVDD while reading at tt, of which the start-up cell's brown-out
+sense takes about 0.7 µA. From PD falling to READY a reading takes 10.7 nC and 32.2 nJ from AVDD
+at tt (17.7 nJ at slow, −20 °C). In power-down the AVDD current is at most 0.61 nA at tt and
+2.6 nA at fast, 85 °C, worst of the four ways power-down
 is entered (supply ramp with DVDD absent, PD high with DVDD up, DVDD lost during a reading, and
 DVDD returning with PD high). The DVDD pin draws 0.68 nA in power-down at tt (45.7 nA at
 fast). The sequencer's own flip-flops are not in that figure.
@@ -141,7 +143,7 @@ fast). The sequencer's own flip-flops are not in that figure.
 
 VOUT drives a sampling ADC with a 2 pF capacitor. When the capacitor is connected, its charge
 returns through the filter's first resistor. VOUT is back within 0.8 mV after 271 µs at tt and
-426 µs at slow, worst of a capacitor reset to 0 V and to AVDD (`adc_sample` bench), so the ADC
+427 µs at slow, worst of a capacitor reset to 0 V and to AVDD (`adc_sample` bench), so the ADC
 must track for 450 µs. A leakage of 100 pA at the ADC input moves VOUT by up to 1.05 mV at slow.
 
 ## 8. Noise
@@ -150,19 +152,22 @@ ngspice has no periodic noise analysis, so the noise is an estimate from .noise 
 held in one phase. The devices inside the choppers count with their white density times π²/8,
 and every other device counts as .noise gives it. The estimate is 87.3 µV rms from 0.1 to 10 Hz at
 tt, of which 87.1 µV comes from the bandgap core. The held-phase total
-is 135.0 µV rms, and a single reading (10 Hz–100 kHz) sees 299.6 µV rms (`noise` bench, CI run of
-2026-12-26 05:52).
+is 135.0 µV rms, and a single reading (10 Hz–100 kHz) sees 298.4 µV rms (`noise` bench, CI run of
+2026-12-26 10:09).
 
 ![noise](noise.png)
 
 ## 9. Accuracy before and after calibration
 
 The untrimmed error at 25 °C lies within ±0.74 °C at the three corners, but the mismatch run
-spreads it to ±11.4 °C at 3σ, mostly from the core's VR. A one-point calibration removes it by
+spreads it to −10.7…+12.5 °C at 3σ, mostly from the core's VR. A one-point calibration removes it by
 trimming the PTAT term at one temperature. The table gives the error that the trim leaves and
 the linearity in 0.1 °C steps, from the model (`benches/model_records.py`, the script that
 `make model-records` runs, run on the model runs of 2026-12-26 04:33–04:39 with 40 mismatch draws
-of the blocks at tt). The make target itself was not run.
+of the blocks at tt). The make target itself was not run. These records were made before the
+start-up cell's brown-out sense and the amplifier's compensation change, so the model's amplifier
+part is the older one. Neither change moves the transfer by more than 0.01 °C at the three corners
+(CI runs of 2026-12-26 05:52 and 10:09).
 
 | record | tt | slow | fast |
 |---|---|---|---|
@@ -178,12 +183,13 @@ absolute. The slope itself varies by σ 1.8 %. The trim circuit is not built in 
 
 ## 10. Layout
 
-The chopper amplifier is drawn in Magic by `layout/chopamp.tcl` in an area of 55104 µm² (LVS
+The chopper amplifier is drawn in Magic by `layout/chopamp.tcl` in an area of 56466 µm² (LVS
 clean against its schematic, zero DRC errors in the kit's deck). The input pair is common
 centroid over two rows, Rc and Rd are interdigitated rhigh units with dummies, and every routing
 track has a VSS shield beside it. The chopped nodes take the tracks nearest their row, so that
-the switches' gate stubs run beside their inputs' stubs for a few µm only. The other blocks are
-not drawn yet.
+the switches' gate stubs run beside their inputs' stubs for a few µm only. The compensation
+capacitor's route to S2 is matched by a 5 × 5 µm dummy on S1, so that the output chopper sees
+equal wiring loads on both sides. The other blocks are not drawn yet.
 
 ![chopamp layout](chopamp_layout.png)
 
@@ -192,4 +198,4 @@ not drawn yet.
 The sequencer (`rtl/dapple_seq.sv`) is synthesised, placed and routed by the kit's stock
 OpenROAD flow (`flow/`): 62 logic cells on a 60 µm core, with 0.310 ns of slack at the slow
 corner and 0.100 ns at the fast one under a 5 % derate, and 0 routing, antenna or
-placement violations (`flow` bench, CI run of 2026-12-26 05:52).
+placement violations (`flow` bench, CI run of 2026-12-26 10:09).

@@ -575,3 +575,21 @@ sample, and the model's own probe copies draw mismatch too.
     (`signoff sim ... brownout --corner tt,slow,fast`, 2026-12-26 08:37): 1.525 V at fast, 85 °C
     to 2.239 V at slow, −20 °C, and 1.931 V at tt, 25 °C. Mismatch on the trip point was not
     simulated.
+34. **Two clean-clone CI runs after notes 33 and chopamp 11.** Both ended in SIGNOFF PASS on
+    both configurations, with 34 of 34 spec rows met and the three planted faults of the macro
+    and the amplifier's layout fault caught, and 148 project tests passed.
+    - 2026-12-26 08:42 (commit 5723a9c, the brown-out sense): 81.3 minutes, shared for most of
+      its length with the scratch runs of chopamp note 11, so that time is not CI's own.
+    - 2026-12-26 10:09 (commit cab3802, with the compensation change), alone on the machine:
+      63.5 minutes, of which the macro's spec rows took 53.0 and its faults 7.3. Summed over
+      the runs, `macro` took 165 minutes of CPU (17 runs, the longest 12.0), `offset` 109 (23),
+      `transfer` 58 (23), `pd` 38 (3, the longest 12.9) and `startup` 20 (6). The run before
+      these changes (05:52) took 52.9 minutes; `ci_time` in `signoff/pending` carries the new
+      figure.
+    - The wake-up at tt, −20 °C rose from 85.2 to 107.5 µs and the slowest of the 10 mismatch
+      samples from 275.4 to 323.9 µs. In the tt wake-up at 25 °C (doc/wake.png) VOUT now swings
+      to 2.95 V about 20 µs after PD falls, while the filter is precharged, where it reached
+      1.28 V before. With the compensation on S2, OUT1 is no longer slew-limited by CC, so MPO
+      drives VAMP towards AVDD while VR overshoots at the core's start. This reading of the
+      waveform was not checked with a step test. VOUT stays below AVDD and READY comes 575 µs
+      after PD, so the ADC never samples it.
