@@ -64,7 +64,7 @@ The findings of the plan's review are listed in the following table.
      - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``.
        With the core held off READY stays low. The first AVDD dip run showed READY staying
        high, because VROK followed AVDD down (design notes, integration 32). The start-up cell
-       now holds VROK low below a brown-out trip of 1.52 to 2.23 V, and READY falls 3.5 µs into
+       now holds VROK low below a brown-out trip of 1.53 to 2.24 V, and READY falls 3.5 µs into
        the dip and rises again after a new count (design notes, integration 33).
    * - F7
      - Benches judged against their own final value pass a dead core.
@@ -103,8 +103,8 @@ The findings of the plan's review are listed in the following table.
      - medium
      - A running CLK until the ADC has sampled is part of READY's contract (the README's pin table).
      - ``seq`` (no bias without CLK) and ``make review-runs``. With CLK stopped after READY,
-       VOUT moves 0.05 mV and stays within 0.8 mV for the 250 µs held (design notes,
-       integration 32).
+       VOUT moves 0.08 mV and stays within 0.8 mV for the 250 µs held (design notes,
+       integration 35).
    * - F14
      - No power-on reset on DVDD.
      - medium

@@ -118,16 +118,18 @@ times the amplifier's held-phase offset. For the same reason CLK's duty must sta
 50 % ± 0.05 %, because the chopper passes (2D − 1) times the offset to the output.
 
 READY also falls when AVDD dips. The start-up cell holds VROK low while AVDD is below its
-brown-out trip, 1.93 V at tt and 25 °C and 1.52 to 2.24 V over the three corners from −20 to
-85 °C (`brownout` bench, `signoff sim` of 2026-12-26 08:37, schematic). In a run at tt with
-AVDD dipping to 1.2 V for 30 µs after READY (`signoff sim` of the review configuration's
-avdd_dip, 2026-12-26 08:35, schematic), READY fell 3.5 µs after AVDD left its level and rose
-again 574.7 µs after the dip, with VOUT 0.016 µV from its final value. A dip that stays above
+brown-out trip, 1.93 V at tt and 25 °C and 1.53 to 2.24 V over the three corners from −20 to
+85 °C (`brownout` bench, CI run of 2026-12-26 10:09, schematic). In a run at tt with
+AVDD dipping to 1.2 V for 30 µs after READY (`make review-runs` of 2026-12-26 11:17, chopamp
+extracted, other blocks from their schematics), READY fell 3.5 µs after AVDD left its level and
+rose again 574.7 µs after the dip, with VOUT 0.011 µV from its final value. In the same runs, CLK
+stopped after READY moved VOUT by 0.08 mV, and with the core held off READY never rose. A dip that stays above
 the trip point is not reported.
 
-The worst part at the slowest filter was checked outside CI (`make ready-bound`, 10 mismatch
-samples at slow and −20 °C). VOUT settled within 102.7–337.6 µs, so READY at 575 µs leaves a
-margin of 1.7 over the slowest sample.
+The worst part at the slowest filter was checked outside CI (`make ready-bound` of 2026-12-26
+11:17, 10 mismatch samples at slow and −20 °C). Nine samples settled within 110.7–413.5 µs, so
+READY at 575 µs leaves a margin of 1.39 over the slowest. The tenth stopped on a simulator
+time-step failure during the supply ramp and gave no figure.
 
 ## 6. Power
 

@@ -593,3 +593,26 @@ sample, and the model's own probe copies draw mismatch too.
       drives VAMP towards AVDD while VR overshoots at the core's start. This reading of the
       waveform was not checked with a step test. VOUT stays below AVDD and READY comes 575 µs
       after PD, so the ADC never samples it.
+35. **The records outside CI again, on the design of CI run 10:09** (extracted chopamp, the
+    other blocks from their schematics; `make review-runs`, `make ready-bound` and
+    `make crossings`, all started at 2026-12-26 11:17 and run side by side).
+    - Review runs at tt: with the core held off READY and VROK are never high (VR at most
+      0.9 mV). CLK stopped after READY moves VOUT by −0.076 mV in phase A and −0.078 mV in phase
+      B, within 0.8 mV for the whole 250 µs hold (−0.053 and −0.054 mV before the compensation
+      change). Through the AVDD dip READY falls 3.5 µs after AVDD leaves its level and rises
+      again 574.7 µs later, with VOUT 0.011 µV from its final value.
+    - READY's bound at slow, −20 °C: nine of the ten mismatch samples settle within 0.8 mV
+      110.7–413.5 µs after PD falls (337.6 µs at most before the compensation change), so READY at
+      575 µs leaves a margin of 1.39 on the slowest, above the 1.3 that placed it; VOUT at READY
+      is at most 0.056 mV from its final value. **Sample 1 gave no figure**: ngspice stopped
+      with 'timestep too small' at 1.1 µs, during the AVDD ramp, the npn13G2 stall of note 8
+      in a new place. Not traced; the make target fails on it, as it must.
+    - Corners in between: every binding row that gave a figure is met. Slope 15.931–15.956
+      mV/°C, linearity at most 0.0198 °C, offset −7.4…+14.1 µV (the largest at fast and hot,
+      2.7 V), noise estimate at most 99.0 µV rms, phase margins at least 65.6° (core) and 89.2°
+      (amplifier), start-up at most 89.2 µs, non-overlap at least 47.8 ns. `adc_track` is
+      449.8 µs at slow and cold, 3.6 V, against its 450 µs (448.3 before), a margin of 0.2 µs.
+      The stretch row `linearity_full` still misses at slow MOS with fast passives, 1.73 °C.
+      **`startup` at fast MOS with slow passives, −20 °C, gave no figure**: 'timestep too small'
+      at 1.7 µs at Q1 during the AVDD ramp, the same stall as the ready-bound sample. Not
+      traced; the make target fails on it.
