@@ -614,5 +614,13 @@ sample, and the model's own probe copies draw mismatch too.
       449.8 µs at slow and cold, 3.6 V, against its 450 µs (448.3 before), a margin of 0.2 µs.
       The stretch row `linearity_full` still misses at slow MOS with fast passives, 1.73 °C.
       **`startup` at fast MOS with slow passives, −20 °C, gave no figure**: 'timestep too small'
-      at 1.7 µs at Q1 during the AVDD ramp, the same stall as the ready-bound sample. Not
-      traced; the make target fails on it.
+      at 1.7 µs at Q1 during the AVDD ramp, the same stall as the ready-bound sample. The make
+      target fails on it, as it must.
+    - That startup stall was rerun on scratch copies of its deck (first case alone, 2026-12-26
+      12:00–12:09). The unchanged deck stops at the same 1.69722 µs, with a 60 µs or a 400 µs
+      run alike. With the start-up cell of before note 33 it completes. With the new cell it
+      completes at a maximum step of 20 ns instead of 0.1 µs, and with a breakpoint every 10 ns
+      over the first 10 µs. So the stall follows the netlist change, as the stalls of note 8
+      did, and not a fault in the brown-out devices, which are off while EN is low. Neither
+      cure is in the benches yet. Each would change `startup` and `macro`, which CI runs, and
+      there was no time left for a third CI run.
