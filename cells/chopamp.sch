@@ -256,7 +256,7 @@ C {lab_pin.sym} 2820 -350 0 0 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2820 -50 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 -100 0 0 {name=l69 sig_type=std_logic lab=IB}
 T {CC: compensation cap, 6.5 pF (66 x 66 um), from VAMP to S2, the output cascode's source. GBW = gm1/(2 pi Cc) ~ 240 kHz gives a loop UGF of ~17 kHz at beta 1/13.8. Taken to S2 and not to OUT1, so that OUT1 follows AVDD through the PMOS mirror and MPO's Vsg stays put under supply ripple.} 2700 160 0 0 0.12 0.12 {}
-T {CS1: 5 x 5 um dummy on S1, routed as CC is, so that S1 carries the same wiring capacitance as S2 in layout.} 1720 60 0 0 0.12 0.12 {}
+T {CS1: 5 x 5 um cap, S1 to VAMP (about 37 fF, 0.6 % of CC). It brings S1 to the capacitor row by the same route as CC brings S2, so that the output chopper sees equal wiring loads.} 1720 60 0 0 0.12 0.12 {}
 T {MPEN2: EN low pulls OUT1 to AVDD and turns the output PMOS off. It is narrow and long because its off-leakage into OUT1 at fast 85 C is an offset outside the choppers. MPEN3 cancels the rest.} 2700 -540 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2640 -350 0 0 {name=l70 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2600 -300 0 0 {name=l71 sig_type=std_logic lab=EN}

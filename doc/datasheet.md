@@ -190,8 +190,9 @@ clean against its schematic, zero DRC errors in the kit's deck). The input pair 
 centroid over two rows, Rc and Rd are interdigitated rhigh units with dummies, and every routing
 track has a VSS shield beside it. The chopped nodes take the tracks nearest their row, so that
 the switches' gate stubs run beside their inputs' stubs for a few µm only. The compensation
-capacitor's route to S2 is matched by a 5 × 5 µm dummy on S1, so that the output chopper sees
-equal wiring loads on both sides. The other blocks are not drawn yet.
+capacitor's route to S2 is matched by a 5 × 5 µm capacitor from S1 to VAMP (about 0.6 % of the
+compensation capacitor) on the same route, so that the output chopper sees equal wiring loads on
+both sides. The other blocks are not drawn yet.
 
 ![chopamp layout](chopamp_layout.png)
 
