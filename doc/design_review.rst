@@ -61,8 +61,8 @@ The findings of the plan's review are listed in the following table.
      - READY as a bare count stays high over a dead core or an AVDD dip.
      - high
      - VROK through ``ls_dn``; the count runs only while VROK; READY = done and VROK.
-     - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``.
-       With the core held off READY stays low. The first AVDD dip run showed READY staying
+     - ``seq`` directed cases; planted fault ``ready_without_vrok``; ``make review-runs``;
+       the ``brownout_trip`` row in CI. With the core held off READY stays low. The first AVDD dip run showed READY staying
        high, because VROK followed AVDD down (design notes, integration 32). The start-up cell
        now holds VROK low below a brown-out trip of 1.53 to 2.24 V, and READY falls 3.5 µs into
        the dip and rises again after a new count (design notes, integration 33).
