@@ -624,3 +624,12 @@ sample, and the model's own probe copies draw mismatch too.
       did, and not a fault in the brown-out devices, which are off while EN is low. Neither
       cure is in the benches yet. Each would change `startup` and `macro`, which CI runs, and
       there was no time left for a third CI run.
+36. **Three make targets started side by side raced on one build tree** (`make ready-bound`,
+    `make review-runs` and `make crossings`, 2026-12-26 11:16). Each first made `all`, and the
+    layout rule removes the GDS before Magic writes it again, so one target's Magic found its
+    GDS gone ('Magic wrote no GDS') and another's `mv` of the rule report failed, while the
+    third went on to simulate a GDS that a fourth step may have rewritten under it. Fix: the
+    runs were stopped, `make all` was run once alone with every source touched, and the three
+    targets were started again on the built tree; the records of note 35 come from that start
+    (11:17). The Makefile is unchanged: start record targets after one `make all`, or one at a
+    time.
