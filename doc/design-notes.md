@@ -628,7 +628,7 @@ sample, and the model's own probe copies draw mismatch too.
     `make review-runs` and `make crossings`, 2026-12-26 11:16). Each first made `all`, and the
     layout rule removes the GDS before Magic writes it again, so one target's Magic found its
     GDS gone ('Magic wrote no GDS') and another's `mv` of the rule report failed, while the
-    third went on to simulate a GDS that a fourth step may have rewritten under it. Fix: the
+    third went on to simulate a GDS that another make may have rewritten under it. Fix: the
     runs were stopped, `make all` was run once alone with every source touched, and the three
     targets were started again on the built tree; the records of note 35 come from that start
     (11:17). The Makefile is unchanged: start record targets after one `make all`, or one at a
