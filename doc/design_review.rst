@@ -6,7 +6,8 @@ dapple-therm: design review table
 ========
 
 The plan was reviewed before any circuit existed (F1 to F15), two cases were added from a
-second reading of the plan (R1 to R3), and the first cut was reviewed as it landed (G1 to G7).
+second reading of the plan (R1 to R3), the first cut was reviewed as it landed (G1 to G7), and
+the brown-out sense and the compensation change were reviewed before release (H1 to H2).
 Each row below gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A run names a bench of ``signoff/dapple_therm.toml`` or
 ``signoff/chopamp.toml``, and a row a ``[[spec]]`` entry. Items still open also stand in
@@ -206,3 +207,37 @@ The findings of the first cut's review are listed in the following table.
      - low
      - This file.
      - this file
+
+5. Review of the brown-out sense and the compensation change
+============================================================
+
+The start-up cell's brown-out sense and the amplifier's compensation on S2 were reviewed from
+their netlists and the requirements alone. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - At power-down at fast, 85 °C, 3.6 V (VAMP 2.17 V), MNEN2 pulls VAMP down in about 6 ns
+       while S2 floats, and CC drags S2 to −1.07 V (below −0.3 V for 2 µs, S1 to −0.71 V
+       through CS1), forward-biasing its junctions with about 1.9 mA peak once a reading. With
+       CC on OUT1 the same case reached −0.37 V for 40 ns. No row fails.
+     - low
+     - Not mended yet: an NMOS on ENB that holds S2 at VSS in power-down, or a slower pull-down
+       of VAMP. Open in the pending list that CI prints (``review_h1_s2_below_vss``).
+     - none yet; a power-down transient at fast, 85 °C, 3.6 V with the minimum of S1 and S2
+       is the test to add (design notes, integration 37)
+   * - H2
+     - Brown-out trip, false trips at 2.7 V, power-down current, a dip to 1.2 V at three
+       corners, the NOR's function, and wake at slow and fast were worked through; no fault
+       was found in them. The detector has no hysteresis, which bears only below 2.24 V.
+     - none
+     - None needed.
+     - ``brownout_trip``; ``make review-runs`` (avdd_dip); ``wake``
+

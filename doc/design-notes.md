@@ -633,3 +633,14 @@ sample, and the model's own probe copies draw mismatch too.
     targets were started again on the built tree; the records of note 35 come from that start
     (11:17). The Makefile is unchanged: start record targets after one `make all`, or one at a
     time.
+37. **The review of the brown-out sense and the compensation change found S2 pulled below VSS
+    at power-down** (review table H1; the review's own scratch runs of the whole chain with the
+    extracted amplifier, 2026-12-26 12:1x). At fast, 85 °C, 3.6 V VAMP sits at 2.17 V. At PD
+    MNEN2 pulls it down in about 6 ns while S2 floats (MNC2's gate VCN and IB both go to 0),
+    and CC carries S2 with it to −1.07 V. It stays below −0.3 V for 2 µs, and S1 follows to
+    −0.71 V through CS1 and the output chopper. The peak current through CC is about 1.9 mA,
+    into forward-biased n+ junctions, once a reading. With CC on OUT1 the same case reached
+    −0.37 V for 40 ns. At slow, −20 °C (VAMP 0.49 V) S2 reaches only −0.16 V. No row fails,
+    and the wake-up is not affected. The fix is an NMOS on ENB holding S2 at VSS in
+    power-down, or a slower pull-down of VAMP. It is not made: it changes chopamp's
+    schematic and layout, and a CI run did not fit in this session. Open in `signoff/pending`.
