@@ -635,7 +635,7 @@ sample, and the model's own probe copies draw mismatch too.
     time.
 37. **The review of the brown-out sense and the compensation change found S2 pulled below VSS
     at power-down** (review table H1; the review's own scratch runs of the whole chain with the
-    extracted amplifier, 2026-12-26 12:1x). At fast, 85 °C, 3.6 V VAMP sits at 2.17 V. At PD
+    extracted amplifier, run between 2026-12-26 12:11 and 12:28). At fast, 85 °C, 3.6 V VAMP sits at 2.17 V. At PD
     MNEN2 pulls it down in about 6 ns while S2 floats (MNC2's gate VCN and IB both go to 0),
     and CC carries S2 with it to −1.07 V. It stays below −0.3 V for 2 µs, and S1 follows to
     −0.71 V through CS1 and the output chopper. The peak current through CC is about 1.9 mA,
