@@ -29,7 +29,7 @@ module dapple_seq #(
 
     // pd's release passes two flops, so without CLK the analog blocks stay unbiased.
     logic [1:0]   run_sync;   // release of pd, two flops
-    logic [1:0]   vrok_sync;  // vrok, two flops
+    logic [1:0]   vrok_sync;  // release of vrok, two flops
     logic [W-1:0] count, count_d;
     logic         chop_q;     // chopping enabled
     logic         pre_q;
@@ -37,6 +37,7 @@ module dapple_seq #(
     logic         gate_l;     // clock-gate latch, open while clk is low
 
     wire vrok_s = vrok_sync[1];
+    wire clear  = pd | ~vrok;
 
     // The count runs while synchronised vrok is high, saturates at N_READY, and clears without vrok.
     always_comb begin
@@ -49,20 +50,29 @@ module dapple_seq #(
     // while DVDD ramps.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            run_sync  <= '0;
-            vrok_sync <= '0;
-            count     <= '0;
-            chop_q    <= 1'b0;
-            pre_q     <= 1'b0;
-            done_q    <= 1'b0;
+            run_sync <= '0;
+            chop_q   <= 1'b0;
+            pre_q    <= 1'b0;
         end else begin
-            run_sync  <= {run_sync[0], 1'b1};
-            vrok_sync <= {vrok_sync[0], vrok};
-            count     <= count_d;
+            run_sync <= {run_sync[0], 1'b1};
             // The gate is enabled one count early, so it opens in CLK's low phase and chop_ck's
             // first rising edge comes at the edge where the count reaches N_CHOP.
-            chop_q    <= count_d >= W'(N_CHOP - 1);
-            pre_q     <= run_sync[0] && !(count_d >= W'(N_CHOP - 1));
+            chop_q   <= count_d >= W'(N_CHOP - 1);
+            pre_q    <= run_sync[0] && !(count_d >= W'(N_CHOP - 1));
+        end
+    end
+
+    // A fall of vrok clears the count and the done flag at once, however short it is, so a dip
+    // between two CLK edges still costs a fresh count of N_READY cycles. The synchroniser is
+    // cleared with them and shifts in ones once vrok is back, so its release is synchronised.
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) begin
+            vrok_sync <= '0;
+            count     <= '0;
+            done_q    <= 1'b0;
+        end else begin
+            vrok_sync <= {vrok_sync[0], 1'b1};
+            count     <= count_d;
             done_q    <= count_d >= W'(N_READY);
         end
     end

@@ -28,7 +28,7 @@ module dapple_seq_tb;
     // counts the edges in a row, ending now, at which that delayed vrok was high.
     int  edges;        // rising edges since PD was released (saturating)
     bit  vd1, vd2;     // vrok as seen one and two edges late
-    int  k;            // edges in a row with the delayed vrok high
+    int  k;            // edges in a row with the delayed vrok high since vrok last fell
     bit  m_chop;       // chopping enabled (changes at rising edges)
     bit  m_gate;       // the gate as seen by chop_ck
     always @(posedge clk or posedge pd) begin
@@ -41,6 +41,8 @@ module dapple_seq_tb;
             m_chop = k >= N_CHOP - 1;   // the gate opens in the low phase before count N_CHOP
         end
     end
+    // Any fall of vrok, however short, clears the delayed copies and the count at once.
+    always @(negedge vrok) if (!pd) begin vd1 = 0; vd2 = 0; k = 0; end
     always @(negedge clk or posedge pd) m_gate = pd ? 0 : m_chop;
     function automatic bit m_bias();  return !pd && edges >= 2;            endfunction
     function automatic bit m_ready(); return !pd && k >= N_READY && vrok;   endfunction
@@ -80,8 +82,10 @@ module dapple_seq_tb;
         // PD falls a quarter period after a falling edge; vrok rises its delay after bias_en.
         @(negedge clk); #(T / 4);
         pd = 0; t_pd = $realtime; t_chop = 0; t_ready = 0;
+        // bias_en rises on a CLK edge, so vrok would too: 1 ns later keeps the flops' reading of
+        // it (the next edge) free of a race with the clear's release.
         wait (bias_en === 1'b1);
-        #(vrok_delay_after_bias) vrok = 1;
+        #(vrok_delay_after_bias + 1) vrok = 1;
         repeat (run_cycles) @(posedge clk);
     endtask
 
@@ -119,30 +123,50 @@ module dapple_seq_tb;
         #1 check(!ready, "READY falls at once with VROK");
         repeat (5) @(posedge clk);
         check(!ready && pre && !chop_ck, "after a VROK dip: held phase, precharge, no READY");
-        vrok = 1; t_chop = 0; t_ready = 0;
+        #1 vrok = 1; t_chop = 0; t_ready = 0;  // 1 ns after the edge, clear of its race
         repeat (80) @(posedge clk);
         check(ready, "READY again after VROK returns");
         power_down();
 
-        // 4. a core that never starts: bias stays, READY and chopping never come.
+        // 4. VROK low for 1 us between two CLK edges after READY, then for 1 us during the
+        // count: each costs a fresh count of N_READY cycles from the pulse.
+        wake(20_000.0, 100);
+        check(ready, "READY before the pulse");
+        @(negedge clk); #(T / 3);
+        vrok = 0; #1000 vrok = 1;
+        #1 check(!ready, "READY low after a 1 us VROK pulse between two edges");
+        wait_cycles = 0;
+        while (!ready && wait_cycles < 200) begin @(posedge clk); wait_cycles++; end
+        check(wait_cycles >= N_READY, $sformatf("READY back only after a fresh count (%0d cycles)", wait_cycles));
+        power_down();
+        wake(20_000.0, 30);
+        check(!ready, "no READY 30 cycles after PD");
+        @(negedge clk); #(T / 8);
+        vrok = 0; #1000 vrok = 1;
+        wait_cycles = 0;
+        while (!ready && wait_cycles < 200) begin @(posedge clk); wait_cycles++; end
+        check(wait_cycles >= N_READY, $sformatf("a pulse during the count restarts it (%0d cycles)", wait_cycles));
+        power_down();
+
+        // 5. a core that never starts: bias stays, READY and chopping never come.
         @(negedge clk); #(T / 4);
         pd = 0; t_chop = 0; t_ready = 0;
         repeat (200) @(posedge clk);
         check(bias_en && pre && !ready && t_chop == 0, "no VROK: no chopping, no READY");
         power_down();
 
-        // 5. no CLK: PD released, but bias_en never rises.
+        // 6. no CLK: PD released, but bias_en never rises.
         @(negedge clk); clk_on = 0;
         #(T / 4) pd = 0;
         #(20 * T) check(!bias_en && !filt_en && !pre && !ready && !chop_ck, "no bias without CLK");
         pd = 1; #(T) clk_on = 1;
         repeat (3) @(posedge clk);
 
-        // 6. PD during the sequence, before READY.
+        // 7. PD during the sequence, before READY.
         wake(30_000.0, 40);
         power_down();
 
-        // 7. random PD and VROK, compared with the model all along.
+        // 8. random PD and VROK, compared with the model all along.
         for (int i = 0; i < 400; i++) begin
             wait_cycles = $urandom(seed) % 120;
             seed = seed + 1;
