@@ -64,14 +64,14 @@ module dapple_seq #(
 
     // A fall of vrok clears the count and the done flag at once, however short it is, so a dip
     // between two CLK edges still costs a fresh count of N_READY cycles. The synchroniser is
-    // cleared with them and shifts in ones once vrok is back, so its release is synchronised.
+    // cleared with them, so vrok's return still passes two flops.
     always_ff @(posedge clk or posedge clear) begin
         if (clear) begin
             vrok_sync <= '0;
             count     <= '0;
             done_q    <= 1'b0;
         end else begin
-            vrok_sync <= {vrok_sync[0], 1'b1};
+            vrok_sync <= {vrok_sync[0], vrok};
             count     <= count_d;
             done_q    <= count_d >= W'(N_READY);
         end
