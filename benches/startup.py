@@ -4,6 +4,8 @@
 
 import os
 
+import numpy as np
+
 import measure
 
 VR_MIN, VR_MAX = 0.90, 1.20             # started window
@@ -23,6 +25,16 @@ def start_time(t, vr, event):
     return measure.settle_time(t, vr, final, 0.01 * final, event), final, True
 
 
+def excursion(t, vr, event):
+    """(VR's peak after the event, the lowest VR after that peak): the start's overshoot and its
+    undershoot."""
+    after = np.where(t >= event)[0]
+    if len(after) < 2:
+        raise measure.MeasureError("no data after the event")
+    k = after[np.argmax(vr[after])]
+    return float(vr[k]), float(vr[k:].min())
+
+
 def main(folder):
     columns = ["time", "v(vr)", "v(en_s)", "v(avdd)"]
     enable = measure.read_columns(os.path.join(folder, "startup_en.txt"), columns)
@@ -36,6 +48,10 @@ def main(folder):
         if not started:
             print(f"# {case} case: VR ends at {final:.4f} V, outside its started window: the core did not "
                   "start, and its time is the run's length after the event, a lower bound")
+    peak_en, low_en = excursion(enable["time"], enable["v(vr)"], t_enable)
+    peak_ramp, low_ramp = excursion(ramp["time"], ramp["v(vr)"], 0.0)
+    print(f"vr_peak_v = {max(peak_en, peak_ramp):.4f}")
+    print(f"vr_undershoot_v = {min(low_en, low_ramp):.4f}")
     print(f"t_start_en_us = {t_en * 1e6:.3f}")
     print(f"t_start_ramp_us = {t_ramp * 1e6:.3f}")
     print(f"t_start_us = {max(t_en, t_ramp) * 1e6:.3f}")

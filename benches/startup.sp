@@ -20,6 +20,13 @@ vavdd avdd 0 pwl(0 0 {5u + 95u*ramp} {vdd})
 ven en_s 0 pwl(0 {dvdd*ramp} 20u {dvdd*ramp} 20.002u {dvdd})
 xben bias_d en_s dvdd 0 sg13g2_buf_1
 
+* ---- breakpoints over the ramp's start ----
+* A source that drives only its resistor puts a breakpoint every 10 ns over the first 10 us.
+* Without them a run at fast MOS with slow passives, -20 C, stopped with 'timestep too small' at Q1
+* 1.7 us into the ramp.
+vgr gr 0 pulse(0 1 0 4n 4n 2n 20n 500)
+rgr gr 0 1meg
+
 * ---- chain and loads ----
 xdut avdd dvdd 0 bias_d chop_d bias_d bias_d vrok_d vout vr vr vamp vamp dapple_chain
 xcadc vout 0 cap_cmim w=36.5u l=36.5u

@@ -19,7 +19,7 @@ xls_pre  AVDD VSS DVDD pre_d  PRE PREB  ls_up
 xls_vrok DVDD VSS VROK vrok_d ls_dn
 
 * ---- analog blocks, AVDD domain ----
-xsu  AVDD VSS EN ENB VR SU VROK startup
+xsu  AVDD VSS EN ENB VR SU VROK VAMP IB startup
 xbg  AVDD VSS EN ENB SU VRA VR VP VS IB bgr_core
 xck  AVDD VSS CK PH1 PH1B PH2 PH2B PO POB chop_clk
 xamp AVDD VSS EN ENB VP VS VAMP VFB IB PH1 PH1B PH2 PH2B PO POB chopamp
