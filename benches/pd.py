@@ -1,9 +1,10 @@
 # ==============================================================================
-# pd.py: power-down currents, worst of four ways in
+# pd.py: power-down currents and junction bias at every mode change
 # ==============================================================================
 
 import os
 
+import junctions
 import measure
 
 # Each window opens 300 us after its event, so a current still decaying counts against the limit.
@@ -13,6 +14,10 @@ DVDD_UP = ("pd_dvdd_up", "pd_dvdd_back")
 # READY must rise before DVDD falls, else the case 'DVDD absent, entered from a reading' was not
 # run and no figure is printed.
 READING = (1.2e-3, 1.9975e-3)
+# Junction figures, from each edge to the next: AVDD up with DVDD absent, DVDD up with PD high, PD
+# falling (enable), DVDD lost in the reading (power-down), DVDD back with PD high.
+EDGES = [("power_up", 0.0, 0.65e-3), ("dvdd_up", 0.65e-3, 1.2e-3), ("enable", 1.2e-3, 1.9975e-3),
+         ("power_down", 1.9975e-3, 2.6e-3), ("dvdd_back", 2.6e-3, None)]
 
 
 def figures(data):
@@ -38,6 +43,7 @@ def main(folder):
     data = measure.read_columns(os.path.join(folder, "pd.txt"), ["time", "i(vavdd)", "i(vdvdd)", "v(ready)", "v(dvdd)"])
     for name, value in figures(data).items():
         print(f"{name} = {value:.5g}")
+    junctions.print_figures(folder, "xdut", [("pd_junctions.raw", EDGES)])
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * dapple-therm pd bench
 * ==============================================================================
-* pd.sp: AVDD current in power-down, four ways in
+* pd.sp: AVDD current in power-down, four ways in, and junction bias
 * ==============================================================================
 .include ../top/dapple_therm.spice
 .include chop_grid.inc
@@ -43,9 +43,18 @@ xbrdy rdy_l ready dvdd_p 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* ---- junction nodes ----
+* The terminals of every kit transistor in the macro, found in the simulated netlist. About 120
+* nodes of some 2500 are saved, so a run keeps about 75 MB in memory and writes as much.
+shell python3 $ROOT/benches/junctions.py save . xdut pd_junctions.cmd
+source pd_junctions.cmd
+
 * Save only what the post script reads, because the whole macro has about 2500 nodes.
-save i(vavdd) i(vdvdd) v(ready) v(dvdd)
+save i(vavdd) i(vdvdd) v(ready) v(dvdd) $junction_nodes
 tran 20n 3.1m 0 1u
 wrdata pd.txt i(vavdd) i(vdvdd) v(ready) v(dvdd)
+set filetype=binary
+write pd_junctions.raw $junction_nodes
 .endc
 .end

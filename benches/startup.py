@@ -4,10 +4,13 @@
 
 import os
 
+import junctions
 import measure
 
 VR_MIN, VR_MAX = 0.90, 1.20             # started window
 END_WINDOW = 20e-6                      # final value: the mean of the last 20 us
+EDGES_ENABLE = [("avdd_up", 0.0, 20e-6), ("enable", 20e-6, None)]
+EDGES_RAMP = [("ramp", 0.0, None)]
 
 
 def start_time(t, vr, event):
@@ -39,6 +42,8 @@ def main(folder):
     print(f"t_start_en_us = {t_en * 1e6:.3f}")
     print(f"t_start_ramp_us = {t_ramp * 1e6:.3f}")
     print(f"t_start_us = {max(t_en, t_ramp) * 1e6:.3f}")
+    junctions.print_figures(folder, "xdut", [("startup_en_junctions.raw", EDGES_ENABLE),
+                                             ("startup_ramp_junctions.raw", EDGES_RAMP)])
 
 
 if __name__ == "__main__":

@@ -28,18 +28,24 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vr) v(en_s) v(avdd)
+* The terminals of every kit transistor in the chain, found in the simulated netlist
+shell python3 $ROOT/benches/junctions.py save . xdut startup_junctions.cmd
+source startup_junctions.cmd
+set filetype=binary
+save v(vr) v(en_s) v(avdd) $junction_nodes
 
 * case a: enable with AVDD up
 * Keep the step at 0.1 us or less. With 0.2 us the start-up fault's core, starting late on
 * leakage at fast 85 C, stopped with 'timestep too small' at QS.
 tran 5n 400u 0 0.1u
 wrdata startup_en.txt v(vr) v(en_s) v(avdd)
+write startup_en_junctions.raw $junction_nodes
 
 * case b: AVDD ramp
 alterparam ramp=1
 reset
 tran 5n 400u 0 0.1u
 wrdata startup_ramp.txt v(vr) v(en_s) v(avdd)
+write startup_ramp_junctions.raw $junction_nodes
 .endc
 .end

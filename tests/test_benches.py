@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -21,6 +22,7 @@ import noise      # noqa: E402
 import offset     # noqa: E402
 import pd         # noqa: E402
 import startup    # noqa: E402
+import test_junctions  # noqa: E402
 import tracking   # noqa: E402
 
 
@@ -152,6 +154,8 @@ def test_tracking_script(tmp_path):
 
 # ---- startup ----
 
+STARTUP_JUNCTIONS = ("startup_en_junctions.raw", "startup_ramp_junctions.raw")
+
 def startup_case(tau=20e-6, event=20e-6, vr_final=1.02, t_end=400e-6):
     """VR as a first-order rise from 0 after event, with EN stepping and AVDD up."""
     t = np.linspace(0.0, t_end, 4001)
@@ -183,6 +187,7 @@ def test_startup_script_takes_the_worse_case_either_order(tmp_path):
             if name == "startup_ramp.txt":
                 case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
             write_columns(folder / name, case)
+        junction_files(folder, [(name, junction_run(400e-6)) for name in STARTUP_JUNCTIONS])
         result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
@@ -195,6 +200,7 @@ def test_startup_script_prints_a_failing_figure_for_a_dead_core(tmp_path):
     ramp = startup_case(event=0.0)
     ramp["v(avdd)"] = np.minimum(3.0, 3.0 * ramp["time"] / 100e-6)
     write_columns(tmp_path / "startup_ramp.txt", ramp)
+    junction_files(tmp_path, [(name, junction_run(400e-6)) for name in STARTUP_JUNCTIONS])
     result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -236,6 +242,47 @@ def test_pd_worst_window_either_order():
 def test_pd_needs_a_reading():
     with pytest.raises(measure.MeasureError, match="READY"):
         pd.figures(pd_run(ready_at=5e-3))
+
+
+def junction_files(folder, runs):
+    """The case netlist of test_junctions and a rawfile of its nodes for each (name, run)."""
+    for name in ("cells.spice", "run.sp"):
+        shutil.copy(test_junctions.CASE / name, folder / name)
+    for name, run in runs:
+        test_junctions.write_raw(folder / name, run)
+
+
+def junction_run(t_end, dips=()):
+    """The case's nodes at rest over 0..t_end, S1 dipping by each (time, volts) of dips."""
+    t = np.linspace(0, t_end, round(t_end / 0.1e-6) + 1)
+    run = {"time": t, "avdd": np.full_like(t, 3.0), "vout": np.full_like(t, 1.0), "vr": np.full_like(t, 1.2),
+           "xdut.xamp.s1": np.full_like(t, 0.4), "xdut.xcore.na": np.full_like(t, 0.7)}
+    for when, volts in dips:
+        run["xdut.xamp.s1"] = run["xdut.xamp.s1"] + volts * np.clip(1 - np.abs(t - when) / 2e-6, 0, None)
+    return run
+
+
+def test_pd_script_prints_the_junction_figures_of_each_edge(tmp_path):
+    write_columns(tmp_path / "pd.txt", pd_run())
+    junction_files(tmp_path, [("pd_junctions.raw", junction_run(3.1e-3, [(2.0e-3, -1.0), (1.21e-3, -0.5)]))])
+    result = subprocess.run([sys.executable, str(BENCHES / "pd.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "i_avdd_na") == pytest.approx(20.0, rel=1e-6)
+    assert figure(result.stdout, "node_min_power_down_v") == pytest.approx(-0.6, abs=1e-3)
+    assert figure(result.stdout, "node_min_enable_v") == pytest.approx(-0.1, abs=1e-3)
+    assert figure(result.stdout, "node_min_power_up_v") == pytest.approx(0.4, abs=1e-3)
+    assert figure(result.stdout, "node_min_v") == pytest.approx(-0.6, abs=1e-3)
+    assert figure(result.stdout, "node_max_v") == pytest.approx(-1.8, abs=1e-3)
+    assert figure(result.stdout, "hbt_junction_max_v") == pytest.approx(0.7, abs=1e-3)
+
+
+def test_pd_script_fails_without_the_junction_nodes(tmp_path):
+    write_columns(tmp_path / "pd.txt", pd_run())
+    junction_files(tmp_path, [])
+    result = subprocess.run([sys.executable, str(BENCHES / "pd.py")], env={"SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "pd_junctions.raw" in result.stderr
 
 
 def figure(text, name):
