@@ -73,7 +73,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 960 560 0 0 {name=MPEN1 l=1u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -300 0 0 {name=MPEN2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -400 0 0 {name=MPEN3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 800 0 0 {name=MNEN1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -100 0 0 {name=MNEN2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2980 -100 0 0 {name=MNEN2 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 1100 0 0 {name=RD1 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 500 1100 2 1 {name=RD2 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 600 1100 0 0 {name=RD3 w=1e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -260,7 +260,41 @@ T {CS1: 5 x 5 um cap, S1 to VAMP (about 37 fF, 0.6 % of CC). It brings S1 to the
 T {MPEN2: EN low pulls OUT1 to AVDD and turns the output PMOS off. It is narrow and long because its off-leakage into OUT1 at fast 85 C is an offset outside the choppers. MPEN3 cancels the rest.} 2700 -540 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2640 -350 0 0 {name=l70 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2600 -300 0 0 {name=l71 sig_type=std_logic lab=EN}
-T {MNEN2: EN low pulls VAMP to VSS} 2700 180 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -1040 0 1 {name=MPCL1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -1040 0 0 {name=MPCL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -1010 0 0 {name=l306 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2140 -1010 0 1 {name=l307 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1900 -1040 0 1 {name=l308 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2100 -1040 0 0 {name=l309 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1860 -1090 0 0 {name=l310 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2140 -1090 0 1 {name=l311 sig_type=std_logic lab=AVDD}
+T {MPCL1, MPCL2: EN low clamps T1 and T2 to AVDD. With S1 and S2 clamped, MPEN1 pulling VCP up by 1.3 V lifted the floating cascode sources and the mirror nodes 0.31 V above their well at fast 85 C. Twins like MNCL1 and MNCL2, for equal loads on T1 and T2.} 2220 -1090 0 0 0.12 0.12 {}
+N 1860 -1090 1860 -1070 {}
+N 1860 -1040 1854 -1040 {}
+N 1854 -1090 1854 -1040 {}
+N 1854 -1090 1860 -1090 {}
+N 2140 -1090 2140 -1070 {}
+N 2140 -1040 2146 -1040 {}
+N 2146 -1090 2146 -1040 {}
+N 2140 -1090 2146 -1090 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 300 0 1 {name=MNCL1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 300 0 0 {name=MNCL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 270 0 0 {name=l300 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 2140 270 0 1 {name=l301 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1900 300 0 1 {name=l302 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2100 300 0 0 {name=l303 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1860 350 0 0 {name=l304 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 350 0 1 {name=l305 sig_type=std_logic lab=VSS}
+T {MNCL1, MNCL2: EN low clamps S1 and S2 to VSS. Both float on CC and CS1 once the sinks and the tail are off, and VAMP falling dragged them to -1 V at fast 85 C. Twins at minimum L, so that S1 and S2 keep equal loads, which the output chopper swaps at every edge.} 1700 380 0 0 0.12 0.12 {}
+N 1860 330 1860 350 {}
+N 1854 300 1860 300 {}
+N 1854 300 1854 350 {}
+N 1854 350 1860 350 {}
+N 2140 330 2140 350 {}
+N 2140 300 2146 300 {}
+N 2146 300 2146 350 {}
+N 2140 350 2146 350 {}
+T {MNEN2: EN low pulls VAMP to VSS. It is long and narrow (0.5/8 um, some 20 uA) so that VAMP falls over about a microsecond and the clamps hold S1 and S2 against CC with a few mV.} 2700 180 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2960 -100 0 0 {name=l72 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3000 -50 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {MNEN0: EN low pulls the master gate to VSS and turns every NMOS source off} -200 960 0 0 0.12 0.12 {}

@@ -16,7 +16,9 @@ set transistors {
     XMNCB   n  1    16    1  VCN   VCN   VSS   VSS
     XMNEN0  n  1    1     1  IB    ENB   VSS   VSS
     XMNEN1  n  1    1     1  VCN   ENB   VSS   VSS
-    XMNEN2  n  2    1     1  VAMP  ENB   VSS   VSS
+    XMNEN2  n  0.5  8     1  VAMP  ENB   VSS   VSS
+    XMNCL1  n  1    0.45  1  S1    ENB   VSS   VSS
+    XMNCL2  n  1    0.45  1  VSS   ENB   S2    VSS
     XMSO1   n  0.5  0.45  1  F1    PO    S1    VSS
     XMSO2   n  0.5  0.45  1  F2    PO    S2    VSS
     XMSO3   n  0.5  0.45  1  F1    POB   S2    VSS
@@ -46,6 +48,8 @@ set transistors {
     XMSM2   p  0.5  0.45  1  M2    POB   T2    AVDD
     XMSM3   p  0.5  0.45  1  M1    PO    T2    AVDD
     XMSM4   p  0.5  0.45  1  M2    PO    T1    AVDD
+    XMPCL1  p  1    0.45  1  T1    EN    AVDD  AVDD
+    XMPCL2  p  1    0.45  1  AVDD  EN    T2    AVDD
     XMP1    p  40   4     4  F1    G1    TAIL  TAIL
     XMP2    p  40   4     4  F2    G2    TAIL  TAIL
 }
@@ -68,18 +72,21 @@ set capacitors {
 
 # ---- Device rows, bottom to top: name well ring members ----
 # A member is a transistor (its next unit) or dummy/W/L, a shorted device on the ring's net.
-# The input pair takes two rows, ABBA over BAAB, so its centroids coincide.
+# The input pair takes two rows, ABBA over BAAB, so its centroids coincide. The clamps of S1 and
+# S2 flank the output chopper, and those of T1 and T2 the mirror chopper, as mirror images (the
+# second of each pair is listed source first), so that the chopped nodes carry equal loads.
 set rows {
     RES0  sub   VSS   resistors
     RES1  sub   VSS   resistors
     NSW   sub   VSS   {dummy/10/10 XMNC1 XMNC2 dummy/10/10 XMNCB XMNEN0 XMNEN1 XMNEN2
-                       XMSO1 XMSO4 XMSO3 XMSO2
+                       dummy/1/0.45 XMNCL1 XMSO1 XMSO4 XMSO3 XMSO2 XMNCL2 dummy/1/0.45
                        XMSD1 XMSI1N XMSI4N XMSD4 XMSD3 XMSI3N XMSI2N XMSD2}
     PINA  well  TAIL  {dummy/10/4 XMP1 XMP2 XMP2 XMP1 dummy/10/4}
     PINB  well  TAIL  {dummy/10/4 XMP2 XMP1 XMP1 XMP2 dummy/10/4}
     NSINK sub   VSS   {dummy/4/24 XMN1 XMNB0 XMN2 dummy/4/24}
     NBIAS sub   VSS   {XMNO XMNB1 XMNO XMNB2 XMNO}
-    PMIR  well  AVDD  {dummy/8/8 XMPC1 XMPM1 XMPM2 XMPC2 dummy/8/8 XMSM1 XMSM4 XMSM3 XMSM2}
+    PMIR  well  AVDD  {dummy/8/8 XMPC1 XMPM1 XMPM2 XMPC2 dummy/8/8
+                       dummy/1/0.45 XMPCL1 XMSM1 XMSM4 XMSM3 XMSM2 XMPCL2 dummy/1/0.45}
     PBIAS well  AVDD  {XMPB0 XMPB1 XMPT XMPCB XMPEN0 XMPEN1 XMPEN2 XMPEN3
                        XMPO XMPO XMPO XMPO XMPO XMPO}
 }
