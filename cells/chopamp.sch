@@ -294,7 +294,7 @@ N 2140 330 2140 350 {}
 N 2140 300 2146 300 {}
 N 2146 300 2146 350 {}
 N 2140 350 2146 350 {}
-T {MNEN2: EN low pulls VAMP to VSS. It is long and narrow (0.5/8 um, some 20 uA) so that VAMP falls over about a microsecond and the clamps hold S1 and S2 against CC with a few mV.} 2700 180 0 0 0.12 0.12 {}
+T {MNEN2: EN low pulls VAMP to VSS. It is long and narrow (0.5/8 um) so that VAMP falls over about a microsecond with some 16 uA at fast 85 C, which MNCL2 sinks from CC with a few tens of mV. At 2/1 um it drew about 0.3 mA through CC and MNCL2, and S2 still fell to -0.6 V.} 2700 180 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2960 -100 0 0 {name=l72 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3000 -50 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {MNEN0: EN low pulls the master gate to VSS and turns every NMOS source off} -200 960 0 0 0.12 0.12 {}
