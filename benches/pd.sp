@@ -46,7 +46,7 @@ set wr_vecnames
 
 * ---- junction nodes ----
 * The terminals of every kit transistor in the macro, found in the simulated netlist. About 120
-* nodes of some 2500 are saved, so a run keeps about 75 MB in memory and writes as much.
+* of some 2500 nodes are saved: a run takes about 150 MB more memory and writes 73 MB.
 shell python3 $ROOT/benches/junctions.py save . xdut pd_junctions.cmd
 source pd_junctions.cmd
 
