@@ -12,12 +12,12 @@ vchop chop_s 0 0
 xbchop chop_d chop_s dvdd 0 sg13g2_buf_1
 
 * ---- power-up, two cases ----
-* With ramp=0, AVDD rises in 5 us and the enable rises at 20 us as PD falls. With ramp=1, AVDD
-* ramps over 100 us with the enable already high. Both start from AVDD at 0 V, because with the
+* With ramp=0, AVDD rises in 5 us, the enable rises at 20 us as PD falls and falls again at 400 us,
+* the normal power-down. With ramp=1, AVDD ramps over 100 us with the enable already high. Both start from AVDD at 0 V, because with the
 * 80 unit HBTs the powered-down operating point at -20 C converges only by chance, and the
 * all-zero one always does.
 vavdd avdd 0 pwl(0 0 {5u + 95u*ramp} {vdd})
-ven en_s 0 pwl(0 {dvdd*ramp} 20u {dvdd*ramp} 20.002u {dvdd})
+ven en_s 0 pwl(0 {dvdd*ramp} 20u {dvdd*ramp} 20.002u {dvdd} 400u {dvdd} 400.002u {dvdd*ramp})
 xben bias_d en_s dvdd 0 sg13g2_buf_1
 
 * ---- breakpoints over the ramp's start ----
@@ -44,14 +44,14 @@ save v(vr) v(en_s) v(avdd) $junction_nodes
 * case a: enable with AVDD up
 * Keep the step at 0.1 us or less. With 0.2 us the start-up fault's core, starting late on
 * leakage at fast 85 C, stopped with 'timestep too small' at QS.
-tran 5n 400u 0 0.1u
+tran 5n 450u 0 0.1u
 wrdata startup_en.txt v(vr) v(en_s) v(avdd)
 write startup_en_junctions.raw $junction_nodes
 
 * case b: AVDD ramp
 alterparam ramp=1
 reset
-tran 5n 400u 0 0.1u
+tran 5n 450u 0 0.1u
 wrdata startup_ramp.txt v(vr) v(en_s) v(avdd)
 write startup_ramp_junctions.raw $junction_nodes
 .endc

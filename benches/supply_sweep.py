@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import sys
 
 import numpy as np
 
@@ -89,27 +88,9 @@ def figures(data):
     return found
 
 
-def worst(runs):
-    """The figures over the held phases: least margin and hysteresis, highest failure point and
-    trips, the largest supply gain."""
-    result = {}
-    for key in runs[0]:
-        values = [run[key] for run in runs]
-        if key in ("margin_mv", "hysteresis_mv"):
-            result[key] = min(values)
-        elif key == "dvout_davdd_mv_per_v":
-            result[key] = max(values, key=abs)
-        else:
-            result[key] = max(values)
-    return result
-
-
 def main(folder):
-    runs = []
-    for phase in (0, 1):
-        data = measure.read_columns(os.path.join(folder, f"supply_sweep_{phase}.txt"), COLUMNS)
-        runs.append(figures(data))
-    for key, value in worst(runs).items():
+    data = measure.read_columns(os.path.join(folder, "supply_sweep.txt"), COLUMNS)
+    for key, value in figures(data).items():
         print(f"{key} = {value:.5g}")
 
 

@@ -3,29 +3,31 @@
 * supply_sweep.sp: chain held, AVDD swept down to 0 V and back
 * ==============================================================================
 .include ../top/dapple_therm.spice
-.param vdd=3.0 dvdd=1.2 phase=0
+.param vdd=3.0 dvdd=1.2
 
 * ---- AVDD ----
-* Up from 0 V in 1 ms to the corner's supply while the core starts, a rest at 3.6 V, then
-* 0.1 V/ms through 2.75-1.2 V, where the chain and the brown-out sense give way, on to 0 V, and
-* back the same way. At 0.1 V/ms VOUT lags the filter by a few mV of AVDD.
-vavdd avdd 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.25m 3.6 1.3m 3.6 1.32m 2.75 16.82m 1.2 16.92m 0 17m 0
-+ 17.3m 1.2 32.8m 2.75 32.82m 3.6 32.9m 3.6)
+* Up from 0 V to the corner's supply while the core starts, a rest at 3.6 V, then 0.2 V/ms to
+* 2.8 V and 0.1 V/ms through 2.8-1.7 V, where the chain and the brown-out sense give way, faster
+* on to 0 V, and back the same way. At 0.1 V/ms VOUT lags the filter by a few mV of AVDD.
+vavdd avdd 0 pwl(0 0 0.3m {vdd} 0.5m {vdd} 0.55m 3.6 0.6m 3.6 4.6m 2.8 15.6m 1.7 16.1m 0 16.2m 0
++ 16.7m 1.7 27.7m 2.8 31.7m 3.6 31.8m 3.6)
 vdvdd dvdd 0 pwl(0 0 5u {dvdd})
 
-* ---- breakpoints below 1.2 V ----
-* A source that drives only its resistor puts a breakpoint every microsecond while AVDD is below
-* 1.2 V, where the level shifters' latches and the core come up. A 10 us step there stopped a run
-* with 'timestep too small' at ls_up.
-vgr1 gr1 0 pulse(0 1 0 0.9u 0.9u 0.1u 2u 500)
+* ---- breakpoints while AVDD comes up ----
+* A source that drives only its resistor puts a breakpoint every microsecond while AVDD rises
+* from 0 V and the core starts, 0.6 ms each time. A 10 us step there stopped a run with 'timestep
+* too small' at ls_up or at the core's npn13G2, and the 5 us step elsewhere keeps the sense's own
+* edges from doing the same.
+vgr1 gr1 0 pulse(0 1 0 0.9u 0.9u 0.1u 2u 300)
 rgr1 gr1 0 1meg
-vgr2 gr2 0 pulse(0 1 16.82m 0.9u 0.9u 0.1u 2u 290)
+vgr2 gr2 0 pulse(0 1 16.2m 0.9u 0.9u 0.1u 2u 900)
 rgr2 gr2 0 1meg
 
 * ---- sequencer outputs, held ----
-* The choppers are held in phase A (phase=0) or B (phase=1), and the filter runs.
+* The choppers are held in phase A on the way down and in phase B on the way up. They change
+* over at 0 V, where nothing runs.
 vbias bias_s 0 {dvdd}
-vchop chop_s 0 {phase*dvdd}
+vchop chop_s 0 pwl(0 0 16.15m 0 16.151m {dvdd})
 vpre  pre_s  0 0
 xbbias bias_d bias_s dvdd 0 sg13g2_buf_1
 xbchop chop_d chop_s dvdd 0 sg13g2_buf_1
@@ -40,11 +42,7 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(avdd) v(vout) v(vrok_d) v(dvdd) v(vamp) v(vr) v(xdut.vrok) v(xdut.xsu.q) v(xdut.xsu.h) v(xdut.xsu.ok) v(xdut.xsu.n)
-foreach phasev 0 1
-  alterparam phase=$phasev
-  reset
-  tran 1u 32.9m 0 10u
-  wrdata supply_sweep_{$phasev}.txt v(avdd) v(vout) v(vrok_d) v(dvdd) v(vamp) v(vr) v(xdut.vrok) v(xdut.xsu.q) v(xdut.xsu.h) v(xdut.xsu.ok) v(xdut.xsu.n)
-end
+tran 1u 31.8m 0 5u
+wrdata supply_sweep.txt v(avdd) v(vout) v(vrok_d) v(dvdd) v(vamp) v(vr) v(xdut.vrok) v(xdut.xsu.q) v(xdut.xsu.h) v(xdut.xsu.ok) v(xdut.xsu.n)
 .endc
 .end

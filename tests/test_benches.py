@@ -156,16 +156,21 @@ def test_tracking_script(tmp_path):
 
 STARTUP_JUNCTIONS = ("startup_en_junctions.raw", "startup_ramp_junctions.raw")
 
-def startup_case(tau=20e-6, event=20e-6, vr_final=1.02, t_end=400e-6):
-    """VR as a first-order rise from 0 after event, with EN stepping and AVDD up."""
-    t = np.linspace(0.0, t_end, 4001)
+def startup_case(tau=20e-6, event=20e-6, vr_final=1.02, t_end=450e-6, t_off=400e-6):
+    """VR as a first-order rise from 0 after event, with EN stepping and AVDD up; in the enable
+    case (event after 0) EN falls again at t_off and VR with it."""
+    t = np.linspace(0.0, t_end, 4501)
     vr = np.where(t < event, 0.0, vr_final * (1.0 - np.exp(-(t - event) / tau)))
-    return {"time": t, "v(vr)": vr, "v(en_s)": np.where(t < event, 0.0, 1.2), "v(avdd)": np.full_like(t, 3.0)}
+    en = np.where(t < event, 0.0, 1.2)
+    if event > 0:
+        en = np.where(t >= t_off, 0.0, en)
+        vr = np.where(t >= t_off, 0.0, vr)
+    return {"time": t, "v(vr)": vr, "v(en_s)": en, "v(avdd)": np.full_like(t, 3.0)}
 
 
 def test_startup_known_time():
     case = startup_case(tau=20e-6)
-    seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6)
+    seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6, 400e-6)
     # 1 % band of a first-order rise: tau * ln(100) = 92.1 us after the event
     assert started and final == pytest.approx(1.02, rel=1e-3)
     assert seconds == pytest.approx(20e-6 * math.log(100), rel=0.02)
@@ -173,7 +178,7 @@ def test_startup_known_time():
 
 def test_startup_dead_core_gives_the_run_length_after_the_event():
     case = startup_case(vr_final=0.0)
-    seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6)
+    seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6, 400e-6)
     assert not started and seconds == pytest.approx(380e-6)
 
 
@@ -187,7 +192,7 @@ def test_startup_script_takes_the_worse_case_either_order(tmp_path):
             if name == "startup_ramp.txt":
                 case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
             write_columns(folder / name, case)
-        junction_files(folder, [(name, junction_run(400e-6)) for name in STARTUP_JUNCTIONS])
+        junction_files(folder, [(name, junction_run(450e-6)) for name in STARTUP_JUNCTIONS])
         result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
@@ -200,12 +205,34 @@ def test_startup_script_prints_a_failing_figure_for_a_dead_core(tmp_path):
     ramp = startup_case(event=0.0)
     ramp["v(avdd)"] = np.minimum(3.0, 3.0 * ramp["time"] / 100e-6)
     write_columns(tmp_path / "startup_ramp.txt", ramp)
-    junction_files(tmp_path, [(name, junction_run(400e-6)) for name in STARTUP_JUNCTIONS])
+    junction_files(tmp_path, [(name, junction_run(450e-6)) for name in STARTUP_JUNCTIONS])
     result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "did not start" in result.stdout
     assert float(result.stdout.split("t_start_us = ")[1].split()[0]) == pytest.approx(380.0, rel=1e-3)
+
+
+def test_startup_script_prints_the_higher_peak_and_lower_undershoot_either_order(tmp_path):
+    for high_case in ("startup_en.txt", "startup_ramp.txt"):
+        folder = tmp_path / high_case
+        folder.mkdir()
+        for name in ("startup_en.txt", "startup_ramp.txt"):
+            case = startup_case(event=20e-6 if name == "startup_en.txt" else 0.0)
+            start = 150e-6
+            peak, low = (1.40, 0.70) if name == high_case else (1.10, 0.95)
+            case["v(vr)"] = np.where((case["time"] >= start) & (case["time"] < start + 2e-6), peak, case["v(vr)"])
+            case["v(vr)"] = np.where((case["time"] >= start + 5e-6) & (case["time"] < start + 7e-6), low, case["v(vr)"])
+            if name == "startup_ramp.txt":
+                case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
+            write_columns(folder / name, case)
+        junction_files(folder, [(name, junction_run(450e-6)) for name in STARTUP_JUNCTIONS])
+        result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        assert float(printed["vr_peak_v"]) == pytest.approx(1.40)
+        assert float(printed["vr_undershoot_v"]) == pytest.approx(0.70)
 
 
 def test_startup_missing_or_garbled_file(tmp_path):

@@ -52,14 +52,6 @@ def test_vrok_falling_after_it_rose_is_no_hysteresis():
     assert found["hysteresis_mv"] == pytest.approx(-50, abs=2)
 
 
-def test_worst_over_phases_either_order():
-    low = {"margin_mv": 60.0, "hysteresis_mv": 40.0, "fail_v": 2.3, "dvout_davdd_mv_per_v": -0.2}
-    high = {"margin_mv": 90.0, "hysteresis_mv": 35.0, "fail_v": 2.2, "dvout_davdd_mv_per_v": 0.1}
-    for runs in ([low, high], [high, low]):
-        result = supply_sweep.worst(runs)
-        assert result == {"margin_mv": 60.0, "hysteresis_mv": 35.0, "fail_v": 2.3, "dvout_davdd_mv_per_v": -0.2}
-
-
 def test_refuses_a_sweep_that_stops_short_or_a_vrok_low_at_the_reference():
     data = sweep()
     short = {key: value[: len(value) // 2] for key, value in data.items()}
@@ -79,19 +71,25 @@ def write(path, data):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def test_script_prints_the_worse_phase_and_refuses_garbled(tmp_path):
-    write(tmp_path / "supply_sweep_0.txt", sweep(trip_fall=2.40))
-    write(tmp_path / "supply_sweep_1.txt", sweep(trip_fall=2.35))
+def test_script_prints_and_refuses_garbled_or_missing(tmp_path):
+    write(tmp_path / "supply_sweep.txt", sweep(trip_fall=2.35))
     run = subprocess.run([sys.executable, str(BENCHES / "supply_sweep.py")], cwd=tmp_path,
                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["margin_mv"]) == pytest.approx(50.8, abs=1.5)
-    (tmp_path / "supply_sweep_1.txt").write_text("time v(avdd)\n1 2 3\n")
+    (tmp_path / "supply_sweep.txt").write_text("time v(avdd)\n1 2 3\n")
     run = subprocess.run([sys.executable, str(BENCHES / "supply_sweep.py")], cwd=tmp_path,
                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 1 and "no figure" in run.stderr
-    (tmp_path / "supply_sweep_1.txt").unlink()
+    (tmp_path / "supply_sweep.txt").unlink()
     run = subprocess.run([sys.executable, str(BENCHES / "supply_sweep.py")], cwd=tmp_path,
                          capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 1
+
+
+def test_margin_is_the_worse_sweep_either_order():
+    falling_worse = supply_sweep.figures(sweep(trip_fall=2.40, trip_rise=2.48))
+    rising_worse = supply_sweep.figures(sweep(trip_fall=2.48, trip_rise=2.40))
+    assert falling_worse["margin_mv"] == pytest.approx(100.8, abs=1.5)
+    assert rising_worse["margin_mv"] == pytest.approx(100.8, abs=1.5)
