@@ -16,8 +16,8 @@ C {iopin.sym} -100 -140 0 0 {name=p3 lab=DVDD}
 C {ipin.sym} 0 0 0 0 {name=p4 lab=A}
 C {opin.sym} 1900 0 0 0 {name=p5 lab=Y}
 C {opin.sym} 1900 340 0 0 {name=p6 lab=YB}
-T {MI2: DVDD inverter pull-up, hv, 2x MI1 for the weak hv PMOS at DVDD 1.08 V} -60 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MI2: DVDD inverter pull-up, hv, 3/0.4: it also drains AB into DVDD when DVDD is lost, within 0.3 V of the falling well} -60 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=MI2 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 80 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 200 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -209,3 +209,10 @@ N 1226 760 1226 840 {}
 N 1960 790 1960 840 {}
 N 1960 760 1966 760 {}
 N 1966 760 1966 840 {}
+C {sg13g2_pr/cap_cmim.sym} 600 40 0 0 {name=CN1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 70 0 1 {name=l12 sig_type=std_logic lab=VSS}
+N 540 10 600 10 {}
+C {sg13g2_pr/cap_cmim.sym} 840 40 0 0 {name=CN2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 70 0 1 {name=l13 sig_type=std_logic lab=VSS}
+N 780 10 840 10 {}
+T {CN1, CN2: 14 fF each on the latch nodes, so an input edge coupled through MN1 or MN2 kicks N1 or N2 by 0.15 V at most, not 0.4 V below VSS} 500 420 0 0 0.15 0.15 {}
