@@ -106,7 +106,8 @@ def chopped(data, name):
 def block_points(blocks, loop):
     return BlockPoints(
         celsius=blocks["celsius"], vr=chopped(blocks, "vr"), vp=chopped(blocks, "vp"),
-        vs=chopped(blocks, "vs"), na=chopped(blocks, "na"), nc=chopped(blocks, "nc"),
+        vs=chopped(blocks, "vs"), na=chopped(blocks, "na"),
+        nb=chopped(blocks, "nb"), nc=chopped(blocks, "nc"),
         i_rs=chopped(blocks, "irs"), i_ra=chopped(blocks, "ira"), i_rb=chopped(blocks, "irb"),
         amp=chopped(blocks, "amp1"), amp_raised=chopped(blocks, "amp2"),
         i_rd=chopped(blocks, "ird1"), i_rd_raised=chopped(blocks, "ird2"),

@@ -6,7 +6,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
@@ -17,6 +16,8 @@ REFERENCE_C = 25.0
 Q1_UNITS = 8
 Q2_UNITS = 64
 TRIM_RANGE = (0.8, 1.25)
+# Temperature scales (degrees) tried for the core amplifier's headroom term
+HEADROOM_SCALES = np.geomspace(1.0, 40.0, 200)
 
 
 class ModelError(Exception):
@@ -29,19 +30,60 @@ def thermal_voltage(celsius):
 
 # ---- equations ----
 #   V0 = ((1 + G) (VP + Vos) - G VS) / (1 + 1/T),   VP = beta VR,   G = Rc / Rd
-#   Is(T) exp(VS / (n VT)) = (VR - VS) / RS + (VP - VS) / Rd,   RS = R
-# VR, beta and the junction come from the bandgap core, G, Rd, Vos and the loop gain T from the
-# chopper amplifier, and the DC gain of the ripple filter from rcfilt.
+#   VR = Vbe1 + RA IA,   RB IB = RA IA + Vc,   R1 IB = Vbe1 - Vbe2 - Vc
+#   Vbe = n VT ln(I / (N Is)),   ln Is = ln Is25 + (XTI/n) ln(T/T25) + Eg/(n k) (1/T25 - 1/T)
+#   Is(T) exp(VS / (n VT)) = (VR - VS) / RS + (VP - VS) / Rd,   RS = RA
+# Vc = NA - NB is the core amplifier's input error. The core's resistors, junctions and
+# amplifier come from the bandgap core, G, Rd, Vos and the loop gain T from the chopper
+# amplifier, and the DC gain of the ripple filter from rcfilt.
 
 def transfer(vp, vs, gain, loop_gain, vos=0.0):
     """The amplifier's output: ((1 + G)(VP + Vos) - G VS) / (1 + 1/T)."""
     return ((1 + gain) * (vp + vos) - gain * vs) / (1 + 1 / loop_gain)
 
 
-def trimmed_reference(vr, vbe1, n_vt, trim):
-    """VR with the core's PTAT current scaled by `trim` (R1 trimmed): Q1's junction follows the
-    current, and R carries trim times its untrimmed drop."""
-    return vbe1 + n_vt * math.log(trim) + trim * (vr - vbe1)
+def saturation_basis(celsius):
+    kelvin = np.asarray(celsius, float) + KELVIN
+    reference = REFERENCE_C + KELVIN
+    return np.column_stack((np.ones_like(kelvin), np.log(kelvin / reference),
+                            1 / reference - 1 / kelvin))
+
+
+def fit_saturation(celsius, current, vbe, n_vt):
+    """(ln Is25, XTI/n, Eg/(n k)) of a junction that carries `current` at `vbe`."""
+    log_saturation = np.log(np.asarray(current, float)) - np.asarray(vbe, float) / np.asarray(n_vt, float)
+    coefficients, *_ = np.linalg.lstsq(saturation_basis(celsius), log_saturation, rcond=None)
+    return coefficients
+
+
+def log_saturation(coefficients, celsius):
+    return float(saturation_basis([celsius])[0] @ coefficients)
+
+
+def junction_voltage(current, units, log_is, n_vt):
+    """Vbe of `units` parallel unit junctions, each with ln Is = log_is, carrying `current`."""
+    return n_vt * (math.log(current / units) - log_is)
+
+
+def core_currents(n_vt, ra, rb, r1, offset):
+    """(IA, IB) of the core's two legs, Q1's and Q2's, where the loop holds NA - NB = offset."""
+    def excess(ia):
+        ib = (ra * ia + offset) / rb
+        return r1 * ib - n_vt * math.log((ia / Q1_UNITS) / (ib / Q2_UNITS)) + offset
+
+    # Without an offset the legs carry n VT ln(8 RB/RA) over R1, scaled by RB/RA.
+    guess = n_vt * math.log(Q2_UNITS / Q1_UNITS * rb / ra) * rb / (ra * r1)
+    low, high = guess / 4, guess * 4
+    if excess(low) >= 0 or excess(high) <= 0:
+        raise ModelError(f"no core current between {low:.3g} and {high:.3g} A")
+    ia = brentq(excess, low, high, xtol=1e-18, rtol=1e-13)
+    return ia, (ra * ia + offset) / rb
+
+
+def reference_voltage(log_is, n_vt, ra, rb, r1, offset):
+    """VR from the core's loop: Q1's junction at IA plus RA's drop."""
+    ia, _ = core_currents(n_vt, ra, rb, r1, offset)
+    return junction_voltage(ia, Q1_UNITS, log_is, n_vt) + ra * ia
 
 
 def sense_voltage(vr, vn, saturation, n_vt, rs, rd):
@@ -75,6 +117,31 @@ def loop_gain_double(v_driver, v_load, i_injected):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+class OffsetLaw:
+    """The core amplifier's input error: a quadratic drift plus a headroom term that grows as
+    exp((T - T_hot) / scale) towards the hot end, where the input pair nears triode at the fast
+    corner. The scale is the best of HEADROOM_SCALES, the rest a linear fit."""
+
+    def __init__(self, celsius, offset):
+        celsius, offset = np.asarray(celsius, float), np.asarray(offset, float)
+        self.hot = celsius[-1]
+        best = None
+        for scale in HEADROOM_SCALES:
+            coefficients, *_ = np.linalg.lstsq(self.basis(celsius, scale), offset, rcond=None)
+            residual = self.basis(celsius, scale) @ coefficients - offset
+            if best is None or residual @ residual < best[0]:
+                best = (residual @ residual, scale, coefficients)
+        _, self.scale, self.coefficients = best
+
+    def basis(self, celsius, scale):
+        celsius = np.atleast_1d(np.asarray(celsius, float))
+        return np.column_stack((np.ones_like(celsius), celsius, celsius ** 2,
+                                np.exp((celsius - self.hot) / scale)))
+
+    def __call__(self, celsius):
+        return float(self.basis(celsius, self.scale)[0] @ self.coefficients)
+
+
 # ---- block figures ----
 
 @dataclass
@@ -87,6 +154,7 @@ class BlockPoints:
     vp: np.ndarray
     vs: np.ndarray              # with RS and QS only
     na: np.ndarray              # Q1's junction
+    nb: np.ndarray              # top of R1, the amplifier's other input
     nc: np.ndarray              # Q2's junction
     i_rs: np.ndarray
     i_ra: np.ndarray            # Q1's leg
@@ -116,28 +184,27 @@ class DappleModel:
 
     def __init__(self, points):
         celsius = np.asarray(points.celsius, float)
-        if len(celsius) < 5 or np.any(np.diff(celsius) <= 0):
-            raise ModelError("the block figures need five or more rising temperatures")
+        if len(celsius) < 6 or np.any(np.diff(celsius) <= 0):
+            raise ModelError("the block figures need six or more rising temperatures")
         if len(points.loop_celsius) < 2:
             raise ModelError("the loop gain needs two or more temperatures")
         self.celsius = celsius
-        kelvin = celsius + KELVIN
 
         # ---- bandgap core ----
-        self.vr = CubicSpline(celsius, points.vr)
-        self.vbe1 = CubicSpline(celsius, points.na)
-        self.beta = polynomial(celsius, points.vp / points.vr, 2)
-        self.resistance = polynomial(celsius, (points.vr - points.na) / points.i_ra, 3)
-
-        # ---- sense junction ----
+        # Each resistor follows rhigh's quadratic law, and both junctions share one unit law.
         n_vt = emission_voltage(points.na, points.nc, points.i_ra, points.i_rb)
         self.emission = polynomial(celsius, n_vt / thermal_voltage(celsius), 2)
-        log_saturation = np.log(points.i_rs) - points.vs / n_vt
-        reference = REFERENCE_C + KELVIN
-        basis = np.column_stack((np.ones_like(kelvin), np.log(kelvin / reference),
-                                 1 / reference - 1 / kelvin))
-        coefficients, *_ = np.linalg.lstsq(basis, log_saturation, rcond=None)
-        self.log_saturation_25, self.xti_over_n, self.eg_over_nk = coefficients
+        n_vt = self.emission(celsius) * thermal_voltage(celsius)
+        self.ra = polynomial(celsius, (points.vr - points.na) / points.i_ra, 2)
+        self.rb = polynomial(celsius, (points.vr - points.nb) / points.i_rb, 2)
+        self.r1 = polynomial(celsius, (points.nb - points.nc) / points.i_rb, 2)
+        self.core_offset = OffsetLaw(celsius, points.na - points.nb)
+        self.core_saturation = fit_saturation(celsius, points.i_ra / Q1_UNITS, points.na, n_vt)
+        self.beta = polynomial(celsius, points.vp / points.vr, 2)
+
+        # ---- sense junction ----
+        # RS is taken as drawn, equal to R, so that a miswired feed shows as a disagreement.
+        self.sense_saturation = fit_saturation(celsius, points.i_rs, points.vs, n_vt)
 
         # ---- chopper amplifier and filter ----
         loop = loop_gain_double(points.v_driver, points.v_load, points.i_injected)
@@ -153,23 +220,25 @@ class DappleModel:
         gain = (points.amp - points.amp_raised) / points.delta * (1 + 1 / loop_here)
         self.gain = polynomial(celsius, gain, 1)
         vos = (points.amp * (1 + 1 / loop_here) - (1 + gain) * points.vp + gain * points.vs) / (1 + gain)
-        self.vos = CubicSpline(celsius, vos)
+        self.vos = polynomial(celsius, vos, 2)
         self.filter_gain = polynomial(celsius, points.filtered / points.amp, 1)
 
     # ---- laws of temperature ----
 
-    def saturation(self, celsius):
-        """Is(T) of the whole sense junction, as n*VT sees it."""
-        kelvin = celsius + KELVIN
-        reference = REFERENCE_C + KELVIN
-        return math.exp(self.log_saturation_25 + self.xti_over_n * math.log(kelvin / reference)
-                        + self.eg_over_nk * (1 / reference - 1 / kelvin))
-
     def loop_gain(self, celsius):
         return float(np.exp(self.log_loop_gain(celsius)))
 
+    def n_vt(self, celsius):
+        return float(self.emission(celsius)) * float(thermal_voltage(celsius))
+
     def inside(self, celsius):
         return self.celsius[0] - 1e-9 <= celsius <= self.celsius[-1] + 1e-9
+
+    def reference(self, celsius, trim=1.0):
+        """VR from the core's loop, with the PTAT current scaled by `trim` (R1 over trim)."""
+        return reference_voltage(log_saturation(self.core_saturation, celsius), self.n_vt(celsius),
+                                 float(self.ra(celsius)), float(self.rb(celsius)),
+                                 float(self.r1(celsius)) / trim, self.core_offset(celsius))
 
     # ---- the chain ----
 
@@ -177,11 +246,11 @@ class DappleModel:
         """(VR, VP, VS, VAMP, VOUT) at one temperature, with the PTAT term trimmed by `trim`."""
         if not self.inside(celsius):
             raise ModelError(f"{celsius} C lies outside the block figures' {self.celsius[0]}..{self.celsius[-1]} C")
-        n_vt = float(self.emission(celsius)) * float(thermal_voltage(celsius))
-        vr = trimmed_reference(float(self.vr(celsius)), float(self.vbe1(celsius)), n_vt, trim)
+        n_vt = self.n_vt(celsius)
+        vr = self.reference(celsius, trim)
         vp = float(self.beta(celsius)) * vr
-        vs = sense_voltage(vr, vp, self.saturation(celsius), n_vt,
-                           float(self.resistance(celsius)), float(self.rd(celsius)))
+        vs = sense_voltage(vr, vp, math.exp(log_saturation(self.sense_saturation, celsius)), n_vt,
+                           float(self.ra(celsius)), float(self.rd(celsius)))
         vamp = transfer(vp, vs, float(self.gain(celsius)), self.loop_gain(celsius),
                         float(self.vos(celsius)))
         return vr, vp, vs, vamp, vamp * float(self.filter_gain(celsius))
@@ -202,11 +271,13 @@ class DappleModel:
     def parameters(self, celsius=REFERENCE_C):
         """The model's parameters at one temperature, by name."""
         return {
-            "vr_v": float(self.vr(celsius)),
+            "vr_v": self.reference(celsius),
             "beta": float(self.beta(celsius)),
             "n": float(self.emission(celsius)),
-            "eg_ev": float(self.eg_over_nk * BOLTZMANN / CHARGE * self.emission(celsius)),
-            "rs_kohm": float(self.resistance(celsius)) / 1e3,
+            "eg_ev": float(self.core_saturation[2] * BOLTZMANN / CHARGE * self.emission(celsius)),
+            "r_kohm": float(self.ra(celsius)) / 1e3,
+            "r_over_r1": float(self.ra(celsius) / self.r1(celsius)),
+            "core_offset_uv": self.core_offset(celsius) * 1e6,
             "rd_kohm": float(self.rd(celsius)) / 1e3,
             "g": float(self.gain(celsius)),
             "loop_gain_db": 20 * math.log10(self.loop_gain(celsius)),

@@ -57,6 +57,59 @@ def test_sense_voltage_with_and_without_the_rd_load():
     assert dapple_model.sense_voltage(vr, 0.7, saturation, n_vt, rs, rd) == pytest.approx(0.626, abs=1e-9)
 
 
+def test_core_loop_without_an_offset():
+    # equal legs: R1 I = n VT ln 8, and VR = n VT ln(I / (8 Is)) + R I
+    n_vt, r, r1, log_is = 0.0265, 224e3, 31e3, math.log(1e-17)
+    current = n_vt * math.log(8) / r1
+    ia, ib = dapple_model.core_currents(n_vt, r, r, r1, 0.0)
+    assert ia == pytest.approx(current, rel=1e-9)
+    assert ib == pytest.approx(current, rel=1e-9)
+    vr = n_vt * math.log(current / 8 / 1e-17) + r * current
+    assert dapple_model.reference_voltage(log_is, n_vt, r, r, r1, 0.0) == pytest.approx(vr, abs=1e-9)
+
+
+def test_core_loop_with_unequal_legs():
+    # RB 1 % above RA: IB = RA IA / RB, and the legs' density ratio grows by RB/RA
+    n_vt, ra, r1 = 0.0265, 224e3, 31e3
+    rb = 1.01 * ra
+    ia, ib = dapple_model.core_currents(n_vt, ra, rb, r1, 0.0)
+    assert ib == pytest.approx(ia / 1.01, rel=1e-9)
+    assert r1 * ib == pytest.approx(n_vt * math.log(8 * 1.01), rel=1e-9)
+
+
+def test_core_offset_moves_vr_down_by_one_plus_r_over_r1():
+    # NA 100 uV above NB: to first order VR falls by (1 + R/R1 + 1/ln 8)(1 + R1/(R ln 8)) times
+    # the offset, 0.929 mV here, the last terms from the junctions' own slope n VT / I = R1 / ln 8
+    n_vt, r, r1, log_is = 0.0265, 224e3, 31e3, math.log(1e-17)
+    shift = (dapple_model.reference_voltage(log_is, n_vt, r, r, r1, 100e-6)
+             - dapple_model.reference_voltage(log_is, n_vt, r, r, r1, 0.0))
+    factor = (1 + r / r1 + 1 / math.log(8)) * (1 + r1 / (r * math.log(8)))
+    assert shift == pytest.approx(-factor * 100e-6, rel=0.01)
+    with pytest.raises(dapple_model.ModelError):
+        dapple_model.core_currents(n_vt, r, r, r1, 0.2)
+
+
+def test_junction_voltage_and_its_saturation_law():
+    assert dapple_model.junction_voltage(8e-6, 8, math.log(1e-18), 0.026) == pytest.approx(0.026 * math.log(1e12))
+    celsius = np.array([-20.0, 0.0, 25.0, 50.0, 85.0])
+    law = np.array([math.log(2e-18), 3.5, 1.12 / 8.617333e-5 / 1.02])
+    n_vt = 1.02 * dapple_model.thermal_voltage(celsius)
+    current = np.full(5, 1e-7)
+    vbe = np.array([dapple_model.junction_voltage(1e-7, 1, dapple_model.log_saturation(law, t), v)
+                    for t, v in zip(celsius, n_vt)])
+    assert np.allclose(dapple_model.fit_saturation(celsius, current, vbe, n_vt), law, rtol=1e-9)
+
+
+def test_offset_law_follows_a_drift_and_a_headroom_term():
+    celsius = np.array([-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 65.0, 75.0, 80.0, 85.0])
+    scale = dapple_model.HEADROOM_SCALES[60]
+    offset = -12e-6 - 0.2e-6 * celsius - 150e-6 * np.exp((celsius - 85.0) / scale)
+    law = dapple_model.OffsetLaw(celsius, offset)
+    assert law.scale == pytest.approx(scale)
+    for t in (-20.0, 70.0, 82.5, 85.0):
+        assert law(t) == pytest.approx(-12e-6 - 0.2e-6 * t - 150e-6 * math.exp((t - 85.0) / scale), abs=1e-9)
+
+
 def test_emission_voltage_from_a_one_to_eight_core():
     # equal leg currents: Q1's units run at 8 times Q2's density
     assert dapple_model.emission_voltage(0.70, 0.70 - 0.026 * math.log(8), 2e-6, 2e-6) == pytest.approx(0.026)
@@ -97,6 +150,21 @@ def test_recorded_model_parameters():
     assert parameters["loop_gain_db"] > 90
 
 
+def test_recorded_core_by_its_equations():
+    # VR from the loop, not from the block points, against the core's own VR at each block
+    # temperature and the whole chain's VR at its temperatures between them
+    model = recorded_model()
+    blocks = measure.read_columns(CASE / "model_blocks.txt", bench.phase_columns(bench.BLOCK_NAMES))
+    chain = measure.read_columns(CASE / "model_chain.txt", bench.phase_columns(bench.CHAIN_NAMES))
+    for data in (blocks, chain):
+        for t, vr in zip(data["celsius"], bench.chopped(data, "vr")):
+            assert model.reference(float(t)) == pytest.approx(vr, abs=10e-6)
+    parameters = model.parameters()
+    assert parameters["r_over_r1"] == pytest.approx(7.218, abs=2e-3)
+    assert parameters["core_offset_uv"] == pytest.approx(-19.6, abs=0.5)
+    assert 1.0 < parameters["eg_ev"] < 1.2
+
+
 def test_recorded_model_stays_inside_its_range():
     with pytest.raises(dapple_model.ModelError):
         recorded_model().output([90.0])
@@ -104,8 +172,8 @@ def test_recorded_model_stays_inside_its_range():
 
 def test_bench_figures_of_the_recorded_run(tmp_path):
     _, _, figures = bench.analyse(str(copy_run(tmp_path)), 3.0)
-    assert figures["err_max_mv"] == pytest.approx(0.056, abs=0.002)
-    assert figures["err_at_c"] == 70
+    assert figures["err_max_mv"] == pytest.approx(0.055, abs=0.002)
+    assert figures["err_at_c"] == 80
     assert figures["chain_slope_mv_per_c"] == pytest.approx(15.963, abs=1e-3)
     assert figures["model_slope_mv_per_c"] == pytest.approx(figures["chain_slope_mv_per_c"], abs=0.01)
     assert figures["chain_noise_held_uvrms"] == pytest.approx(137.6, abs=0.1)
@@ -194,9 +262,13 @@ def test_the_bench_refuses_to_run_outside_signoff(tmp_path):
 
 # ---- calibration and records ----
 
-def test_trimmed_reference_at_hand_points():
-    assert dapple_model.trimmed_reference(1.0, 0.6, 0.026, 1.0) == pytest.approx(1.0, abs=1e-12)
-    assert dapple_model.trimmed_reference(1.0, 0.6, 0.026, math.e) == pytest.approx(0.626 + 0.4 * math.e)
+def test_trim_scales_the_ptat_current():
+    # R1 over 1.1: about 10 % more current in both legs, so VR rises by about R I / 10
+    model = recorded_model()
+    ia, _ = dapple_model.core_currents(model.n_vt(25.0), float(model.ra(25.0)), float(model.rb(25.0)),
+                                       float(model.r1(25.0)), model.core_offset(25.0))
+    rise = model.reference(25.0, 1.1) - model.reference(25.0)
+    assert rise == pytest.approx(0.1 * float(model.ra(25.0)) * ia + model.n_vt(25.0) * math.log(1.1), rel=0.02)
 
 
 def test_calibration_puts_25c_on_target():
