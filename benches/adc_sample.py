@@ -14,6 +14,8 @@ TOLERANCE = 0.8e-3
 # A kick that moves VOUT by less than SEEN the expected way means the switch did not close, so
 # the run gives no figure.
 SEEN = 10e-3
+# A run cut short must not pass on the part of a window that it reached.
+END_GAP = 1e-6
 
 
 def track_times(t, vout):
@@ -24,6 +26,8 @@ def track_times(t, vout):
         inside = (t >= start) & (t <= stop)
         if not inside.any():
             raise measure.MeasureError(f"no data in the {name} track window")
+        if t[inside][-1] < stop - END_GAP:
+            raise measure.MeasureError(f"the data end at {t[inside][-1] * 1e6:.1f} us, before the {name} track window does")
         excursion = sign * (vout[inside] - unloaded)
         if excursion.max() < SEEN:
             raise measure.MeasureError(f"the {name} kick moved VOUT by less than {SEEN * 1e3:.0f} mV the expected way")

@@ -642,6 +642,13 @@ def test_adc_track_refuses_a_kick_the_wrong_way_or_none():
         adc_sample.track_times(t, np.full_like(t, 1.2))
 
 
+def test_adc_track_refuses_a_run_cut_short():
+    t, vout = adc_run()
+    kept = t <= 0.9e-3
+    with pytest.raises(measure.MeasureError, match="before the avdd track window"):
+        adc_sample.track_times(t[kept], vout[kept])
+
+
 def test_adc_script_prints_the_longer_and_refuses_garbled(tmp_path):
     t, vout = adc_run()
     write_columns(tmp_path / "adc_sample.txt", {"time": t, "v(vout)": vout, "v(cs)": vout})
