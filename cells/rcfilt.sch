@@ -8,7 +8,7 @@ T {============================================================
 rcfilt.sch: two-section RC ripple filter, VAMP to VOUT
 ============================================================} -100 -750 0 0 0.3 0.3 {}
 T {The 2 pF ADC input lies outside, on VOUT.} -100 -620 0 0 0.3 0.3 {}
-T {Sections R1 660 kohm with C1 43.4 pF, and R2 6.9 Mohm with C2 2.5 pF plus the 2 pF ADC, each about 30 us. Poles at 3.8 and 7.2 kHz typical, the slowest at 2.5 kHz or above at slow -20 C. 100 kHz ripple -43 dB at fast 85 C.} -100 -590 0 0 0.3 0.3 {}
+T {Sections R1 539 kohm with C1 58.9 pF, and R2 6.26 Mohm with C2 2.5 pF plus the 2 pF ADC, about 32 and 28 us. Poles at 3.9 and 7.0 kHz typical, 2.57 kHz at slow -20 C. 100 kHz ripple -42 dB at fast 85 C.} -100 -590 0 0 0.3 0.3 {}
 T {PRE high shorts R1 and R2 for the precharge. EN low opens the series switch and pulls VOUT to VSS. The signal chain has no DC path.} -100 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -480 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -100 -450 0 0 {name=p2 lab=VSS}
@@ -22,9 +22,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MPI l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -130 0 0 {name=MNI l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 130 0 0 {name=MNS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 130 2 1 {name=MPS l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 750 160 3 0 {name=R1 w=1e-6 l=43.6e-6 model=rhigh body=VSS spiceprefix=X b=9 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1000 230 0 0 {name=C1 model=cap_cmim w=85e-6 l=85e-6 m=4 spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1250 160 3 0 {name=R2 w=0.5e-6 l=47.5e-6 model=rhigh body=VSS spiceprefix=X b=43 m=1}
+C {sg13g2_pr/rhigh.sym} 750 160 3 0 {name=R1 w=1e-6 l=35.2e-6 model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1000 230 0 0 {name=C1 model=cap_cmim w=70e-6 l=70e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1250 160 3 0 {name=R2 w=0.5e-6 l=43.1e-6 model=rhigh body=VSS spiceprefix=X b=43 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1500 230 0 0 {name=C2 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -30 0 0 {name=MNP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -30 2 0 {name=MPP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -34,10 +34,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1600 230 0 0 {name=MNPD l=2u w=0.5u ng=1 m=1 mode
 T {MNI: inverter NMOS, minimum} -100 -80 0 0 0.12 0.12 {}
 T {MNS: series TG, NMOS half, conducting VAMP 0.48...1.5 V. Ron << R1, and it carries no DC.} 160 260 0 0 0.12 0.12 {}
 T {MPS: series TG, PMOS half, conducting VAMP up to 2.2 V} 160 280 0 0 0.12 0.12 {}
-T {R1: 660 kohm in 10 segments of 43.6 um, W 1 um (b=9 bends), tau1 ~29 us with C1} 620 330 0 0 0.12 0.12 {}
-T {C1: 43.4 pF (4 x 85 x 85 um MIM), tau1 = R1 C1 ~29 us} 620 350 0 0 0.12 0.12 {}
-T {R2: 6.9 Mohm in 44 segments of 47.5 um, W 0.5 um (b=43). At 10x R1 with C2+2 pF ~C1/10, section 2 hardly loads C1.} 620 370 0 0 0.12 0.12 {}
-T {C2: 2.5 pF, which with the 2 pF ADC input gives tau2 = R2 (C2 + 2 pF) ~29 us} 620 390 0 0 0.12 0.12 {}
+T {R1: 539 kohm in 10 segments of 35.2 um, W 1 um (b=9 bends). An ADC sampling kick returns mostly through R1, so section 1 is scaled to a lower R1 and a larger C1: 7 % off the track time at the same 100 kHz ripple.} 620 330 0 0 0.12 0.12 {}
+T {C1: 58.9 pF, 8 MIM of 70 x 70 um, each within the kit cell limit of 8 pF} 620 350 0 0 0.12 0.12 {}
+T {R2: 6.26 Mohm in 44 segments of 43.1 um, W 0.5 um (b=43). At 12x R1 with C2+2 pF ~C1/13, section 2 hardly loads C1.} 620 370 0 0 0.12 0.12 {}
+T {C2: 2.5 pF, which with the 2 pF ADC input gives tau2 = R2 (C2 + 2 pF) ~28 us} 620 390 0 0 0.12 0.12 {}
 T {MNP1: precharge TG across R1, NMOS half} 620 -400 0 0 0.12 0.12 {}
 T {MPP1: precharge TG across R1, PMOS half} 620 -380 0 0 0.12 0.12 {}
 T {MNP2: precharge TG across R2, NMOS half. It is minimum size because its release charge lands on 4.5 pF.} 620 -360 0 0 0.12 0.12 {}
