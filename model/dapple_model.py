@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
@@ -220,7 +221,9 @@ class DappleModel:
         gain = (points.amp - points.amp_raised) / points.delta * (1 + 1 / loop_here)
         self.gain = polynomial(celsius, gain, 1)
         vos = (points.amp * (1 + 1 / loop_here) - (1 + gain) * points.vp + gain * points.vs) / (1 + gain)
-        self.vos = polynomial(celsius, vos, 2)
+        # The residual stays per temperature. Under mismatch G comes from two copies with their
+        # own offsets, and only the copy's own residual at each point puts its transfer back.
+        self.vos = CubicSpline(celsius, vos)
         self.filter_gain = polynomial(celsius, points.filtered / points.amp, 1)
 
     # ---- laws of temperature ----

@@ -172,8 +172,8 @@ def test_recorded_model_stays_inside_its_range():
 
 def test_bench_figures_of_the_recorded_run(tmp_path):
     _, _, figures = bench.analyse(str(copy_run(tmp_path)), 3.0)
-    assert figures["err_max_mv"] == pytest.approx(0.055, abs=0.002)
-    assert figures["err_at_c"] == 80
+    assert figures["err_max_mv"] == pytest.approx(0.048, abs=0.002)
+    assert figures["err_at_c"] == 50
     assert figures["chain_slope_mv_per_c"] == pytest.approx(15.963, abs=1e-3)
     assert figures["model_slope_mv_per_c"] == pytest.approx(figures["chain_slope_mv_per_c"], abs=0.01)
     assert figures["chain_noise_held_uvrms"] == pytest.approx(137.6, abs=0.1)
