@@ -11,7 +11,7 @@ venb  enb  0 0
 
 * ---- bandgap core with its start-up ----
 * VS carries only RS and QS here: the model adds Rd's current.
-xsu avdd 0 en enb vr su vrok startup
+xsu avdd 0 en enb vr su vrok vamp1 ib startup
 xbg avdd 0 en enb su vr vr vp vs ib bgr_core
 vib ib ib1 0
 
