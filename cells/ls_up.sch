@@ -16,8 +16,8 @@ C {iopin.sym} -100 -140 0 0 {name=p3 lab=DVDD}
 C {ipin.sym} 0 0 0 0 {name=p4 lab=A}
 C {opin.sym} 1900 0 0 0 {name=p5 lab=Y}
 C {opin.sym} 1900 340 0 0 {name=p6 lab=YB}
-T {MI2: DVDD inverter pull-up, hv, 3/0.4: it also drains AB into DVDD when DVDD is lost, within 0.3 V of the falling well} -60 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=MI2 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MI2: DVDD inverter pull-up, hv, 6/0.4: it drains AB into DVDD while DVDD is lost, so AB stays within 0.3 V of its falling well} -60 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -80 0 0 {name=MI2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 80 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 200 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -45,7 +45,7 @@ T {MYN: Y pull-down} 1200 345 0 0 0.15 0.15 {}
 T {MZP: YB pull-up, copy of MYP} 1200 -380 0 0 0.15 0.15 {}
 T {MZN: YB pull-down, copy of MYN} 1200 320 0 0 0.15 0.15 {}
 T {MS: pulls S low while DVDD is present. Its 17 uA at 1.08 V ss -20 C is >5x MK+MPU, so S resets when DVDD returns.} 1100 880 0 0 0.15 0.15 {}
-T {MPU: pulls S up only while Y is high (YB low). At 0.15/60 it sets the reading current (0.14-0.48 uA) and sets S in <1 us at ss -20 C. It is one device because series stacks of long PMOS stall ngspice.} 1100 930 0 0 0.15 0.15 {}
+T {MPU: pulls S up only while Y is high (YS low). At 0.15/60 it sets the reading current (0.14-0.48 uA) and sets S in <1 us at ss -20 C. It is one device because series stacks of long PMOS stall ngspice.} 1100 930 0 0 0.15 0.15 {}
 T {MK: keeper, holds S high once set. The long L lets MS reset it when DVDD returns.} 1100 955 0 0 0.15 0.15 {}
 T {MKP: keeper inverter pull-up} 1100 980 0 0 0.15 0.15 {}
 T {MKN: keeper inverter pull-down} 1100 1005 0 0 0.15 0.15 {}
@@ -116,8 +116,6 @@ N 1320 -170 1320 100 {}
 N 1320 100 1320 170 {}
 N 1320 100 1380 100 {}
 N 1380 100 1380 340 {}
-N 1380 340 1380 520 {}
-N 1380 520 1420 520 {}
 N 1380 340 1900 340 {}
 N 440 -280 534 -280 {}
 N 534 -280 540 -280 {}
@@ -216,3 +214,24 @@ C {sg13g2_pr/cap_cmim.sym} 840 40 0 0 {name=CN2 model=cap_cmim w=3u l=3u m=1 spi
 C {lab_pin.sym} 840 70 0 1 {name=l13 sig_type=std_logic lab=VSS}
 N 780 10 840 10 {}
 T {CN1, CN2: 14 fF each on the latch nodes, so an input edge coupled through MN1 or MN2 kicks N1 or N2 by 0.15 V at most, not 0.4 V below VSS} 500 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 60 0 0 {name=CAB model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 90 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 300 30 360 30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 40 0 0 {name=MAB l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 460 40 0 0 {name=l15 sig_type=std_logic lab=S}
+C {lab_pin.sym} 500 70 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 40 0 1 {name=l17 sig_type=std_logic lab=VSS}
+N 300 10 500 10 {}
+T {CAB: 6 fF, so A's fall as DVDD is lost cannot kick AB below VSS through MI1 and MI2. MAB then holds AB at VSS while DVDD is absent} -60 420 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1420 520 0 0 {name=l18 sig_type=std_logic lab=YS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 440 0 0 {name=MUP l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 410 0 1 {name=l19 sig_type=std_logic lab=AVDD}
+C {lab_wire.sym} 1080 440 0 0 {name=l20 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1120 440 0 1 {name=l21 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 540 0 0 {name=MUN l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1080 540 0 0 {name=l22 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1120 570 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 540 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 1120 470 1120 510 {}
+C {lab_wire.sym} 1120 490 0 0 {name=l25 sig_type=std_logic lab=YS}
+T {MUP, MUN: a slow copy of YB for MPU's gate, so MPU's channel does not kick S below VSS at every edge} 1000 620 0 0 0.15 0.15 {}

@@ -91,7 +91,7 @@ T {MAE: the guard's switch on the PMOS side, so A1 rises from VSS at EN and noth
 T {MR: 0.3/240, gate at AVDD, the reference diode's current} 1220 90 0 0 0.15 0.15 {}
 T {MSWH, MRH: a second sink while H is high, the guard's hysteresis} 1220 115 0 0 0.15 0.15 {}
 T {MG: 1:4 mirror of MA1, pull-up of H. MX: pulls H low once AVDD clears MA1 by an NMOS threshold} 1220 140 0 0 0.15 0.15 {}
-T {CH: 37 fF, H keeps its level while A1 moves at EN} 1220 165 0 0 0.15 0.15 {}
+T {CH: 74 fF, H keeps within 0.2 V of its level while A1 moves at EN} 1220 165 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MAE l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l29 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1280 -300 0 0 {name=l30 sig_type=std_logic lab=ENB}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1660 -70 0 1 {name=l49 sig_type=std_logic lab=VSS}
 N 1660 -170 1660 -100 {lab=H}
 N 1660 -140 1780 -140 {lab=H}
 C {lab_wire.sym} 1720 -140 0 0 {name=l50 sig_type=std_logic lab=H}
-C {sg13g2_pr/cap_cmim.sym} 1780 -110 0 0 {name=CH model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1780 -110 0 0 {name=CH model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1780 -80 0 1 {name=l51 sig_type=std_logic lab=VSS}
 
 T {Core output-stage replica} 1900 -400 0 0 0.25 0.25 {}
