@@ -7,7 +7,8 @@ dapple-therm: design review table
 
 The plan was reviewed before any circuit existed (F1 to F15), two cases were added from a
 second reading of the plan (R1 to R3), the first cut was reviewed as it landed (G1 to G7), and
-the brown-out sense and the compensation change were reviewed before release (H1 to H2).
+the brown-out sense and the compensation change were reviewed before release (H1 to H2), and
+the release candidate was reviewed in three parts (J1 to J11).
 Each row below gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A run names a bench of ``signoff/dapple_therm.toml`` or
 ``signoff/chopamp.toml``, and a row a ``[[spec]]`` entry. Items still open also stand in
@@ -224,15 +225,15 @@ their netlists and the requirements alone. The findings are listed in the follow
      - fix, or reason for none
      - covered by
    * - H1
-     - At power-down at fast, 85 °C, 3.6 V (VAMP 2.17 V), MNEN2 pulls VAMP down in about 6 ns
-       while S2 floats, and CC drags S2 to −1.07 V (below −0.3 V for 2 µs, S1 to −0.71 V
-       through CS1), forward-biasing its junctions with about 1.9 mA peak once a reading. With
-       CC on OUT1 the same case reached −0.37 V for 40 ns. No row fails.
-     - low
-     - Not mended yet: an NMOS on ENB that holds S2 at VSS in power-down, or a slower pull-down
-       of VAMP. Open in the pending list that CI prints (``review_h1_s2_below_vss``).
-     - none yet; a power-down transient at fast, 85 °C, 3.6 V with the minimum of S1 and S2
-       is the test to add (design notes, integration 37)
+     - At power-down at fast, 85 °C, 3.6 V (VAMP 2.17 V), MNEN2 pulls VAMP down in about 18 ns
+       while S2 floats, and CC drags S2 to −0.97 V and S1 to −0.64 V (below −0.3 V for 2.3 µs;
+       at tt S2 reaches −0.67 V), forward-biasing their junctions with about 0.28 mA peak through
+       CC, some 8 pC a reading (figures corrected by the review of the release candidate, J4).
+     - medium
+     - Clamps MNCL1 and MNCL2 on ENB at S1 and S2, drawn as mirrored twins, MPCL1 and MPCL2 on EN
+       at T1 and T2, and MNEN2 at 0.5/8 µm (design notes, chopamp 12 and 13).
+     - project rows ``node_min`` and ``node_max`` (``pd``) and ``node_min_startup`` and
+       ``node_max_startup`` (``startup``, whose enable falls at 400 µs) at every corner
    * - H2
      - Brown-out trip, false trips at 2.7 V, power-down current, a dip to 1.2 V at three
        corners, the NOR's function, and wake at slow and fast were worked through; no fault
@@ -241,3 +242,96 @@ their netlists and the requirements alone. The findings are listed in the follow
      - None needed.
      - ``brownout_trip``; ``make review-runs`` (avdd_dip); ``wake``
 
+6. Review of the release candidate
+==================================
+
+The release candidate was read in three parts (the amplifier and its layout; the core, start-up
+and mode changes; the benches, the model and the documents), with scratch decks at single
+corners. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - J1
+     - A 3 µs AVDD dip between two CLK edges drops VROK for 3.6 µs, which the vrok flops never
+       see; READY falls and rises again with the count full while VOUT is 19 °C off.
+     - high
+     - A fall of vrok clears the synchroniser, the count and the done flag at once (design
+       notes, integration 38).
+     - ``seq`` cases 4 (1 µs VROK pulses between edges and during the count) and the random
+       model check; planted fault ``vrok_fall_no_clear``; ``make review-runs`` (avdd_dip)
+   * - J2
+     - A sag to 2.2 V at 85 °C leaves VROK high (trip 1.68 V) while the output stage cannot
+       reach 2.16 V; the trip has no hysteresis and draws up to 1.03 µA.
+     - high
+     - VROK falls when either output stage, the amplifier's MPO (AVDD − VAMP) or the core's
+       follower (a replica of M7 and M8), is within a PTAT reference of AVDD, with hysteresis;
+       the low-supply guard H stays for deep dips (design notes, startup 1 to 3 and 7).
+     - project rows ``brownout_margin``, ``brownout_hysteresis`` and their mismatch rows
+       (``supply_sweep``), ``brownout_trip``, ``brownout_response`` (``supply_dip``)
+   * - J3
+     - The offset's mismatch run was made at tt only.
+     - high
+     - The locked row names tt, slow and fast (restored).
+     - ``offset_mismatch`` at tt, slow and fast, 20 samples each
+   * - J4
+     - H1's figures were wrong (0.28 mA peak, not 1.9 mA; S1 too), and a clamp on S2 alone
+       leaves S1 at −0.6 V.
+     - medium
+     - See H1.
+     - see H1
+   * - J5
+     - The core's start rings: VR peaks at 1.33 V (1.43 V at 3.6 V) and undershoots to 0.62 V;
+       the datasheet never mentions VOUT's excursion before READY.
+     - medium
+     - The SU pull limited (MPL 0.3/480 µm); VOUT's excursion stated in the datasheet (design
+       notes, startup 6).
+     - project row ``startup_vr_peak``; ``startup`` prints ``vr_undershoot_v``
+   * - J6
+     - The AVDD-ramp stalls come from the start-up cell's PMOS stack, whose inner nodes swing to
+       −5.5 V.
+     - medium
+     - One long device; breakpoints over every ramp's start (design notes, startup 4 and 5).
+     - ``make ready-bound``, ``make crossings`` complete (design notes, integration 40)
+   * - J7
+     - Start-up N −0.78 V in a dip, VROK −0.40 V and +0.13 V at EN's edges, H −0.27 V; the
+       specification's 1.5 V junction limit is checked nowhere.
+     - medium
+     - The start-up cell redrawn without floating stack nodes, ls_up's latch nodes and AB
+       buffered (design notes, startup 4 and ls_up 6); the dip's figures weighed in the design
+       notes (integration 39).
+     - project rows ``node_min``, ``node_max``, ``hbt_junction_max`` and their ``_startup``
+       twins at every corner; ``supply_dip`` prints the same figures
+   * - J8
+     - ``amp_offset`` holds IB and VAMP at their tt 25 °C values at every corner; the fast
+       figure of the drawn amplifier alone is unexplained.
+     - medium
+     - The equivalents at each corner's own temperature and supply (design notes, chopamp
+       layout 8).
+     - ``amp_offset`` at tt, slow and fast (``chopamp.toml``)
+   * - J9
+     - ``adc_track`` reads 449.8 µs against 450 at slow, −20 °C, 3.6 V; an ADC that connects at
+       READY has a valid sample only after 1 ms.
+     - medium
+     - Section 1 of the filter scaled for a faster return; the VOUT contract states when the
+       sampling capacitor tracks (design notes, chopamp, rcfilt 14).
+     - project rows ``adc_track`` at 2.7 and 3.6 V, ``adc_track_mismatch``
+   * - J10
+     - The single-reading noise is not given in °C; the ``macro`` guard accepts 2 mV; ``offset.py``
+       prints a cut-off run.
+     - low
+     - The datasheet gives the reading's noise in °C with averaging; the guard below 0.8 mV;
+       the offset window checked against the deck's end.
+     - the post scripts' tests (``tests/test_macro_windows.py``, ``tests/test_benches.py``)
+   * - J11
+     - The model's core is a spline table through the core's own points.
+     - medium
+     - The core by its equations: Vbe from the saturation-current law fitted at the corner, VR
+       from the core's loop (design notes, Model 5).
+     - ``model_agreement`` at tt, slow and fast; planted fault ``sense_feed_wrong_tap``

@@ -62,6 +62,60 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     current. Tying ND to VSS, NO1 to AVDD, or both, in a scratch copy did not make the slow
     −20 °C power-down point converge, so neither is the cause; nothing was changed. Open.
 
+## startup
+
+The start-up cell was redrawn for design review J2, J5, J6 and J7. Its VR sense, SU pull and
+VROK logic are as before in function; the brown-out sense is new. The figures below come from the
+schematic chain with the drawn amplifier unless a note says otherwise.
+
+1. **The chain fails at two different places as AVDD falls** (the `supply_sweep` bench, choppers
+   held, AVDD swept at 0.1 V/ms; first runs of 2026-12-26 19:12 at tt). At −20 °C VOUT (0.49 V)
+   departs 0.8 mV at 2.08 V, and the node dump of a scratch copy shows why: the amplifier's
+   nodes all keep their levels while VR droops, because the core's follower M8 needs G8 ≈ VR +
+   Vgs(M8) with its body effect, so M7 runs out of headroom near 2.1 V. At 85 °C VOUT (2.16 V)
+   departs at 2.24 V, where the output stage MPO has about 80 mV left. At slow and fast the same
+   two mechanisms set 2.12 and 2.05 V (−20 °C) and 2.23 and 2.25 V (85 °C). A fixed trip cannot
+   serve both with 50 mV of margin and a rising trip below 2.5 V, and the old VROK (trip 1.67 V at
+   tt, 85 °C) stayed high down to 1.67 V at 85 °C, below the failure at 2.24 V.
+2. **The brown-out sense compares both output stages' headroom with a PTAT reference.** X = AVDD −
+   IB/20 × RA (five 544 kΩ rhigh units, about 0.12 V at 25 °C: IB is the core's PTAT current
+   through the ratio RA/RG). MC1 takes VAMP, and MC3 takes Q, the gate of a replica of the core's
+   follower (MR7, M7 at 1/27 on SU, and MR8 on VR at six times M8's current density), in parallel
+   against MC2 on X. OK falls when either is within X of AVDD. MSH shorts RB (two units) while OK
+   is high, which gives the hysteresis. The low-supply guard H stays, for AVDD below about 1.5 V,
+   where neither comparator nor the core can be trusted (review J2's second reading). Attempts on
+   the replica, each a `supply_sweep` run at tt, slow and fast, −20 and 85 °C:
+   - MR8 at 0.3/2 µm (M8's own density): VROK fell at 2.046 V at tt, −20 °C, below the failure at
+     2.082 V (19:31).
+   - MR8 at 0.3/10 µm: margins 38 and 40 mV at slow and fast, −20 °C (20:18).
+   - MR8 at 0.3/12 µm (kept): 60, 59 and 63 mV at tt, slow and fast, −20 °C, and 77 and 87 mV at
+     tt and slow, 85 °C; hysteresis 49–60 mV (20:41).
+3. **VROK rose with AVDD at 0.7–0.9 V on the way back up from 0 V** (the first sweep with the
+   pseudo-NMOS VROK gate): every pull-down's gate was still below its threshold while the weak
+   pull-up conducted, and ls_dn read 0.6 V as high. Fix: MVD, a PMOS diode in the pull-up, so that
+   VROK cannot rise before AVDD clears a PMOS threshold.
+4. **Floating stack nodes ran far outside the rails at EN's edges** (an enable-edge bench of the
+   cell alone, 5 ns edges, scratch, tt): in the old cell NR1–NR5 reached −2.3 and +14.7 V, ND and
+   NL1–NL3 up to 11.7 V above AVDD, NO1 −6.5 V and VROK −0.29 and +0.23 V. The same values came
+   with abstol at its default and with the trapezoidal rule, so they are the charge of a long
+   channel forced onto a node with no DC path, not a tolerance. Fix: no series stacks of long
+   devices (one long device each, J6), the long device placed where its inner node stays tied to
+   a driven node, the guard's switch on the PMOS side (MAE), a keeper MPLK on NL, VROK as a
+   pseudo-NMOS NOR, and 37 fF on H. The same bench then shows no node beyond the rails by more
+   than 0.1 V at tt, slow, fast, sf and fs, −20 and 85 °C.
+5. **The sense stack MPU1–3 stalled the AVDD ramp** (review J6). One 0.5/120 µm device replaces
+   it. Ramps of the chain from 0 to 3.6 V in 1 ms (1 µs step limit) and in 100 µs (0.2 µs) then
+   completed at tt, −20 and 85 °C without a breakpoint grid (scratch, 19:21); a 12 ms ramp with a
+   10 µs step still stopped at ls_up's N1 at −20 °C, so the sweep bench puts a breakpoint every
+   microsecond over each rise from 0 V, and `startup` one every 10 ns over its ramp's first 10 µs.
+6. **VR overshot to 1.34 V at the core's start** (review J5; `startup` at tt, −20 °C, 19:02).
+   The SU pull (MPL) held SU low while D1 lagged. Fix: MPL at 0.3/480 µm, a third of its pull:
+   1.165 V (scratch copy, 19:10), start time 94 µs against 86 µs. The undershoot after the peak
+   stays at 0.65–0.67 V.
+7. **The cell's current.** At tt, 3.0 V the cell draws 0.68 µA after start (`brownout` bench,
+   VR held, 20:05): the guard's MR about 0.33 µA, MPU 0.11 µA, the two comparators and their bias
+   0.14 µA. Over the corners at −20, 25 and 85 °C it is 0.57–0.83 µA.
+
 ## ls_up, ls_dn, chop_clk
 
 1. **ls_up's sense pull-up as a stack of long PMOS** (4 × 0.3/50) stopped ngspice with
@@ -76,6 +130,14 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
 5. **The AVDD-ramp case of ls_up's sense looked clean only by chance**: the latch happened to
    power up with Y low. Fix in the cell bench: a copy of the netlist with test-only capacitors
    that make it power up with Y high; Y then falls below 0.3 V 13–27 µs into the ramp.
+
+6. **ls_up's latch nodes and AB crossed the junction limits at edges** (the `pd` junction
+   figures, and an edge bench of ls_up alone at ff, ss, tt, fs and sf, scratch, 20:20). N1 dipped
+   to −0.41 V at each falling edge of A, through MN1's gate-drain capacitance, and AB rose 0.30 V
+   above DVDD (slow) as DVDD was lost, while it still held its charge. Fix: CN1 and CN2, 14 fF on
+   N1 and N2 (N1 −0.15 V at worst), and MI2 at 3/0.4 µm, which drains AB into the falling DVDD
+   (0.27 V at worst, fs −20 °C). 7 fF and 24 fF on the latch nodes gave −0.23 and −0.10 V; a cap
+   on AB took its dip to −0.07 V but held it 0.33 V above the falling DVDD, so it was not kept.
 
 ## chopamp, rcfilt
 
@@ -150,6 +212,33 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
       DRC pass, and the area is 56 466 µm² (55 104 before). The whole chain's 20 mismatch samples
       at tt (signoff sim of 2026-12-26 09:15, with CI running alongside): −11.3…+19.8 µV, mean ±
       3σ −26.3…+32.4 µV, against −29.5…+8.8 and −32.5…+24.2 µV before.
+
+12. **S1 and S2 were dragged below VSS at power-down** (design review H1 and J4; a scratch
+    power-down of the chain with the extracted amplifier, EN falling after 20 chopper cycles,
+    2026-12-26 17:33). At fast, 85 °C, 3.6 V S2 reached −1.01 V and S1 −0.65 V, F2 −0.89 V, below
+    −0.3 V for 2.2 µs (tt: S2 −0.67 V for 30 µs). With MNEN2 held off both still went below
+    −0.3 V for 9–16 µs, because they float and follow any fall of VAMP; with MNEN1 held off S1
+    reached only −0.30 V, and grounding CS1 changed nothing, so S1 follows VCN through MNC1's
+    gate. Fix: MNCL1 and MNCL2 (1/0.45 µm, gate ENB) as mirrored twins, and MNEN2 at 0.5/8 µm.
+    With the clamps and the old 2/1 µm MNEN2, S2 still reached −0.61 V. After the fix (18:16):
+    S1 −0.014 V, S2 −0.041 V, F2 −0.064 V; VAMP is below 0.2 V about 1 µs after EN falls.
+    `amp_offset` 0.862, 0.113 and −13.558 µV at tt, slow and fast (signoff run of chopamp.toml,
+    18:05, SIGNOFF PASS), area 56 727 µm²; the chain's `offset` at tt 4.554 µV against 4.353 µV
+    before.
+13. **T1 and T2 rose 0.31 V above AVDD once S1 and S2 were clamped** (fast, schematic, scratch).
+    With MPEN1 held off they rose 0.03 V, with MPEN2 and MPEN3 held off 0.13 V, so VCP rising
+    1.3 V lifts the floating cascode sources through MPC1 and MPC2. Fix: MPCL1 and MPCL2 (1/0.45
+    µm, gate EN) as twins, +0.03 V extracted. A 0.5/8 µm MPEN1 instead left +0.24 V.
+14. **The ADC's track time was 449.8 µs against 450 at slow, −20 °C, 3.6 V** (design review
+    J9). The kick excites the filter's slow mode with about 0.9 V at VOUT; a transient of the
+    filter alone gave 449.0 µs. For two sections the track time is set by the 100 kHz attenuation
+    and the slowest pole, and the ripple leaves no slack (0.263 mV pp at a 4 mV OTA offset at
+    fast, against 0.3): no impedance scaling within 80 pF of MIM gains more than about 10 %.
+    Fix: section 1 at a lower R1 (539 kΩ, was 664) and a larger C1 (58.9 pF as eight 7.4 pF
+    cells, was 43.4 pF in cells above the kit's 8 pF cell limit), R2 6.26 MΩ. Slowest pole at
+    slow −20 °C 2.57 kHz (was 2.48); track time 417.5 µs at slow, 3.6 V, and 414.8–420.2 µs over
+    10 mismatch samples there (signoff sim of adc_sample, 2026-12-26 17:50 and 17:54); ripple
+    0.262 mV pp. The way to a faster output is still to remove the ripple at its source.
 
 ## chopamp layout
 
@@ -294,6 +383,21 @@ Over the 40 draws the untrimmed 25 °C error has a mean of −0.37 °C and σ 4.
 2.65 °C over −20…85 °C on the worst draw, so the mismatch error is not purely PTAT and a one-point
 trim alone does not reach ±0.1 °C on every part. Each draw is a different part from any chain
 sample, and the model's own probe copies draw mismatch too.
+
+5. **The model's core became its equations** (design review J11). VR comes from the core's
+   loop: RA, RB and R1 follow rhigh's quadratic law, Q1 and Q2 share one unit saturation-current
+   law with n from the 1:8 ΔVbe, and the core amplifier's offset (NA − NB) is a quadratic drift
+   plus a headroom term that grows towards 85 °C. The sense junction keeps its own law under Rd's
+   load. The first law for that offset, a cubic, missed at fast by 46 µV (0.68 mV on VR), where
+   the input error grows from −87 µV at 80 °C to −206 µV at 85 °C as M2 nears triode; the
+   headroom term fits within 1.1 µV. VR from the equations lies within 4, 4 and 8 µV of the
+   chain's at tt, slow and fast; `model_agreement` 0.066, 0.056 and 0.102 mV (model-records
+   run of 2026-12-26 19:39); the planted fault `sense_feed_wrong_tap` reads 63.4 mV at tt.
+6. **A smooth law for the chopper amplifier's residual broke the mismatch records**: the mean
+   slope moved from 16.015 to 16.052 mV/°C, and on draw 40 VAMP was 1.4 mV off (make
+   model-records, 18:39). Under mismatch the blocks deck takes G from two amplifier copies with
+   their own offsets (G read 11.1–12.7 in that draw), and only the per-point residual restores
+   the copy's transfer. Fix: the residual is kept per temperature.
 
 ## Integration (top level and benches)
 
@@ -644,3 +748,15 @@ sample, and the model's own probe copies draw mismatch too.
     and the wake-up is not affected. The fix is an NMOS on ENB holding S2 at VSS in
     power-down, or a slower pull-down of VAMP. It is not made: it changes chopamp's
     schematic and layout, and a CI run did not fit in this session. Open in `signoff/pending`.
+38. **READY returned over a wrong VOUT after a short VROK dip** (design review J1). The two vrok
+    flops never saw a VROK pulse between CLK edges, and `ready = done_q & vrok` rose again with
+    the count still full. Fix: a fall of vrok clears the synchroniser, the count and the done flag
+    asynchronously (`clear = pd | ~vrok`), so READY returns only after N_READY new cycles. The
+    `seq` bench has two directed cases, a 1 µs VROK pulse between two edges after READY and one
+    during the count, and its model clears on any fall of vrok. With the clear, READY without
+    VROK is the same logic, so the planted logic fault `ready_without_vrok` no longer changed
+    anything (the bench passed on the patched copy); it is replaced by `vrok_fall_no_clear`, the
+    clear without vrok, on which the two new cases fail. The vrok edges of the bench's cases 1
+    to 3 were moved 1 ns after the CLK edge, where they had raced the clear's release. The routed
+    sequencer keeps 0.313 ns of slack at slow and 0.102 ns at fast with no violation
+    (`flow/run.sh`, 2026-12-26 17:36).
