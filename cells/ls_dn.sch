@@ -57,3 +57,7 @@ N 626 80 626 180 {}
 N 620 -180 620 -110 {}
 N 620 -80 626 -80 {}
 N 626 -180 626 -80 {}
+N 400 0 400 20 {}
+C {sg13g2_pr/cap_cmim.sym} 400 50 0 0 {name=CAB model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 80 0 1 {name=l9 sig_type=std_logic lab=VSS}
+T {CAB: 14 fF, so A's fall while DVDD is lost cannot kick AB below VSS through M1's and M2's gates} 300 260 0 0 0.15 0.15 {}

@@ -26,7 +26,7 @@ T {MD: VR sense, outruns MPU once VR passes about 0.85 V} 200 80 0 0 0.15 0.15 {
 T {MDL: gate at AVDD, limits the fall of N, so that with MCN the pull holds about 10 us past the threshold} 200 105 0 0 0.15 0.15 {}
 T {MEN: N held at AVDD while EN is low} 440 -370 0 0 0.15 0.15 {}
 T {MCN: about 3 pF once N is below AVDD - 1 V, the release delay} 440 -345 0 0 0.15 0.15 {}
-T {CN: 0.2 pF, N follows a rising AVDD, so the pull is on before the PMOS pull-ups conduct} 440 -320 0 0 0.15 0.15 {}
+T {CN: 0.38 pF, N follows a rising AVDD, so the pull is on before the PMOS pull-ups conduct. It also holds N within 0.2 V of AVDD when EN lifts NL under MPL's large gate} 440 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MPE l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l2 sig_type=std_logic lab=ENB}
@@ -62,7 +62,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 620 -100 0 0 {name=MCN l=25u w=25u ng=1 m=1 model
 C {lab_pin.sym} 640 -130 0 1 {name=l15 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 -70 0 1 {name=l16 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 -100 0 1 {name=l17 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/cap_cmim.sym} 560 -160 0 0 {name=CN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -160 0 0 {name=CN model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 -190 0 1 {name=l18 sig_type=std_logic lab=AVDD}
 
 T {SU pull} 820 -400 0 0 0.25 0.25 {}
