@@ -117,19 +117,20 @@ ready-bound: all
 	signoff sim $(CONFIG) macro --corner slow --samples 10 --at temp=-20 -j $(JOBS) --out $(BUILD)/ready-bound
 
 # CLK stopped after READY and an AVDD dip on the product, and the core held off on a copy of the
-# project with the planted start-up fault applied.
+# project with the planted start-up fault applied. CLK is held 250 us in each phase there, so that
+# VOUT's drift shows.
 REVIEW_CONFIG := signoff/review/dapple_therm_review.toml
 REVIEW_COPY   := $(BUILD)/review-core-off
 
 # Every run is made and printed, and the target fails at the end if any gave no figure.
 review-runs: all
 	@status=0; \
-	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/review || status=1; \
+	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 --at hold=250e-6 -j $(JOBS) --out $(BUILD)/review || status=1; \
 	rm -rf $(REVIEW_COPY) && mkdir -p $(REVIEW_COPY) && \
 	git ls-files -z | rsync -a --from0 --files-from=- ./ $(REVIEW_COPY)/ && \
 	patch -d $(REVIEW_COPY) -p1 < tests/faults/startup_su_open.patch && \
 	$(MAKE) -C $(REVIEW_COPY) all && \
-	(cd $(REVIEW_COPY) && signoff sim $(REVIEW_CONFIG) core_off --corner tt --samples 0 -j 1 --out build/review) || status=1; \
+	(cd $(REVIEW_COPY) && signoff sim $(REVIEW_CONFIG) core_off --corner tt --samples 0 --at hold=250e-6 -j 1 --out build/review) || status=1; \
 	exit $$status
 
 # The model at the three corners, then its records. Each of the MODEL_SAMPLES mismatch draws of

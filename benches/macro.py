@@ -5,22 +5,62 @@
 import math
 import os
 
+import numpy as np
+
 import measure
 
 PERIOD = 10e-6                         # CLK, 100 kHz
-FINAL = (0.7e-3, 0.8e-3)               # the last 100 us of chopping: 10 whole periods
-HOLD_A = (1.0e-3, 1.05e-3)             # CLK held low from 0.800 ms: phase A, settled
-HOLD_B = (1.25e-3, 1.3e-3)             # CLK held high from 1.05 ms: phase B, settled
+FINAL_PERIODS = 2                      # whole periods before CLK stops: the chopped final
+STATIC_WINDOW = 10e-6                  # VAMP's mean at the end of each held phase
+EDGE_SLACK = 0.5e-6                    # CLK's buffered edges and the lift's ramp, generously
 TOLERANCE = 0.8e-3                     # wake-up band, ripple included
-AGREEMENT = 2e-3                       # chopped final against the held-phase static output
+AGREEMENT = 0.75e-3                    # chopped final against the held-phase static output
 VR_MIN, VR_MAX = 0.90, 1.20            # the bandgap's started window
+
+
+def windows(t, clk):
+    """The run's windows from CLK: it chops, stops low (phase A) and is lifted high (phase B) after
+    a hold, and the run must last one more hold. {'stop', 'lift', 'end', 'final', 'hold_a',
+    'hold_b'}, times in seconds, windows as (start, stop)."""
+    t, clk = np.asarray(t, float), np.asarray(clk, float)
+    half = 0.5 * float(np.max(clk))
+    if half < 0.25:
+        raise measure.MeasureError("CLK never rises")
+    rises = measure.crossings(t, clk, half, True, t[0], t[-1])
+    falls = measure.crossings(t, clk, half, False, t[0], t[-1])
+    # The lift is the first rise that comes more than two periods after the fall before it.
+    lift = stop = None
+    for rise in rises:
+        before = [fall for fall in falls if fall < rise]
+        if before and rise - before[-1] > 2 * PERIOD:
+            lift, stop = rise, before[-1]
+            break
+    if lift is None:
+        raise measure.MeasureError("CLK is never held low and then lifted: no held phases")
+    # The deck ends one hold after the lift. Measured at the pin, the lift's slower edge makes the
+    # hold read a few tens of ns long, so each held window ends EDGE_SLACK before its hold.
+    end = lift + (lift - stop) - EDGE_SLACK
+    if t[-1] < end:
+        raise measure.MeasureError(
+            f"the run ends at {t[-1] * 1e6:.2f} us, before the phase-B hold ends at {end * 1e6:.2f} us")
+    lift_edge = lift - EDGE_SLACK
+    return {
+        "stop": stop,
+        "lift": lift,
+        "end": end,
+        "final": (stop - FINAL_PERIODS * PERIOD, stop),
+        "hold_a": (lift_edge - STATIC_WINDOW, lift_edge),
+        "hold_b": (end - STATIC_WINDOW, end),
+    }
 
 
 def figures(data):
     """The macro's figures from the columns of macro.txt, or MeasureError if the run is not valid."""
     t, vout, ready, pd = data["time"], data["v(vout)"], data["v(ready)"], data["v(pd)"]
     vr, vrok, iavdd = data["v(xdut.vr)"], data["v(xdut.xchain.vrok)"], data["i(vavdd)"]
-    avdd = data["v(avdd)"]
+    avdd, vamp = data["v(avdd)"], data["v(xdut.vamp)"]
+    found = windows(t, data["v(clk)"])
+    final_window = found["final"]
 
     # PD and READY edges
     logic_high = pd.max()
@@ -33,30 +73,33 @@ def figures(data):
         t_ready = measure.first_crossing(t, ready, 0.5 * logic_high, rising=True, start=t_pd)
     except measure.MeasureError:
         raise measure.MeasureError("READY never rose") from None
-    if t_ready > FINAL[0]:
+    if t_ready > final_window[0]:
         raise measure.MeasureError(f"READY rose at {t_ready * 1e6:.1f} us, inside the final window")
 
     # started state at the end
-    vr_final = measure.window_mean(t, vr, *FINAL)
-    vrok_final = measure.window_mean(t, vrok, *FINAL)
+    vr_final = measure.window_mean(t, vr, *final_window)
+    vrok_final = measure.window_mean(t, vrok, *final_window)
     if not VR_MIN <= vr_final <= VR_MAX:
         raise measure.MeasureError(f"VR ended at {vr_final:.4f} V, outside its started window")
     if vrok_final < 0.8 * logic_high:
         raise measure.MeasureError("VROK is not high at the end")
 
     # chopped final against the held phases
-    final = measure.window_mean(t, vout, *FINAL)
-    static = 0.5 * (measure.window_mean(t, vout, *HOLD_A) + measure.window_mean(t, vout, *HOLD_B))
+    # VOUT settles to VAMP's held level through the passive filter, so VAMP's mean over the two
+    # held phases is the static output without waiting for the filter.
+    final = measure.window_mean(t, vout, *final_window)
+    static = 0.5 * (measure.window_mean(t, vamp, *found["hold_a"]) + measure.window_mean(t, vamp, *found["hold_b"]))
     if abs(final - static) > AGREEMENT:
         raise measure.MeasureError(
-            f"the chopped final {final:.5f} V and the held-phase static output {static:.5f} V differ by more than 2 mV")
+            f"the chopped final {final:.5f} V and the held-phase static output {static:.5f} V differ "
+            f"by more than {AGREEMENT * 1e3:.2f} mV")
 
     # figures
-    chopping = t <= FINAL[1]
+    chopping = t <= final_window[1]
     t_wake = measure.settle_time(t[chopping], vout[chopping], final, TOLERANCE, t_pd)
     v_ready = measure.value_at(t, vout, t_ready)
-    periods = math.floor((FINAL[1] - t_ready) / PERIOD)
-    i_avdd = -measure.periods_mean(t, iavdd, FINAL[1], PERIOD, periods)
+    periods = math.floor((final_window[1] - t_ready) / PERIOD)
+    i_avdd = -measure.periods_mean(t, iavdd, final_window[1], PERIOD, periods)
     charge = -measure.window_mean(t, iavdd, t_pd, t_ready) * (t_ready - t_pd)
     energy = -measure.window_mean(t, avdd * iavdd, t_pd, t_ready) * (t_ready - t_pd)
     return {
@@ -69,11 +112,12 @@ def figures(data):
         "vout_ready_v": v_ready,
         "vout_final_v": final,
         "vout_static_v": static,
+        "static_error_mv": (final - static) * 1e3,
         "vr_final_v": vr_final,
     }
 
 
-COLUMNS = ["time", "v(vout)", "v(ready)", "v(pd)", "v(clk)", "v(xdut.vr)",
+COLUMNS = ["time", "v(vout)", "v(xdut.vamp)", "v(ready)", "v(pd)", "v(clk)", "v(xdut.vr)",
            "v(xdut.xchain.vrok)", "i(vavdd)", "v(avdd)"]
 
 

@@ -13,6 +13,7 @@ import measure
 TOLERANCE = 0.8e-3                     # the ADC's band around the final value
 DIP_DEPTH = 0.1                        # AVDD this far below its level marks the dip
 DIP_FINAL = 100e-6                     # avdd_dip's final value: the run's last 10 periods
+DRIFT_WINDOW = 50e-6                   # clk_stop: VOUT's mean at the end of each held phase
 
 
 # ---- edges ----
@@ -75,29 +76,32 @@ def avdd_dip(data):
 # ---- CLK stopped after READY ----
 def clk_stop(data):
     """VOUT held in each phase against the chopped final, and how long after CLK stops VOUT
-    stays within 0.8 mV of that final (the whole hold if it never leaves)."""
-    t, vout, clk = data["time"], data["v(vout)"], data["v(clk)"]
+    stays within 0.8 mV of that final (the whole phase-A hold if it never leaves)."""
+    t, vout = data["time"], data["v(vout)"]
     base = macro.figures(data)
     final = base["vout_final_v"]
-    half = 0.5 * float(np.max(clk))
-    stop = measure.crossings(t, clk, half, False, macro.FINAL[0], macro.HOLD_A[1])
-    if not stop:
-        raise measure.MeasureError("CLK does not stop low after the final window")
-    stopped = stop[-1]
-    held = (t >= stopped) & (t <= macro.HOLD_A[1])
+    found = macro.windows(t, data["v(clk)"])
+    stopped, lift = found["stop"], found["lift"]
+    end_a, end_b = found["hold_a"][1], found["hold_b"][1]
+    if lift - stopped < DRIFT_WINDOW:
+        raise measure.MeasureError(f"a hold of {(lift - stopped) * 1e6:.1f} us is shorter than the drift window")
+    held = (t >= stopped) & (t <= lift)
     outside = np.nonzero(np.abs(vout[held] - final) > TOLERANCE)[0]
-    leaves = t[held][outside[0]] - stopped if len(outside) else macro.HOLD_A[1] - stopped
+    leaves = t[held][outside[0]] - stopped if len(outside) else lift - stopped
     return {
         "t_ready_us": base["t_ready_us"],
-        "drift_a_mv": (measure.window_mean(t, vout, *macro.HOLD_A) - final) * 1e3,
-        "drift_b_mv": (measure.window_mean(t, vout, *macro.HOLD_B) - final) * 1e3,
+        "drift_a_mv": (measure.window_mean(t, vout, end_a - DRIFT_WINDOW, end_a) - final) * 1e3,
+        "drift_b_mv": (measure.window_mean(t, vout, end_b - DRIFT_WINDOW, end_b) - final) * 1e3,
         "t_in_band_us": leaves * 1e6,
     }
 
 
+# avdd_dip's deck writes no VAMP
+DIP_COLUMNS = [name for name in macro.COLUMNS if name != "v(xdut.vamp)"]
+
 RUNS = {
     "core_off": ("macro.txt", macro.COLUMNS, core_off),
-    "avdd_dip": ("dip.txt", macro.COLUMNS, avdd_dip),
+    "avdd_dip": ("dip.txt", DIP_COLUMNS, avdd_dip),
     "clk_stop": ("macro.txt", macro.COLUMNS, clk_stop),
 }
 

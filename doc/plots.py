@@ -51,7 +51,7 @@ def transfer_plot(run, out):
 def wake_plot(run, out):
     data = measure.read_columns(os.path.join(run, "macro", "tt", "macro.txt"), macro.COLUMNS)
     t = data["time"] * 1e6
-    shown = t <= macro.FINAL[1] * 1e6
+    shown = t <= macro.windows(data["time"], data["v(clk)"])["final"][1] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True, dpi=DPI,
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(t[shown], data["v(vout)"][shown], color=COLOURS["tt"], label="VOUT")

@@ -36,22 +36,32 @@ def write_columns(path, columns):
 
 # ---- macro ----
 
+def macro_clk(t, stop=0.66e-3, hold=100e-6):
+    """CLK at 100 kHz, stopped low at `stop` and lifted high one hold later."""
+    toggling = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
+    return np.where(t < stop, toggling, np.where(t < stop + hold, 0.0, 1.2))
+
+
 def macro_run(tau=60e-6, final=1.2, t_ready=0.62e-3, vr=1.04, static_shift=0.0, ripple=0.2e-3,
-              i_active=25e-6):
-    """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from 320 us
-    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 0.8 ms."""
-    t = np.linspace(0, 1.3e-3, 13001)
+              i_active=25e-6, held=5e-3, stop=0.66e-3, hold=100e-6, end=None, chop=250e-6):
+    """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from `chop`
+    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at `stop` and lifted one
+    hold later. VAMP chops about the final and holds final + static_shift +- held in the two held
+    phases, where VOUT has not moved yet."""
+    end = stop + 2 * hold if end is None else end
+    t = np.linspace(0, end, int(round(end / 0.1e-6)) + 1)
     t_pd = 20e-6
     vout = np.where(t < t_pd, 0.0, final + 0.040)
-    vout = np.where(t >= 320e-6, final + 0.040 * np.exp(-(t - 320e-6) / tau), vout)
-    vout = vout + np.where((t > 320e-6) & (t < 0.8e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
-    vout = np.where(t > 0.8e-3, final + static_shift, vout)
+    vout = np.where(t >= chop, final + 0.040 * np.exp(-(t - chop) / tau), vout)
+    vout = vout + np.where((t > chop) & (t < stop), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
+    clk = macro_clk(t, stop, hold)
+    vamp = np.where(clk > 0.6, vout - held, vout + held)
+    vamp = np.where(t < stop, vamp, np.where(clk > 0.6, final + static_shift - held, final + static_shift + held))
     ready = np.where(t >= t_ready, 1.2, 0.0)
     pd_pin = np.where(t < t_pd, 1.2, 0.0)
-    clk = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
     iavdd = np.where(t < t_pd, -10e-9, -i_active)
-    return {"time": t, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd_pin, "v(clk)": clk,
-            "v(xdut.vr)": np.where(t < 100e-6, 0.0, vr),
+    return {"time": t, "v(vout)": vout, "v(xdut.vamp)": vamp, "v(ready)": ready, "v(pd)": pd_pin,
+            "v(clk)": clk, "v(xdut.vr)": np.where(t < 100e-6, 0.0, vr),
             "v(xdut.xchain.vrok)": np.where(t < 150e-6, 0.0, 3.0), "i(vavdd)": iavdd,
             "v(avdd)": np.full_like(t, 3.0)}
 
@@ -59,7 +69,7 @@ def macro_run(tau=60e-6, final=1.2, t_ready=0.62e-3, vr=1.04, static_shift=0.0, 
 def test_macro_known_wake_and_current():
     found = macro.figures(macro_run())
     # the band is left for good where 40 mV * exp(-dt/tau) = 0.8 mV minus the ripple's 0.2 mV
-    expected = 320e-6 - 20e-6 + 60e-6 * math.log(0.040 / (0.8e-3 - 0.2e-3))
+    expected = 250e-6 - 20e-6 + 60e-6 * math.log(0.040 / (0.8e-3 - 0.2e-3))
     assert found["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
     assert found["i_avdd_ua"] == pytest.approx(25.0, rel=1e-3)
     assert found["ready_error_mv"] < 0.3
@@ -86,8 +96,8 @@ def test_macro_refuses_pd_never_high():
 
 
 def test_macro_slower_settling_is_later():
-    slow = macro.figures(macro_run(tau=120e-6))["t_wake_us"]
-    fast = macro.figures(macro_run(tau=60e-6))["t_wake_us"]
+    slow = macro.figures(macro_run(tau=90e-6))["t_wake_us"]
+    fast = macro.figures(macro_run(tau=45e-6))["t_wake_us"]
     assert slow > fast + 100
 
 
@@ -106,14 +116,14 @@ def test_macro_refuses_no_ready():
 def test_macro_refuses_disagreement_with_static_output():
     with pytest.raises(measure.MeasureError, match="static output"):
         macro.figures(macro_run(static_shift=3e-3))
-    # within 2 mV the run stands, either sign
-    macro.figures(macro_run(static_shift=1.5e-3))
-    macro.figures(macro_run(static_shift=-1.5e-3))
+    # within 0.75 mV the run stands, either sign
+    macro.figures(macro_run(static_shift=0.7e-3, tau=30e-6))
+    macro.figures(macro_run(static_shift=-0.7e-3, tau=30e-6))
 
 
 def test_macro_ready_error_sees_early_ready():
     found = macro.figures(macro_run(t_ready=400e-6))
-    assert found["ready_error_mv"] == pytest.approx(40 * math.exp(-80 / 60), rel=0.05)
+    assert found["ready_error_mv"] == pytest.approx(40 * math.exp(-150 / 60), rel=0.05)
 
 
 def test_macro_file_garbled(tmp_path):

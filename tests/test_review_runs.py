@@ -21,6 +21,7 @@ def run(t_stop=1.3e-3, ready=None, avdd=None, vout=None, clk=None):
     return {
         "time": t,
         "v(vout)": np.full_like(t, 1.2) if vout is None else vout(t),
+        "v(xdut.vamp)": np.full_like(t, 1.2),
         "v(ready)": np.zeros_like(t) if ready is None else ready(t),
         "v(pd)": np.where(t < 20e-6, 1.2, 0.0),
         "v(clk)": np.where((t % 10e-6) < 5e-6, 0.0, 1.2) if clk is None else clk(t),
