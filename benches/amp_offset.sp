@@ -11,6 +11,17 @@
 * The non-overlap gap of chop_clk's schematic at 2.7, 3.0 and 3.6 V.
 .param gap={vdd < 2.85 ? 74n : (vdd > 3.3 ? 51n : 62n)}
 
+* ---- the core's levels at each corner's own temperature and supply ----
+* From the whole chain's operating point, held phase A, at slow (2.7 V, -20 C), tt (3.0 V, 25 C)
+* and fast (3.6 V, 85 C), told apart here by the supply. VR is the bandgap output and IB the
+* core's MIB current. VS is the sense junction as a Thevenin source: its resistance from 100 nA
+* injected into VS, its open voltage VS less the drop of the amplifier's Rd current across that
+* resistance (0.33 uA at tt, 1.45 uA at fast).
+.param vr_core = {vdd < 2.85 ? 1.02484 : (vdd > 3.3 ? 1.02667 : 1.02308)}
+.param vs_open = {vdd < 2.85 ? 0.69227 : (vdd > 3.3 ? 0.54783 : 0.62874)}
+.param r_vs    = {vdd < 2.85 ? 20.1k   : (vdd > 3.3 ? 6.5k    : 11.8k)}
+.param ib_core = {vdd < 2.85 ? 0.518u  : (vdd > 3.3 ? 1.679u  : 0.869u)}
+
 * ==============================================================================
 * Chopper phases: chop_clk's output stages at its sizes
 * ==============================================================================
@@ -50,13 +61,12 @@ xamp avdd vss avdd vss vp vs vamp vfb ib ph1 ph1b ph2 ph2b po pob chopamp
 
 * ---- neighbours: beta divider, sense junction, bias current ----
 * VP is VR through one rhigh resistor each side with the length of the divider's units (15 above,
-* 29 below), about 250 kohm Thevenin. VS is QS's small-signal resistance at 2 uA behind a source
-* that follows the transfer bench's VS at tt. IB is the core's MIB at 25 C.
+* 29 below), about 250 kohm Thevenin.
 xrup vr vp vss rhigh w=2u l={15*35.9u} b=0 m=1
 xrlo vp vss vss rhigh w=2u l={29*35.9u} b=0 m=1
-bvs  vsrc vss v = 0.6326 - 1.27m * (temper - 25)
-rvs  vsrc vs 13k
-iib  avdd ib 0.9u
+vvs  vsrc vss {vs_open}
+rvs  vsrc vs {r_vs}
+iib  avdd ib {ib_core}
 
 * ---- load: rcfilt's sections ----
 * The series switch is left out.
@@ -76,9 +86,8 @@ xwvout vout vss cparasitic c=60f
 * ==============================================================================
 * Bench
 * ==============================================================================
-* VR at the core's typical level from the transfer bench.
 vavdd avdd 0 {vdd}
-vvr   vr   0 1.0231
+vvr   vr   0 {vr_core}
 xgrid 0 chop_grid first={first} period={period} duty={duty}
 xdut avdd 0 vr vamp vfb vout amp_chain
 xrx vamp vfb 0 rhigh w=1u l={lx} b=0 m=1
