@@ -19,7 +19,7 @@ CORNER     ?= tt
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl layout layout-png run test sim seq flow pytest signoff crossings ready-bound review-runs model-records plots clean
+.PHONY: all netlists rtl layout layout-png run test sim seq flow pytest signoff crossings ready-bound review-runs duty-record model-records plots clean
 
 all: netlists rtl layout
 
@@ -115,6 +115,12 @@ crossings: all
 # sample on one core.
 ready-bound: all
 	signoff sim $(CONFIG) macro --corner slow --samples 10 --at temp=-20 -j $(JOBS) --out $(BUILD)/ready-bound
+
+# The offset at the CLK duty limits, simulated beside what offset.py derives from the runs at
+# 50 % duty and the held phase, on the mismatch samples at tt. Each sample prints both and their
+# differences (vos_duty_lo_difference_uv and the like). About 8 minutes a sample on one core.
+duty-record: all
+	signoff sim $(CONFIG) offset --corner tt --samples 20 --at record=1 -j $(JOBS) --out $(BUILD)/duty-record
 
 # CLK stopped after READY and an AVDD dip on the product, and the core held off on a copy of the
 # project with the planted start-up fault applied. CLK is held 250 us in each phase there, so that

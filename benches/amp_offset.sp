@@ -100,17 +100,18 @@ xcadc vout 0 cap_cmim w=36.5u l=36.5u
 set wr_singlescale
 set wr_vecnames
 save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
-echo "run duty lx" > offset_runs.txt
+set stop = 160u
+echo "run duty lx stop" > offset_runs.txt
 let run = 0
 foreach dutyv 0.4995 0.5005
   foreach lxv 1u 300u
     alterparam duty=$dutyv
     alterparam lx=$lxv
     reset
-    tran 20n 160u 0 0.1u
+    tran 20n $stop 0 0.1u
     let run = run + 1
     set n = "$&run"
-    echo "$n $dutyv $lxv" >> offset_runs.txt
+    echo "$n $dutyv $lxv $stop" >> offset_runs.txt
     wrdata offset_{$n}.txt v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
   end
 end

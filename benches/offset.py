@@ -6,13 +6,14 @@ import os
 
 import measure
 
-FIELDS = ["duty", "lx", "g", "beta", "vfb", "vs", "vr", "vn", "vamp", "vp"]
 PERIOD = 10e-6
-WINDOW = 8          # whole periods at the end of each run
+WINDOW = 2          # whole periods before each run's intended stop
+DUTY_LIMITS = (0.4995, 0.5005)
 COLUMNS = {"vfb": "v(vfb)", "vs": "v(xdut.vs)", "vr": "v(vr)", "vn": "v(xdut.xamp.vn)",
            "vamp": "v(vamp)", "vp": "v(xdut.vp)"}
 PHASES = ["v(xdut.ph1)", "v(xdut.ph2)"]
 OUTPUT_PHASE = "v(xdut.po)"
+HEADER = ["run", "duty", "lx", "stop"]
 
 
 def phases(t, ph1, ph2, start, stop):
@@ -45,17 +46,22 @@ def high_share(t, v, start, stop):
     return measure.high_time(t, v, 0.5 * (high + low), start, stop) / (stop - start)
 
 
-def run_row(path, duty, lx):
-    """One transient as a row: G, beta from its first point, the means over its last periods."""
+def run_row(path, duty, lx, stop):
+    """One transient as a row: G, beta and the held phase A from its first point, the means over
+    the periods before its intended stop."""
     data = measure.read_columns(path, ["time"] + list(COLUMNS.values()) + PHASES + [OUTPUT_PHASE])
+    if data["time"][-1] < stop * (1 - 1e-9):
+        raise measure.MeasureError(
+            f"{path} ends at {data['time'][-1] * 1e6:.3f} us, before the deck's stop at {stop * 1e6:.3f} us")
     # G and beta from the held-phase operating point at t = 0, before CLK starts
     first = {key: data[name][0] for key, name in COLUMNS.items()}
     if abs(first["vn"] - first["vs"]) < 1e-3 or first["vr"] < 0.5:
         raise measure.MeasureError(f"{path}: the held-phase operating point is not a working one")
     row = {"duty": duty, "lx": lx,
            "g": (first["vfb"] - first["vn"]) / (first["vn"] - first["vs"]),
-           "beta": first["vp"] / first["vr"]}
-    stop = data["time"][-1]
+           "beta": first["vp"] / first["vr"],
+           "held": first["vn"] - first["vp"],
+           "held_level": first["vamp"] - first["vn"]}
     for key, name in COLUMNS.items():
         row[key] = measure.periods_mean(data["time"], data[name], stop, PERIOD, WINDOW)
     row["share_a"], row["gap"] = phases(data["time"], data[PHASES[0]], data[PHASES[1]],
@@ -70,15 +76,18 @@ def read(folder):
         lines = [line.split() for line in open(path) if line.strip()]
     except OSError as error:
         raise measure.MeasureError(f"can't read {path}: {error}") from None
-    if not lines or lines[0] != ["run", "duty", "lx"]:
-        raise measure.MeasureError(f"{path} does not start with the header 'run duty lx'")
+    if not lines or lines[0] != HEADER:
+        raise measure.MeasureError(f"{path} does not start with the header '{' '.join(HEADER)}'")
     rows = []
     for words in lines[1:]:
         try:
-            number, duty, lx = int(float(words[0])), measure.parse_number(words[1]), measure.parse_number(words[2])
-        except (ValueError, IndexError):
+            if len(words) != len(HEADER):
+                raise ValueError
+            number = int(words[0])
+            duty, lx, stop = (measure.parse_number(word) for word in words[1:])
+        except ValueError:
             raise measure.MeasureError(f"{path}: an unread row: {' '.join(words)[:80]}") from None
-        rows.append(run_row(os.path.join(folder, f"offset_{number}.txt"), duty, lx))
+        rows.append(run_row(os.path.join(folder, f"offset_{number}.txt"), duty, lx, stop))
     return rows
 
 
@@ -93,30 +102,64 @@ def intercepts(rows):
     result = {}
     for duty in sorted({row["duty"] for row in rows}):
         level = [row for row in rows if row["duty"] == duty]
-        x = [row["vamp"] - row["vn"] for row in level]
-        y = [residual(row) for row in level]
         if len(level) < 2:
             raise measure.MeasureError(f"duty {duty}: one output level only")
+        x = [row["vamp"] - row["vn"] for row in level]
+        y = [residual(row) for row in level]
         at_zero = measure.intercept_at(x, y, 0.0)
         slope = (measure.intercept_at(x, y, 1.0) - at_zero)
         vd = measure.intercept_at(x, [row["vp"] - row["vn"] for row in level], 0.0)
         result[duty] = (at_zero, slope, vd)
-    if len(result) < 2:
-        raise measure.MeasureError("the offset needs both duty limits")
     return result
+
+
+def held_offset(rows):
+    """The amplifier's offset held in phase A (VN - VP before CLK starts), at VAMP = VN as the
+    chopped residual is taken."""
+    if len(rows) < 2:
+        raise measure.MeasureError("the held phase needs two output levels")
+    return measure.intercept_at([row["held_level"] for row in rows], [row["held"] for row in rows], 0.0)
+
+
+def duty_limits(rows):
+    """{duty limit: (offset, VP - VN)} from the runs at 50 % duty. Phase A runs while CLK is low,
+    so at duty D the chopped mean leans (1 - 2D) of the way towards the phase-A held error, and
+    phase B's is its mirror. The input currents come from the edges, which a duty change only
+    moves."""
+    middle = [row for row in rows if row["duty"] == 0.5]
+    if not middle:
+        raise measure.MeasureError("no run at 50 % duty")
+    vos, _, vd = intercepts(middle)[0.5]
+    held = held_offset(middle)
+    return {duty: (vos + (1 - 2 * duty) * held, vd - (1 - 2 * duty) * held) for duty in DUTY_LIMITS}
 
 
 def main(folder):
     rows = read(folder)
-    found = intercepts(rows)
-    for duty, (vos, slope, vd) in found.items():
+    limits = duty_limits(rows)
+    middle = [row for row in rows if row["duty"] == 0.5]
+    vos_middle, slope, vd_middle = intercepts(middle)[0.5]
+    print(f"vos_duty_50_uv = {vos_middle * 1e6:.3f}")
+    print(f"vd_duty_50_uv = {vd_middle * 1e6:.3f}")
+    print(f"vos_held_a_uv = {held_offset(middle) * 1e6:.3f}")
+    print(f"gain_term_uv_per_v = {slope * 1e6:.3f}")
+    for duty, (vos, vd) in limits.items():
         tag = "lo" if duty < 0.5 else "hi"
         print(f"vos_duty_{tag}_uv = {vos * 1e6:.3f}")
         print(f"vd_duty_{tag}_uv = {vd * 1e6:.3f}")
         print(f"injection_duty_{tag}_uv = {(vos + vd) * 1e6:.3f}")
-        print(f"gain_term_duty_{tag}_uv_per_v = {slope * 1e6:.3f}")
-    worst = max((values[0] for values in found.values()), key=abs)
+    worst = max((values[0] for values in limits.values()), key=abs)
     print(f"vos_uv = {worst * 1e6:.3f}")
+
+    # Runs at the duty limits themselves, where a record made them: the simulated figures and
+    # their differences from those above.
+    simulated = intercepts([row for row in rows if row["duty"] in DUTY_LIMITS])
+    for duty, (vos, _, vd) in simulated.items():
+        tag = "lo" if duty < 0.5 else "hi"
+        print(f"vos_duty_{tag}_simulated_uv = {vos * 1e6:.3f}")
+        print(f"vos_duty_{tag}_difference_uv = {(limits[duty][0] - vos) * 1e6:.3f}")
+        print(f"injection_duty_{tag}_difference_uv = {(sum(limits[duty]) - vos - vd) * 1e6:.3f}")
+
     # Phase A (PH1) runs while CLK is low, so the clock path's own duty error is the phase-A share
     # minus CLK's low fraction. PO is high in phase A and gives the output choppers' error.
     input_error = max((row["share_a"] - (1 - row["duty"]) for row in rows), key=abs)

@@ -4,7 +4,7 @@
 * ==============================================================================
 .include ../top/dapple_therm.spice
 .include chop_grid.inc
-.param vdd=3.0 dvdd=1.2 duty=0.5 lx=1u
+.param vdd=3.0 dvdd=1.2 duty=0.5 lx=1u record=0
 
 * ---- supplies ----
 vavdd avdd 0 {vdd}
@@ -14,7 +14,7 @@ vdvdd dvdd 0 {dvdd}
 vbias bias_s 0 {dvdd}
 * PRE is held until 40 us, three periods into chopping, although a reading releases it as
 * chopping starts. The filter then starts at the chopped level. Released with CLK, the filter's
-* 35 us tail moved the mean of the last 8 periods by 2.2 uV on one sample.
+* 35 us tail moved the residual by 2.2 uV on one sample.
 vpre  pre_s  0 pwl(0 {dvdd} 40u {dvdd} 40.002u 0)
 * CLK from 10 us, held low (phase A) before. The held-phase operating point at the first point
 * gives G and beta for the offset, because no chopper current flows before CLK starts.
@@ -33,24 +33,38 @@ xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 
 * ==============================================================================
-* Four transients: CLK duty at both limits, two output levels
+* Two transients at 50 % duty, two output levels
 * ==============================================================================
+* The CLK duty limits come from these and the held phase at t = 0 (offset.py). With record=1
+* (make duty-record) the limits are also simulated, so that the two can be compared.
+.csparam record={record}
 .control
 set wr_singlescale
 set wr_vecnames
 * only the vectors that the post script reads
 save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
-echo "run duty lx" > offset_runs.txt
+* The figures take the last two periods before the stop. At slow, -20 C the large output level
+* comes close to the output sink's triode edge on low parts, where the mean output settles with
+* a time constant of about 18 us after CLK starts, so the runs last 200 us. The record runs at
+* tt, which 160 us settles within 0.1 uV.
+if record > 0
+  set stop = 160u
+  set duties = ( 0.5 0.4995 0.5005 )
+else
+  set stop = 200u
+  set duties = ( 0.5 )
+end
+echo "run duty lx stop" > offset_runs.txt
 let run = 0
-foreach dutyv 0.4995 0.5005
+foreach dutyv $duties
   foreach lxv 1u 300u
     alterparam duty=$dutyv
     alterparam lx=$lxv
     reset
-    tran 20n 160u 0 0.1u
+    tran 20n $stop 0 0.1u
     let run = run + 1
     set n = "$&run"
-    echo "$n $dutyv $lxv" >> offset_runs.txt
+    echo "$n $dutyv $lxv $stop" >> offset_runs.txt
     wrdata offset_{$n}.txt v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
   end
 end

@@ -10,7 +10,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
-from test_benches import figure, offset_rows, write_offset_runs  # noqa: E402
+from test_benches import figure  # noqa: E402
+from test_offset import offset_rows, write_offset_runs  # noqa: E402
 
 
 def run(folder):
