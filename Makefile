@@ -19,7 +19,7 @@ CORNER     ?= tt
 JOBS       ?= $(shell nproc)
 PYTHON     ?= python3
 
-.PHONY: all netlists rtl layout layout-png run test sim seq flow pytest signoff crossings ready-bound review-runs model-records plots clean
+.PHONY: all netlists rtl layout layout-png run test sim seq flow pytest signoff crossings ready-bound review-runs duty-record model-records plots clean
 
 all: netlists rtl layout
 
@@ -116,20 +116,27 @@ crossings: all
 ready-bound: all
 	signoff sim $(CONFIG) macro --corner slow --samples 10 --at temp=-20 -j $(JOBS) --out $(BUILD)/ready-bound
 
+# The offset at the CLK duty limits, simulated beside what offset.py derives from the runs at
+# 50 % duty and the held phase, on the mismatch samples at tt. Each sample prints both and their
+# differences (vos_duty_lo_difference_uv and the like). About 8 minutes a sample on one core.
+duty-record: all
+	signoff sim $(CONFIG) offset --corner tt --samples 20 --at record=1 -j $(JOBS) --out $(BUILD)/duty-record
+
 # CLK stopped after READY and an AVDD dip on the product, and the core held off on a copy of the
-# project with the planted start-up fault applied.
+# project with the planted start-up fault applied. CLK is held 250 us in each phase there, so that
+# VOUT's drift shows.
 REVIEW_CONFIG := signoff/review/dapple_therm_review.toml
 REVIEW_COPY   := $(BUILD)/review-core-off
 
 # Every run is made and printed, and the target fails at the end if any gave no figure.
 review-runs: all
 	@status=0; \
-	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/review || status=1; \
+	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 --at hold=250e-6 -j $(JOBS) --out $(BUILD)/review || status=1; \
 	rm -rf $(REVIEW_COPY) && mkdir -p $(REVIEW_COPY) && \
 	git ls-files -z | rsync -a --from0 --files-from=- ./ $(REVIEW_COPY)/ && \
 	patch -d $(REVIEW_COPY) -p1 < tests/faults/startup_su_open.patch && \
 	$(MAKE) -C $(REVIEW_COPY) all && \
-	(cd $(REVIEW_COPY) && signoff sim $(REVIEW_CONFIG) core_off --corner tt --samples 0 -j 1 --out build/review) || status=1; \
+	(cd $(REVIEW_COPY) && signoff sim $(REVIEW_CONFIG) core_off --corner tt --samples 0 --at hold=250e-6 -j 1 --out build/review) || status=1; \
 	exit $$status
 
 # The model at the three corners, then its records. Each of the MODEL_SAMPLES mismatch draws of

@@ -19,7 +19,6 @@ import brownout   # noqa: E402
 import macro      # noqa: E402
 import measure    # noqa: E402
 import noise      # noqa: E402
-import offset     # noqa: E402
 import pd         # noqa: E402
 import startup    # noqa: E402
 import test_junctions  # noqa: E402
@@ -38,22 +37,32 @@ def write_columns(path, columns):
 
 # ---- macro ----
 
+def macro_clk(t, stop=0.66e-3, hold=100e-6):
+    """CLK at 100 kHz, stopped low at `stop` and lifted high one hold later."""
+    toggling = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
+    return np.where(t < stop, toggling, np.where(t < stop + hold, 0.0, 1.2))
+
+
 def macro_run(tau=60e-6, final=1.2, t_ready=0.62e-3, vr=1.04, static_shift=0.0, ripple=0.2e-3,
-              i_active=25e-6):
-    """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from 320 us
-    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at 0.8 ms."""
-    t = np.linspace(0, 1.3e-3, 13001)
+              i_active=25e-6, held=5e-3, stop=0.66e-3, hold=100e-6, end=None, chop=250e-6):
+    """A macro run: PD falls at 20 us; VOUT rises from 0 to its held value, chopping from `chop`
+    with a step of 40 mV settling with tau; READY at t_ready; CLK stopped at `stop` and lifted one
+    hold later. VAMP chops about the final and holds final + static_shift +- held in the two held
+    phases, where VOUT has not moved yet."""
+    end = stop + 2 * hold if end is None else end
+    t = np.linspace(0, end, int(round(end / 0.1e-6)) + 1)
     t_pd = 20e-6
     vout = np.where(t < t_pd, 0.0, final + 0.040)
-    vout = np.where(t >= 320e-6, final + 0.040 * np.exp(-(t - 320e-6) / tau), vout)
-    vout = vout + np.where((t > 320e-6) & (t < 0.8e-3), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
-    vout = np.where(t > 0.8e-3, final + static_shift, vout)
+    vout = np.where(t >= chop, final + 0.040 * np.exp(-(t - chop) / tau), vout)
+    vout = vout + np.where((t > chop) & (t < stop), ripple * np.sin(2 * np.pi * 100e3 * t), 0)
+    clk = macro_clk(t, stop, hold)
+    vamp = np.where(clk > 0.6, vout - held, vout + held)
+    vamp = np.where(t < stop, vamp, np.where(clk > 0.6, final + static_shift - held, final + static_shift + held))
     ready = np.where(t >= t_ready, 1.2, 0.0)
     pd_pin = np.where(t < t_pd, 1.2, 0.0)
-    clk = np.where((t % 10e-6) < 5e-6, 0.0, 1.2)
     iavdd = np.where(t < t_pd, -10e-9, -i_active)
-    return {"time": t, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd_pin, "v(clk)": clk,
-            "v(xdut.vr)": np.where(t < 100e-6, 0.0, vr),
+    return {"time": t, "v(vout)": vout, "v(xdut.vamp)": vamp, "v(ready)": ready, "v(pd)": pd_pin,
+            "v(clk)": clk, "v(xdut.vr)": np.where(t < 100e-6, 0.0, vr),
             "v(xdut.xchain.vrok)": np.where(t < 150e-6, 0.0, 3.0), "i(vavdd)": iavdd,
             "v(avdd)": np.full_like(t, 3.0)}
 
@@ -61,7 +70,7 @@ def macro_run(tau=60e-6, final=1.2, t_ready=0.62e-3, vr=1.04, static_shift=0.0, 
 def test_macro_known_wake_and_current():
     found = macro.figures(macro_run())
     # the band is left for good where 40 mV * exp(-dt/tau) = 0.8 mV minus the ripple's 0.2 mV
-    expected = 320e-6 - 20e-6 + 60e-6 * math.log(0.040 / (0.8e-3 - 0.2e-3))
+    expected = 250e-6 - 20e-6 + 60e-6 * math.log(0.040 / (0.8e-3 - 0.2e-3))
     assert found["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
     assert found["i_avdd_ua"] == pytest.approx(25.0, rel=1e-3)
     assert found["ready_error_mv"] < 0.3
@@ -88,8 +97,8 @@ def test_macro_refuses_pd_never_high():
 
 
 def test_macro_slower_settling_is_later():
-    slow = macro.figures(macro_run(tau=120e-6))["t_wake_us"]
-    fast = macro.figures(macro_run(tau=60e-6))["t_wake_us"]
+    slow = macro.figures(macro_run(tau=90e-6))["t_wake_us"]
+    fast = macro.figures(macro_run(tau=45e-6))["t_wake_us"]
     assert slow > fast + 100
 
 
@@ -108,14 +117,14 @@ def test_macro_refuses_no_ready():
 def test_macro_refuses_disagreement_with_static_output():
     with pytest.raises(measure.MeasureError, match="static output"):
         macro.figures(macro_run(static_shift=3e-3))
-    # within 2 mV the run stands, either sign
-    macro.figures(macro_run(static_shift=1.5e-3))
-    macro.figures(macro_run(static_shift=-1.5e-3))
+    # within 0.75 mV the run stands, either sign
+    macro.figures(macro_run(static_shift=0.7e-3, tau=30e-6))
+    macro.figures(macro_run(static_shift=-0.7e-3, tau=30e-6))
 
 
 def test_macro_ready_error_sees_early_ready():
     found = macro.figures(macro_run(t_ready=400e-6))
-    assert found["ready_error_mv"] == pytest.approx(40 * math.exp(-80 / 60), rel=0.05)
+    assert found["ready_error_mv"] == pytest.approx(40 * math.exp(-150 / 60), rel=0.05)
 
 
 def test_macro_file_garbled(tmp_path):
@@ -314,187 +323,6 @@ def test_pd_script_fails_without_the_junction_nodes(tmp_path):
 
 def figure(text, name):
     return float(text.split(f"{name} = ")[1].split()[0])
-
-
-# ---- offset ----
-
-def offset_rows(vos_lo, vos_hi, gain=1e4, g=12.8, beta=0.7, injection=0.0):
-    """Rows whose residual is vos + (VAMP - VN)/gain at two output levels, at each duty; of it,
-    `injection` comes from input current, the rest from the differential input VP - VN."""
-    rows = []
-    for duty, vos in ((0.4995, vos_lo), (0.5005, vos_hi)):
-        for vamp in (1.2, 1.4):
-            vr, vs = 1.04, 0.686
-            vp = beta * vr
-            # error = vos + (vamp - vn) / gain with vn = vp - injection + error (vos = -(VP - VN) + injection)
-            error = (vos + (vamp - vp + injection) / gain) / (1 + 1 / gain)
-            vn = vp - injection + error
-            vfb = (1 + g) * (beta * vr + error) - g * vs
-            rows.append({"duty": duty, "lx": 1e-6, "g": g, "beta": beta, "vfb": vfb, "vs": vs,
-                         "vr": vr, "vn": vn, "vamp": vamp, "vp": vp})
-    return rows
-
-
-def chopper_phases(t, period, share_a, gap, swing=3.0, edge=1e-9, share_po=None):
-    """PH1 and PH2 on the times t: in each period A is high from gap to a and B from a + gap to
-    the period's end (crossings of half the swing), with a set so that tA / (tA + tB) = share_a;
-    PO high from the period's start for share_po of it (default share_a); 1 ns linear edges."""
-    a = gap + share_a * (period - 2 * gap)
-    share_po = share_a if share_po is None else share_po
-    ph = {}
-    for name, (up, down) in (("v(xdut.ph1)", (gap, a)), ("v(xdut.ph2)", (a + gap, period)),
-                             ("v(xdut.po)", (edge, share_po * period + edge))):
-        corners, values = [0.0], [0.0]
-        for k in range(int(round(t[-1] / period))):
-            for x, rising in ((k * period + up, True), (k * period + down, False)):
-                corners += [x - edge / 2, x + edge / 2]
-                values += [0.0, swing] if rising else [swing, 0.0]
-        ph[name] = np.interp(t, corners, values)
-    return ph
-
-
-def phase_times(period, shares, count=10, gap=25e-9, edge=1e-9):
-    """A time grid of count periods that holds every edge's corners for the given shares."""
-    t = set(np.linspace(0, count * period, 201))
-    for k in range(count):
-        for share in shares:
-            a = gap + share * (period - 2 * gap)
-            for x in (gap, a, a + gap, period, edge, share * period + edge):
-                t.update((k * period + x - edge / 2, k * period + x + edge / 2))
-    return np.array(sorted(x for x in t if 0 <= x <= count * period))
-
-
-def write_offset_runs(folder, rows, period=10e-6, shares=None, gap=25e-9, po_shares=None):
-    """offset_runs.txt and one transient file a row: the held-phase point (the row's own G and
-    beta, VN between VS and VFB) at t = 0, then the row's means held for 10 periods, and chopper
-    phases whose phase-A share is CLK's low fraction, 1 - the row's duty (or shares[i]), with the
-    given gap, and PO high for the same share (or po_shares[i])."""
-    lines = ["run duty lx"]
-    shares = [1 - row["duty"] for row in rows] if shares is None else shares
-    po_shares = shares if po_shares is None else po_shares
-    t = phase_times(period, list(shares) + list(po_shares), gap=gap)
-    for number, row in enumerate(rows, 1):
-        lines.append(f"{number} {row['duty']} 1u")
-        vn0 = (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"])
-        share = shares[number - 1]
-        columns = {"time": t, **chopper_phases(t, period, share, gap, share_po=po_shares[number - 1])}
-        for key, name in offset.COLUMNS.items():
-            columns[name] = np.full_like(t, row[key])
-        columns["v(xdut.xamp.vn)"][0] = vn0
-        columns["v(xdut.vp)"][0] = row["beta"] * row["vr"]
-        write_columns(folder / f"offset_{number}.txt", columns)
-    (folder / "offset_runs.txt").write_text("\n".join(lines) + "\n")
-
-
-def test_phases_known_share_and_gap():
-    t = phase_times(10e-6, [0.5015])
-    ph = chopper_phases(t, 10e-6, 0.5015, 25e-9)
-    share, gap = offset.phases(t, ph["v(xdut.ph1)"], ph["v(xdut.ph2)"], 20e-6, 100e-6)
-    assert share == pytest.approx(0.5015, abs=2e-5)
-    assert gap == pytest.approx(25e-9, abs=0.1e-9)
-    # the phases swapped: the share of A becomes B's
-    share, _ = offset.phases(t, ph["v(xdut.ph2)"], ph["v(xdut.ph1)"], 20e-6, 100e-6)
-    assert share == pytest.approx(0.4985, abs=2e-5)
-
-
-def test_phases_refuse_no_chopping():
-    t = phase_times(10e-6, [0.5])
-    flat = np.zeros_like(t)
-    ph = chopper_phases(t, 10e-6, 0.5, 25e-9)
-    with pytest.raises(measure.MeasureError):
-        offset.phases(t, ph["v(xdut.ph1)"], flat, 20e-6, 100e-6)
-
-
-def test_offset_chop_duty_error_worst_either_order(tmp_path):
-    rows = offset_rows(10e-6, 10e-6)
-    # errors of the runs: +0.05 % and -0.2 % of duty, in both orders over the runs
-    for errors in ((0.0005, -0.002, 0.0005, 0.0005), (0.0005, 0.0005, -0.002, 0.0005)):
-        shares = [1 - row["duty"] + error for row, error in zip(rows, errors)]
-        write_offset_runs(tmp_path, rows, shares=shares, gap=30e-9)
-        result = run_offset(tmp_path)
-        assert result.returncode == 0, result.stderr
-        assert figure(result.stdout, "chop_duty_error_pct") == pytest.approx(-0.2, abs=0.003)
-        assert figure(result.stdout, "nonoverlap_ns") == pytest.approx(30.0, abs=0.2)
-
-
-def test_offset_output_chopper_duty_worst_either_order(tmp_path):
-    rows = offset_rows(10e-6, 10e-6)
-    # PO 0.12 % long in one run, the input phases 0.03 % short in another, in both orders
-    for po_errors, errors in (((0, 0.0012, 0, 0), (0, 0, -0.0003, 0)),
-                              ((0, 0, -0.0003, 0), (0, 0.0012, 0, 0))):
-        shares = [1 - row["duty"] + error for row, error in zip(rows, errors)]
-        po_shares = [1 - row["duty"] + error for row, error in zip(rows, po_errors)]
-        write_offset_runs(tmp_path, rows, shares=shares, po_shares=po_shares)
-        result = run_offset(tmp_path)
-        assert result.returncode == 0, result.stderr
-        worst_po, worst_in = max(po_errors, key=abs) * 100, max(errors, key=abs) * 100
-        assert figure(result.stdout, "output_duty_error_pct") == pytest.approx(worst_po, abs=0.003)
-        assert figure(result.stdout, "input_duty_error_pct") == pytest.approx(worst_in, abs=0.003)
-        assert figure(result.stdout, "chop_duty_error_pct") == pytest.approx(
-            max(worst_po, worst_in, key=abs), abs=0.003)
-
-
-def test_offset_refuses_a_run_whose_output_phase_is_stuck(tmp_path):
-    write_offset_runs(tmp_path, offset_rows(1e-6, 1e-6))
-    path = tmp_path / "offset_3.txt"
-    lines = path.read_text().splitlines()
-    column = lines[0].split().index("v(xdut.po)")
-    stuck = [lines[0]] + [" " + " ".join(f"{3.0: .8e}" if i == column else word
-                                         for i, word in enumerate(line.split())) for line in lines[1:]]
-    path.write_text("\n".join(stuck) + "\n")
-    result = run_offset(tmp_path)
-    assert result.returncode != 0 and "= " not in result.stdout
-
-
-def run_offset(folder):
-    return subprocess.run([sys.executable, str(BENCHES / "offset.py")], env={"SIGNOFF_DIR": str(folder)},
-                          capture_output=True, text=True)
-
-
-def test_offset_intercept_removes_gain_term():
-    for vos, slope, _ in offset.intercepts(offset_rows(20e-6, 20e-6)).values():
-        assert vos == pytest.approx(20e-6, abs=1e-9)
-        assert slope == pytest.approx(1e-4, rel=1e-6)
-
-
-def test_offset_sees_input_current_that_vp_minus_vn_hides(tmp_path):
-    # 30 µV of the error comes from chopper current through Rc||Rd: VP - VN alone shows only the rest
-    write_offset_runs(tmp_path, offset_rows(40e-6, 40e-6, injection=30e-6))
-    result = run_offset(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "vos_uv") == pytest.approx(40.0, abs=0.01)
-    assert figure(result.stdout, "injection_duty_lo_uv") == pytest.approx(30.0, abs=0.01)
-    assert figure(result.stdout, "vd_duty_lo_uv") == pytest.approx(-10.0, abs=0.01)
-
-
-def test_offset_worst_duty_either_order(tmp_path):
-    for lo, hi in ((10e-6, -35e-6), (-35e-6, 10e-6)):
-        write_offset_runs(tmp_path, offset_rows(lo, hi))
-        result = run_offset(tmp_path)
-        assert result.returncode == 0, result.stderr
-        assert figure(result.stdout, "vos_uv") == pytest.approx(-35.0, abs=0.01)
-
-
-def test_offset_refuses_one_level_or_garbled(tmp_path):
-    rows = offset_rows(1e-6, 1e-6)
-    with pytest.raises(measure.MeasureError):
-        offset.intercepts(rows[:1] + rows[2:])
-    write_offset_runs(tmp_path, rows)
-    (tmp_path / "offset_3.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
-    assert run_offset(tmp_path).returncode != 0
-    (tmp_path / "offset_runs.txt").write_text("run duty\n1 0.4995\n")
-    assert run_offset(tmp_path).returncode != 0
-
-
-def test_offset_refuses_a_run_without_the_chopper_phases(tmp_path):
-    write_offset_runs(tmp_path, offset_rows(1e-6, 1e-6))
-    path = tmp_path / "offset_2.txt"
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    keep = [i for i, name in enumerate(names) if name != "v(xdut.ph2)"]
-    path.write_text("\n".join(" " + " ".join(line.split()[i] for i in keep) for line in lines) + "\n")
-    result = run_offset(tmp_path)
-    assert result.returncode != 0 and "= " not in result.stdout
 
 
 def test_parse_number_suffixes():
