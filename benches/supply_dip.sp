@@ -16,14 +16,14 @@ vdvdd dvdd 0 pwl(0 0 5u {dvdd})
 
 * ---- breakpoints ----
 * Every microsecond while AVDD comes up from 0 V and from the slow fall's bottom (a 10 us step
-* stopped a run in either), and every 20 ns through each dip.
+* stopped a run in either), and every 0.1 us through each dip.
 vgr1 gr1 0 pulse(0 1 0 0.9u 0.9u 0.1u 2u 500)
 rgr1 gr1 0 1meg
 vgr4 gr4 0 pulse(0 1 {1.5m + (vdd - 1.9) / 0.3k} 0.9u 0.9u 0.1u 2u 60)
 rgr4 gr4 0 1meg
-vgr2 gr2 0 pulse(0 1 7.999m 9n 9n 2n 20n 350)
+vgr2 gr2 0 pulse(0 1 7.999m 90n 90n 20n 200n 35)
 rgr2 gr2 0 1meg
-vgr3 gr3 0 pulse(0 1 8.499m 9n 9n 2n 20n 1750)
+vgr3 gr3 0 pulse(0 1 8.499m 90n 90n 20n 200n 175)
 rgr3 gr3 0 1meg
 
 * ---- sequencer outputs, held ----
