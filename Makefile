@@ -122,8 +122,8 @@ ready-bound: all
 duty-record: all
 	signoff sim $(CONFIG) offset --corner tt --samples 20 --at record=1 -j $(JOBS) --out $(BUILD)/duty-record
 
-# CLK stopped after READY and an AVDD dip on the product, and the core held off on a copy of the
-# project with the planted start-up fault applied. CLK is held 250 us in each phase there, so that
+# CLK stopped after READY and, at 85 C, an AVDD dip and a sag on the product, and the core held
+# off on a copy of the project with the planted start-up fault applied. CLK is held 250 us in each phase there, so that
 # VOUT's drift shows.
 REVIEW_CONFIG := signoff/review/dapple_therm_review.toml
 REVIEW_COPY   := $(BUILD)/review-core-off
@@ -131,7 +131,8 @@ REVIEW_COPY   := $(BUILD)/review-core-off
 # Every run is made and printed, and the target fails at the end if any gave no figure.
 review-runs: all
 	@status=0; \
-	signoff sim $(REVIEW_CONFIG) clk_stop avdd_dip --corner tt --samples 0 --at hold=250e-6 -j $(JOBS) --out $(BUILD)/review || status=1; \
+	signoff sim $(REVIEW_CONFIG) clk_stop --corner tt --samples 0 --at hold=250e-6 -j $(JOBS) --out $(BUILD)/review || status=1; \
+	signoff sim $(REVIEW_CONFIG) avdd_dip --corner tt --samples 0 --at temp=85 -j $(JOBS) --out $(BUILD)/review-dip || status=1; \
 	rm -rf $(REVIEW_COPY) && mkdir -p $(REVIEW_COPY) && \
 	git ls-files -z | rsync -a --from0 --files-from=- ./ $(REVIEW_COPY)/ && \
 	patch -d $(REVIEW_COPY) -p1 < tests/faults/startup_su_open.patch && \

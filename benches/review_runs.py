@@ -43,34 +43,44 @@ def core_off(data):
     }
 
 
-# ---- AVDD dip ----
+# ---- AVDD faults ----
 def avdd_dip(data):
-    """When READY falls after AVDD dips below its level, when it rises again, and VOUT at that
-    second READY against the run's final value."""
+    """READY against VOUT through the run's supply faults: the time READY is high while VOUT lies
+    more than 0.8 mV from the run's final value (READY's contract wants none), and READY's fall
+    and return after each fault."""
     t, ready, pd, avdd, vout = data["time"], data["v(ready)"], data["v(pd)"], data["v(avdd)"], data["v(vout)"]
     half = logic_levels(pd)
     start = pd_fall(t, pd, half)
     first = measure.first_crossing(t, ready, half, rising=True, start=start)
-    level = float(np.median(avdd[t >= start]))
-    dip = measure.first_crossing(t, avdd, level - DIP_DEPTH, rising=False, start=first)
-    try:
-        fall = measure.first_crossing(t, ready, half, rising=False, start=first)
-    except measure.MeasureError:
-        raise measure.MeasureError("READY never fell after the AVDD dip") from None
-    try:
-        again = measure.first_crossing(t, ready, half, rising=True, start=fall)
-    except measure.MeasureError:
-        raise measure.MeasureError("READY never rose again after the AVDD dip") from None
+    high = ready > half
+    final_window = t >= t[-1] - DIP_FINAL
+    if not np.all(high[final_window]):
+        raise measure.MeasureError("READY is not high through the final window")
     final = measure.window_mean(t, vout, t[-1] - DIP_FINAL, t[-1])
-    if again > t[-1] - DIP_FINAL:
-        raise measure.MeasureError("READY rose again inside the final window")
-    return {
-        "t_ready_us": (first - start) * 1e6,
-        "dip_depth_v": level - float(np.min(avdd[t >= dip])),
-        "ready_fall_us": (fall - dip) * 1e6,
-        "ready_again_us": (again - dip) * 1e6,
-        "ready_again_error_mv": abs(measure.value_at(t, vout, again) - final) * 1e3,
-    }
+    level = float(np.median(avdd[t >= start]))
+    faults = measure.crossings(t, avdd, level - DIP_DEPTH, False, first, t[-1])
+    if not faults:
+        raise measure.MeasureError("AVDD never dips after READY")
+    wrong = high & (np.abs(vout - final) > TOLERANCE) & (t >= first)
+    step = np.diff(t)
+    found = {"t_ready_us": (first - start) * 1e6, "faults": float(len(faults)),
+             "ready_wrong_us": float(np.sum(step[wrong[:-1]])) * 1e6}
+    for k, when in enumerate(faults, 1):
+        stop = faults[k] if k < len(faults) else t[-1]
+        found[f"depth_{k}_v"] = level - float(np.min(avdd[(t >= when) & (t <= stop)]))
+        try:
+            fall = measure.first_crossing(t, ready, half, rising=False, start=when - 5e-6)
+        except measure.MeasureError:
+            raise measure.MeasureError(f"READY never fell after fault {k}") from None
+        if fall > stop:
+            raise measure.MeasureError(f"READY never fell after fault {k}")
+        try:
+            again = measure.first_crossing(t, ready, half, rising=True, start=fall)
+        except measure.MeasureError:
+            raise measure.MeasureError(f"READY never rose again after fault {k}") from None
+        found[f"ready_fall_{k}_us"] = (fall - when) * 1e6
+        found[f"ready_again_{k}_us"] = (again - when) * 1e6
+    return found
 
 
 # ---- CLK stopped after READY ----
@@ -96,12 +106,9 @@ def clk_stop(data):
     }
 
 
-# avdd_dip's deck writes no VAMP
-DIP_COLUMNS = [name for name in macro.COLUMNS if name != "v(xdut.vamp)"]
-
 RUNS = {
     "core_off": ("macro.txt", macro.COLUMNS, core_off),
-    "avdd_dip": ("dip.txt", DIP_COLUMNS, avdd_dip),
+    "avdd_dip": ("dip.txt", macro.COLUMNS, avdd_dip),
     "clk_stop": ("macro.txt", macro.COLUMNS, clk_stop),
 }
 

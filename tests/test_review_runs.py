@@ -60,35 +60,42 @@ def test_core_off_needs_pd():
 
 # ---- AVDD dip ----
 def dip_avdd(t):
-    return np.where((t >= 700e-6) & (t < 730e-6), 1.2, 3.0)
+    """A dip to 1.4 V at 700-703 us and a sag to 2.2 V at 1400-1430 us."""
+    return np.where((t >= 700e-6) & (t < 703e-6), 1.4, np.where((t >= 1400e-6) & (t < 1430e-6), 2.2, 3.0))
+
+
+def two_readings(t):
+    return pulse(575e-6, 702e-6)(t) + pulse(1250e-6, 1401e-6)(t) + pulse(1950e-6, 3e-3)(t)
 
 
 def test_avdd_dip_known_times():
-    found = review_runs.avdd_dip(run(t_stop=1.5e-3, avdd=dip_avdd,
-                                     ready=lambda t: pulse(575e-6, 702e-6)(t) + pulse(1300e-6, 2e-3)(t)))
+    found = review_runs.avdd_dip(run(t_stop=2.2e-3, avdd=dip_avdd, ready=two_readings))
     assert found["t_ready_us"] == pytest.approx(555.0, abs=0.2)
-    assert found["dip_depth_v"] == pytest.approx(1.8, abs=1e-6)
-    assert found["ready_fall_us"] == pytest.approx(2.0, abs=0.2)
-    assert found["ready_again_us"] == pytest.approx(600.0, abs=0.2)
-    assert found["ready_again_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["faults"] == 2
+    assert found["depth_1_v"] == pytest.approx(1.6, abs=1e-6)
+    assert found["depth_2_v"] == pytest.approx(0.8, abs=1e-6)
+    assert found["ready_fall_1_us"] == pytest.approx(2.0, abs=0.2)
+    assert found["ready_again_1_us"] == pytest.approx(550.0, abs=0.2)
+    assert found["ready_fall_2_us"] == pytest.approx(1.0, abs=0.2)
+    assert found["ready_again_2_us"] == pytest.approx(550.0, abs=0.2)
+    assert found["ready_wrong_us"] == 0
 
 
-def test_avdd_dip_error_at_second_ready():
-    # VOUT 3 mV high until 1.35 ms, so the second READY at 1.30 ms reads 3 mV off the final
-    found = review_runs.avdd_dip(run(t_stop=1.5e-3, avdd=dip_avdd,
-                                     vout=lambda t: np.where(t < 1.35e-3, 1.203, 1.2),
-                                     ready=lambda t: pulse(575e-6, 702e-6)(t) + pulse(1300e-6, 2e-3)(t)))
-    assert found["ready_again_error_mv"] == pytest.approx(3.0, abs=1e-6)
+def test_avdd_dip_counts_ready_high_over_a_wrong_vout():
+    # VOUT 3 mV high from 1.30 to 1.35 ms while READY is high from 1.25 ms
+    found = review_runs.avdd_dip(run(t_stop=2.2e-3, avdd=dip_avdd, ready=two_readings,
+                                     vout=lambda t: np.where((t >= 1.30e-3) & (t < 1.35e-3), 1.203, 1.2)))
+    assert found["ready_wrong_us"] == pytest.approx(50.0, abs=0.3)
 
 
 def test_avdd_dip_ready_that_never_falls_fails():
     with pytest.raises(measure.MeasureError, match="never fell"):
-        review_runs.avdd_dip(run(t_stop=1.5e-3, avdd=dip_avdd, ready=pulse(575e-6, 2e-3)))
+        review_runs.avdd_dip(run(t_stop=2.2e-3, avdd=dip_avdd, ready=pulse(575e-6, 3e-3)))
 
 
 def test_avdd_dip_ready_that_never_returns_fails():
-    with pytest.raises(measure.MeasureError, match="never rose again"):
-        review_runs.avdd_dip(run(t_stop=1.5e-3, avdd=dip_avdd, ready=pulse(575e-6, 702e-6)))
+    with pytest.raises(measure.MeasureError, match="final window"):
+        review_runs.avdd_dip(run(t_stop=2.2e-3, avdd=dip_avdd, ready=pulse(575e-6, 702e-6)))
 
 
 # ---- CLK stopped after READY ----
