@@ -123,8 +123,8 @@ duty-record: all
 	signoff sim $(CONFIG) offset --corner tt --samples 20 --at record=1 -j $(JOBS) --out $(BUILD)/duty-record
 
 # CLK stopped after READY and, at 85 C, an AVDD dip and a sag on the product, and the core held
-# off on a copy of the project with the planted start-up fault applied. CLK is held 250 us in each phase there, so that
-# VOUT's drift shows.
+# off on a copy of the project with the planted start-up fault applied. CLK is held 250 us in
+# each phase in the first and last, so that VOUT's drift shows.
 REVIEW_CONFIG := signoff/review/dapple_therm_review.toml
 REVIEW_COPY   := $(BUILD)/review-core-off
 
