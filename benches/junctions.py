@@ -16,6 +16,7 @@ HBT = {"npn13g2"}
 PASSIVE = {"cap_cmim", "cap_rfcmim", "cparasitic", "rhigh", "rsil", "rppd"}
 SUBSTRATE = "0"
 
+FIRST_POINT = 1e-9          # s: how far after a window's start a run's first point may lie
 NODE_MIN, NODE_MAX, HBT_MAX = "node_min_v", "node_max_v", "hbt_junction_max_v"
 
 
@@ -262,7 +263,8 @@ def window_figures(data, pairs, windows):
     found = {}
     for name, start, stop in windows:
         stop = t[-1] if stop is None else stop
-        if stop <= start or start < t[0] - 1e-12 or stop > t[-1] + 1e-12:
+        # A transient started with uic keeps no point at t = 0: its first lies some 40 ps in.
+        if stop <= start or start < t[0] - FIRST_POINT or stop > t[-1] + 1e-12:
             raise measure.MeasureError(f"the window {name} ({start}..{stop} s) does not lie in the run")
         inside = np.nonzero((t >= start - 1e-12) & (t <= stop + 1e-12))[0]
         if len(inside) < 2:

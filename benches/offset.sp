@@ -44,14 +44,19 @@ set wr_vecnames
 * only the vectors that the post script reads
 save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
 * The figures take the last two periods before the stop. At slow, -20 C the large output level
-* comes close to the output sink's triode edge on low parts, where the mean output settles with
-* a time constant of about 18 us after CLK starts, so the runs last 200 us. The record runs at
-* tt, which 160 us settles within 0.1 uV.
+* (lx = 300u) comes close to the output sink's triode edge on low parts, where the mean output
+* settles with a time constant of about 18 us after CLK starts, so that run lasts 200 us. The
+* small level settles sooner: on slow samples 6 and 8, the slowest, its residual over the last
+* two periods at 160 us lies within 0.08 uV of a 300 us run, as at 200 us, and the offset moves
+* by 0.05 uV at most (design notes, integration 41). The record runs at tt, which 160 us settles
+* within 0.1 uV.
 if record > 0
-  set stop = 160u
+  set stop_small = 160u
+  set stop_large = 160u
   set duties = ( 0.5 0.4995 0.5005 )
 else
-  set stop = 200u
+  set stop_small = 160u
+  set stop_large = 200u
   set duties = ( 0.5 )
 end
 echo "run duty lx stop" > offset_runs.txt
@@ -60,6 +65,12 @@ foreach dutyv $duties
   foreach lxv 1u 300u
     alterparam duty=$dutyv
     alterparam lx=$lxv
+    let lxn = $lxv
+    if lxn < 10u
+      set stop = $stop_small
+    else
+      set stop = $stop_large
+    end
     reset
     tran 20n $stop 0 0.1u
     let run = run + 1

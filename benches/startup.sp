@@ -44,14 +44,19 @@ save v(vr) v(en_s) v(avdd) $junction_nodes
 * case a: enable with AVDD up
 * Keep the step at 0.1 us or less. With 0.2 us the start-up fault's core, starting late on
 * leakage at fast 85 C, stopped with 'timestep too small' at QS.
-tran 5n 450u 0 0.1u
+* uic: AVDD is 0 V at t = 0, so the initial state is the all-zero one that the operating point
+* finds. Through the operating point's gmin and source stepping the sparse solver kept a pivot
+* order with ten times the fill-in at -20 C (30 741 against 3 034 non-zeroes): 903 s of CPU for
+* case a at tt, -20 C, 627 s of it factoring, against 161 s with uic and the same waveform
+* within 0.1 mV (scratch runs with rusage, 2026-12-27 01:20-01:40; design notes, startup 8).
+tran 5n 450u 0 0.1u uic
 wrdata startup_en.txt v(vr) v(en_s) v(avdd)
 write startup_en_junctions.raw $junction_nodes
 
 * case b: AVDD ramp
 alterparam ramp=1
 reset
-tran 5n 450u 0 0.1u
+tran 5n 450u 0 0.1u uic
 wrdata startup_ramp.txt v(vr) v(en_s) v(avdd)
 write startup_ramp_junctions.raw $junction_nodes
 .endc

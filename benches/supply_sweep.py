@@ -12,6 +12,7 @@ COLUMNS = ["time", "v(avdd)", "v(vout)", "v(vrok_d)", "v(dvdd)"]
 REFERENCE = 2.7                         # VOUT's reference supply, the bottom of the range
 DEPARTURE = 0.8e-3                      # VOUT's allowed departure from its value at REFERENCE
 FLAT = 1e-3                             # AVDD within this of its top or bottom is a rest
+SLOPE_TOP = 3.4                         # dVOUT/dAVDD is fitted from here down to REFERENCE
 
 
 def sweeps(t, avdd):
@@ -66,6 +67,18 @@ def trip(avdd, high, falling):
     return float(0.5 * (avdd[k] + avdd[k + 1]))
 
 
+def line_slope(avdd, vout):
+    """dVOUT/dAVDD in V/V: a straight line through the sweep's points from SLOPE_TOP to REFERENCE.
+
+    The sweep leaves its top rest 0.6 ms after the start, while VOUT may still settle from the core's
+    start (9 mV at slow, -20 C, the run of 2026-12-27), so the first 0.2 V of the fall are not
+    used."""
+    inside = (avdd <= SLOPE_TOP) & (avdd >= REFERENCE)
+    if np.count_nonzero(inside) < 10 or np.ptp(avdd[inside]) < 0.5 * (SLOPE_TOP - REFERENCE):
+        raise measure.MeasureError(f"the falling sweep has too few points from {SLOPE_TOP} V to {REFERENCE} V")
+    return float(np.polyfit(avdd[inside], vout[inside], 1)[0])
+
+
 def figures(data):
     t, avdd, vout = data["time"], data["v(avdd)"], data["v(vout)"]
     high = data["v(vrok_d)"] > 0.5 * data["v(dvdd)"]
@@ -80,8 +93,7 @@ def figures(data):
         margins.append(np.min(avdd[index][high[index]]) - point)
         found[f"trip_{name}_v"] = trip(avdd[index], high[index], name == "fall")
         if name == "fall":
-            top = float(np.mean(vout[falling[:1]]))
-            found["dvout_davdd_mv_per_v"] = (reference - top) / (REFERENCE - avdd[falling[0]]) * 1e3
+            found["dvout_davdd_mv_per_v"] = line_slope(avdd[index], vout[index]) * 1e3
     found["fail_v"] = max(found["fail_fall_v"], found["fail_rise_v"])
     found["margin_mv"] = min(margins) * 1e3
     found["hysteresis_mv"] = (found["trip_rise_v"] - found["trip_fall_v"]) * 1e3

@@ -20,7 +20,7 @@ vdvdd dvdd 0 pwl(0 0 5u {dvdd})
 * edges from doing the same.
 vgr1 gr1 0 pulse(0 1 0 0.9u 0.9u 0.1u 2u 300)
 rgr1 gr1 0 1meg
-vgr2 gr2 0 pulse(0 1 16.2m 0.9u 0.9u 0.1u 2u 900)
+vgr2 gr2 0 pulse(0 1 16.2m 0.9u 0.9u 0.1u 2u 300)
 rgr2 gr2 0 1meg
 
 * ---- sequencer outputs, held ----

@@ -248,3 +248,17 @@ def test_save_command_fails_loudly(tmp_path):
                              str(tmp_path / "nodes.cmd")], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
     assert "xdut.xamp.s1" in (tmp_path / "nodes.cmd").read_text()
+
+
+def test_window_from_zero_holds_a_run_started_with_uic():
+    # ngspice keeps no point at t = 0 after 'tran ... uic': the first lies 40 ps in
+    pairs = junctions.run_junctions(str(CASE), "xdut")
+    run = quiet_run()
+    run["time"] = run["time"] + 40e-12
+    bump(run, "xdut.xamp.s1", 0.5e-6, -0.6)
+    found = junctions.window_figures(run, pairs, WINDOWS)
+    assert found["first"]["node_min_v"][0] == pytest.approx(-0.2, abs=1e-3)
+    # a run that starts 10 ns in does not hold a window from 0
+    run["time"] = run["time"] + 10e-9
+    with pytest.raises(measure.MeasureError, match="does not lie"):
+        junctions.window_figures(run, pairs, WINDOWS)

@@ -93,3 +93,23 @@ def test_margin_is_the_worse_sweep_either_order():
     rising_worse = supply_sweep.figures(sweep(trip_fall=2.48, trip_rise=2.40))
     assert falling_worse["margin_mv"] == pytest.approx(100.8, abs=1.5)
     assert rising_worse["margin_mv"] == pytest.approx(100.8, abs=1.5)
+
+
+def test_line_slope_ignores_the_start_settling_above_3v4():
+    data = sweep()
+    avdd = data["v(avdd)"]
+    # VOUT 9 mV low at the top of the fall, as after the core's start at slow, -20 C
+    data["v(vout)"] = data["v(vout)"] - np.where(avdd > 3.45, 9e-3, 0.0)
+    found = supply_sweep.figures(data)
+    assert found["dvout_davdd_mv_per_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_line_slope_keeps_its_sign():
+    avdd = np.linspace(3.6, 2.0, 200)
+    assert supply_sweep.line_slope(avdd, 1.2 - 2e-3 * avdd) == pytest.approx(-2e-3, rel=1e-6)
+    assert supply_sweep.line_slope(avdd, 1.2 + 2e-3 * avdd) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_line_slope_needs_points_between_3v4_and_2v7():
+    with pytest.raises(measure.MeasureError):
+        supply_sweep.line_slope(np.linspace(3.6, 3.45, 50), np.full(50, 1.2))

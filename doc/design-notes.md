@@ -61,6 +61,19 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     EN = 0) and NO1 at 1.05 V; in bgr_core TL, D1 and X sit near 0.18 V held by subthreshold
     current. Tying ND to VSS, NO1 to AVDD, or both, in a scratch copy did not make the slow
     −20 °C power-down point converge, so neither is the cause; nothing was changed. Open.
+18. **VR followed AVDD by 0.36 mV/V at fast, 85 °C**, so VOUT moved 3.4 mV/V and the brown-out
+    margin there read −89 mV (`supply_sweep` at fast, 85 °C, 2026-12-26, the start-up cell of
+    note 2 in the startup section): VOUT at 2.7 V, the failure point's reference, lay about 3 mV
+    below VOUT at 3.6 V. In scratch DC sweeps of AVDD on copies of the chain, one device's drain
+    at a time was held at its Vds of 3.0 V by a source in series that followed AVDD (M5, M7, M8,
+    MIB, MB4, MB2); only MB2's removed the change: at L = 2 µm its output conductance moved the
+    bias by 2.8 %/V, and through M7 and X the bias moved VR, since the first stage's gain at fast,
+    85 °C was low with M2 at 0.135 V of headroom (M6 at 8 µm put X 82 mV above D1). Fix, in two
+    steps, each a `supply_sweep` run at fast, 85 °C: MB1 and MB2 at L = 10 µm, margin 53.5 mV
+    (21:31); M6 at 9 µm as well, margin 75.8 mV, dVOUT/dAVDD 0.09 mV/V (21:58). M7 still wins at
+    equal inputs up to M6 = 12.2 µm at every corner, so the start property of note 11 holds.
+    Transfer at slow and fast after both: slope 15.93 and 15.94 mV/°C, linearity 0.020 and
+    0.019 °C (22:08); `bg_loop` 65.8° at least.
 
 ## startup
 
@@ -115,6 +128,18 @@ schematic chain with the drawn amplifier unless a note says otherwise.
 7. **The cell's current.** At tt, 3.0 V the cell draws 0.68 µA after start (`brownout` bench,
    VR held, 20:05): the guard's MR about 0.33 µA, MPU 0.11 µA, the two comparators and their bias
    0.14 µA. Over the corners at −20, 25 and 85 °C it is 0.57–0.83 µA.
+8. **`startup` took 1000 to 1500 s of CPU a run at −20 °C and 170 to 300 s at 85 °C**, with the
+   same time points, and at slow, −20 °C it ran past signoff's 30 minutes with eight runs sharing
+   the machine (signoff sim of 2026-12-27 00:41). With `rusage all` on case a at tt (scratch,
+   01:00): 14 476 time points and 32 921 iterations at −20 °C as at 85 °C, but 627 s of 903
+   factoring the matrix, with 30 741 fill-in non-zeroes against 3 171. The operating point at
+   t = 0 goes through gmin and source stepping to the transient fallback, and the sparse solver
+   keeps the pivot order chosen there. KLU (an option of ngspice) gave 114 s with the same
+   points, but its operating point failed with a singular matrix at slow, −20 °C in `startup`
+   and `transfer`, so it is not used. Fix: both transients start with `uic`, from the all-zero
+   state that the operating point finds anyway, since AVDD is 0 V at t = 0: 3 034 fill-in
+   non-zeroes, 161 s for case a at tt, −20 °C and 149 s at slow, −20 °C, VR within 0.1 mV of the
+   run without `uic` at every time.
 
 ## ls_up, ls_dn, chop_clk
 
@@ -286,6 +311,16 @@ schematic chain with the drawn amplifier unless a note says otherwise.
    (0.721 V) and VS at 0.684 V, where the 8:64:8 core gives 0.674 V and 0.633 V (the transfer
    bench at tt), so its output sat at 1.78 V instead of 1.20 V. Fix: a 15 : 29 divider, VS
    0.6326 V falling 1.27 mV/K, VR 1.0231 V, read from the transfer bench's VP, VS and VR.
+8. **`amp_offset` read −13.0 µV at fast with its equivalents taken at 25 °C** (design review
+   J8). The equivalents (VR, VS as a Thevenin source, IB, and VAMP's level) now come from the
+   chain's own operating point at each corner's temperature and supply: VAMP at fast is 2.170 V,
+   as in the chain. Traced in scratch runs of `amp_offset` at fast, one equivalent changed back
+   each (2026-12-26, 19:30): all old −12.99 µV, all new −3.78 µV; only IB old −13.59 µV, only VS
+   old −4.11 µV. The fast figure follows IB: the first cut's IB at 25 °C fed the input pair
+   30 % less current than the core gives at 85 °C, and its duty term changed sign with it (vd
+   +9.1 µV old, −1.1 µV new). S1's wiring capacitance to AVDD raised by 19.4 fF to match S2's
+   moved it by under 0.5 µV (−3.34 µV), and CS1 removed by 0.5 µV (−4.28 µV), so neither is its
+   cause.
 
 ## Sequencer through the stock flow
 
@@ -760,3 +795,32 @@ sample, and the model's own probe copies draw mismatch too.
     to 3 were moved 1 ns after the CLK edge, where they had raced the clear's release. The routed
     sequencer keeps 0.313 ns of slack at slow and 0.102 ns at fast with no violation
     (`flow/run.sh`, 2026-12-26 17:36).
+39. **What an AVDD dip does to the nodes** (design review J7; `supply_dip` at 85 °C, the figures
+    of integration 42's runs). See the note's second part below, written from those runs.
+40. **The records outside CI on this design** (design review J6): see the note's second part,
+    written from the runs of `make ready-bound` and `make crossings` named there.
+41. **The offset's windows and the duty limits from fewer transients** (design review J3, J10;
+    the 40 new `offset` runs of `offset_mismatch` at slow and fast). Each run was six transients
+    (three CLK duties, two output levels) of 160 µs, with the figure the mean of the last eight
+    periods. Now it is two transients at 50 % duty, and the duty limits are derived: the residual
+    at 50 % plus (1 − 2D) times the amplifier's offset held in phase A at t = 0, where no chopper
+    current has flowed yet (`offset.py`). `make duty-record` runs the six transients beside the
+    derived figures on the 20 tt samples (signoff sim ending 2026-12-26 22:03, schematic chain with
+    the extracted amplifier): derived minus simulated −0.061…+0.110 µV at 49.95 % and
+    −0.109…+0.069 µV at 50.05 %, within the 1 µV that the review asks, so the CI rows use the
+    derived limits. The window: at slow, −20 °C the large output level comes near the output
+    sink's triode edge on low parts, where the mean output settles with a time constant of
+    about 18 µs after CLK starts. Against 300 µs reference runs of slow samples 6 and 8, the
+    slowest there (scratch, 19:23), the mean of the last two periods of a 200 µs run lies within
+    0.19 and 0.24 µV,
+    while the old 160 µs run with its eight-period mean lay 10 to 17 µV off; so the runs last
+    200 µs and the figure is the last two periods. A run whose data end before the deck's stop
+    gives no figure. Per run this is 211 to 259 s of CPU against about 284 s before (nominal runs
+    at the three corners, signoff sim ending 2026-12-26 22:12).
+42. **The macro's final window** (design review J10). `macro` now stops CLK at 0.66 ms, takes the
+    final value over the last two periods, and holds each phase 100 µs after CLK stops for the
+    static output; the guard on the settled output is 0.75 mV. On the ten slow, −20 °C mismatch
+    samples, the slowest parts, against their runs chopping to 0.8 ms (signoff sim of 2026-12-26
+    17:18, read again at 18:53 in scratch), the final
+    value moves by at most 0.022 mV and the wake-up time by at most 1.5 µs, under the 0.05 mV
+    that the review allows.
