@@ -6,12 +6,15 @@ import os
 
 import numpy as np
 
+import junctions
 import measure
 
 COLUMNS = ["time", "v(avdd)", "v(vrok_d)", "v(dvdd)", "v(vamp)"]
 SLOW = (1.5e-3, 7.9e-3)                 # the slow fall and rise that give the falling trip
 EVENTS = {"dip": (8.0e-3, 8.5e-3), "sag": (8.5e-3, 8.8e-3)}
 LATE = 10e-6                            # VROK may still fall this long after AVDD is back
+# The junction figures' windows: each event with the recovery after it
+EDGES = [("dip", EVENTS["dip"][0], EVENTS["dip"][1]), ("sag", EVENTS["sag"][0], None)]
 
 
 def falling_trip(t, avdd, high, start, stop):
@@ -61,6 +64,7 @@ def main(folder):
     data = measure.read_columns(os.path.join(folder, "supply_dip.txt"), COLUMNS)
     for name, value in figures(data).items():
         print(f"{name} = {value:.5g}")
+    junctions.print_figures(folder, "xdut", [("supply_dip_junctions.raw", EDGES)])
 
 
 if __name__ == "__main__":

@@ -42,8 +42,14 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(avdd) v(vrok_d) v(dvdd) v(vout) v(vamp) v(vr) v(xdut.vrok)
+* The terminals of every kit transistor in the chain, found in the simulated netlist, for the
+* junction figures of the dip and the sag (printed without a row: AVDD is below its range there)
+shell python3 $ROOT/benches/junctions.py save . xdut supply_dip_junctions.cmd
+source supply_dip_junctions.cmd
+set filetype=binary
+save v(avdd) v(vrok_d) v(dvdd) v(vout) v(vamp) v(vr) v(xdut.vrok) $junction_nodes
 tran 1u 8.8m 0 10u
 wrdata supply_dip.txt v(avdd) v(vrok_d) v(dvdd) v(vout) v(vamp) v(vr) v(xdut.vrok)
+write supply_dip_junctions.raw $junction_nodes
 .endc
 .end

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -13,6 +14,21 @@ BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 import measure     # noqa: E402
 import supply_dip  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import test_junctions  # noqa: E402
+
+
+def junction_files(folder, dips=()):
+    """The junction case's netlist and a rawfile of its nodes over the bench's 8.8 ms, S1
+    dipping by each (time, volts)."""
+    for name in ("cells.spice", "run.sp"):
+        shutil.copy(test_junctions.CASE / name, folder / name)
+    t = np.linspace(0, 8.8e-3, 8801)
+    run = {"time": t, "avdd": np.full_like(t, 3.0), "vout": np.full_like(t, 1.0), "vr": np.full_like(t, 1.2),
+           "xdut.xamp.s1": np.full_like(t, 0.4), "xdut.xcore.na": np.full_like(t, 0.7)}
+    for when, volts in dips:
+        run["xdut.xamp.s1"] = run["xdut.xamp.s1"] + volts * np.clip(1 - np.abs(t - when) / 2e-6, 0, None)
+    test_junctions.write_raw(folder / "supply_dip_junctions.raw", run)
 
 VDD, TRIP = 3.0, 2.35
 
@@ -90,11 +106,20 @@ def test_script_prints_and_refuses_garbled(tmp_path):
         handle.write(" ".join(supply_dip.COLUMNS) + "\n")
         for row in zip(*(data[name] for name in supply_dip.COLUMNS)):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    # no junction rawfile: no figure
+    run = subprocess.run([sys.executable, str(BENCHES / "supply_dip.py")], capture_output=True, text=True,
+                         env={"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 1 and "no figure" in run.stderr
+    # S1 to -0.6 V in the dip and to -0.2 V in the sag
+    junction_files(tmp_path, [(8.002e-3, -1.0), (8.51e-3, -0.6)])
     run = subprocess.run([sys.executable, str(BENCHES / "supply_dip.py")], capture_output=True, text=True,
                          env={"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stderr
-    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines() if not line.startswith("#"))
     assert float(printed["response_us"]) == pytest.approx(1.5, abs=0.02)
+    assert float(printed["node_min_dip_v"]) == pytest.approx(-0.6, abs=1e-3)
+    assert float(printed["node_min_sag_v"]) == pytest.approx(-0.2, abs=1e-3)
+    assert float(printed["node_min_v"]) == pytest.approx(-0.6, abs=1e-3)
     (tmp_path / "supply_dip.txt").write_text("time v(avdd)\n0 oops\n")
     run = subprocess.run([sys.executable, str(BENCHES / "supply_dip.py")], capture_output=True, text=True,
                          env={"SIGNOFF_DIR": str(tmp_path)})

@@ -795,10 +795,21 @@ sample, and the model's own probe copies draw mismatch too.
     to 3 were moved 1 ns after the CLK edge, where they had raced the clear's release. The routed
     sequencer keeps 0.313 ns of slack at slow and 0.102 ns at fast with no violation
     (`flow/run.sh`, 2026-12-26 17:36).
-39. **What an AVDD dip does to the nodes** (design review J7; `supply_dip` at 85 °C, the figures
-    of integration 42's runs). See the note's second part below, written from those runs.
-40. **The records outside CI on this design** (design review J6): see the note's second part,
-    written from the runs of `make ready-bound` and `make crossings` named there.
+39. **What an AVDD dip does to the nodes** (design review J7; `supply_dip` at 85 °C, signoff sim
+    of 2026-12-27 02:01, schematic chain with the extracted amplifier, choppers held). In the 3 µs
+    dip to 1.4 V, entered in 1 µs, the start-up cell's N goes to −0.81, −0.78 and −0.87 V at tt,
+    slow and fast, and VOUT stands 0.74 V above AVDD (the filter's PMOS drains against their
+    AVDD well); in the 30 µs sag to 2.2 V N reaches −0.53, −0.41 and −0.77 V and VOUT 0.55 V
+    above AVDD at tt and fast (0.29 V at slow); no HBT junction passes 0.58 V. Both lie below
+    the supply's range, which is why they have no row. What limits the current: N is pulled
+    below VSS only by CN (0.38 pF) as AVDD falls, so its junction passes at most CN's charge,
+    about 0.4 pC over the microsecond of the fall, some 0.4 µA; VOUT is held by the filter, and
+    its junction carries what R2 (6.26 MΩ) lets C1 give, about 0.1 µA, while the 2 pF at the pin
+    discharges in nanoseconds. Neither current is near a latch-up level, and the wells are the
+    supply itself. The start-up cell's own edges at EN (note 4 of the startup section) stay in
+    the rows.
+40. **The records outside CI on this design** (design review J6): written from the runs of
+    `make ready-bound` and `make crossings` below, once made.
 41. **The offset's windows and the duty limits from fewer transients** (design review J3, J10;
     the 40 new `offset` runs of `offset_mismatch` at slow and fast). Each run was six transients
     (three CLK duties, two output levels) of 160 µs, with the figure the mean of the last eight
