@@ -274,7 +274,9 @@ corners. The findings are listed in the following table.
        follower (a replica of M7 and M8), is within a PTAT reference of AVDD, with hysteresis;
        the low-supply guard H stays for deep dips (design notes, startup 1 to 3 and 7).
      - project rows ``brownout_margin``, ``brownout_hysteresis`` and their mismatch rows
-       (``supply_sweep``), ``brownout_trip``, ``brownout_response`` (``supply_dip``)
+       (``supply_sweep``), ``brownout_trip``, ``brownout_response`` (``supply_dip``; missed in
+       the 30 µs sag, 2.5–3.2 µs against 2, open in ``signoff/pending`` with three attempts,
+       design notes, startup 9)
    * - J3
      - The offset's mismatch run was made at tt only.
      - high

@@ -177,6 +177,20 @@ def startup_case(tau=20e-6, event=20e-6, vr_final=1.02, t_end=450e-6, t_off=400e
     return {"time": t, "v(vr)": vr, "v(en_s)": en, "v(avdd)": np.full_like(t, 3.0)}
 
 
+def run_startup_folder(folder, case_of):
+    """startup.py on a folder holding case_of(name) for both cases (the ramp case's AVDD ramping
+    over 100 us) and the junction files; its completed process."""
+    folder.mkdir()
+    for name in ("startup_en.txt", "startup_ramp.txt"):
+        case = case_of(name)
+        if name == "startup_ramp.txt":
+            case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
+        write_columns(folder / name, case)
+    junction_files(folder, [(name, junction_run(450e-6)) for name in STARTUP_JUNCTIONS])
+    return subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
 def test_startup_known_time():
     case = startup_case(tau=20e-6)
     seconds, final, started = startup.start_time(case["time"], case["v(vr)"], 20e-6, 400e-6)
@@ -193,17 +207,9 @@ def test_startup_dead_core_gives_the_run_length_after_the_event():
 
 def test_startup_script_takes_the_worse_case_either_order(tmp_path):
     for slow_case in ("startup_en.txt", "startup_ramp.txt"):
-        folder = tmp_path / slow_case
-        folder.mkdir()
-        for name in ("startup_en.txt", "startup_ramp.txt"):
-            tau = 30e-6 if name == slow_case else 10e-6
-            case = startup_case(tau=tau, event=20e-6 if name == "startup_en.txt" else 0.0)
-            if name == "startup_ramp.txt":
-                case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
-            write_columns(folder / name, case)
-        junction_files(folder, [(name, junction_run(450e-6)) for name in STARTUP_JUNCTIONS])
-        result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
-                                capture_output=True, text=True)
+        result = run_startup_folder(tmp_path / slow_case,
+                                    lambda name: startup_case(tau=30e-6 if name == slow_case else 10e-6,
+                                                              event=20e-6 if name == "startup_en.txt" else 0.0))
         assert result.returncode == 0, result.stderr
         worst = float(result.stdout.split("t_start_us = ")[1].split()[0])
         assert worst == pytest.approx(30 * math.log(100), rel=0.02)
@@ -224,20 +230,14 @@ def test_startup_script_prints_a_failing_figure_for_a_dead_core(tmp_path):
 
 def test_startup_script_prints_the_higher_peak_and_lower_undershoot_either_order(tmp_path):
     for high_case in ("startup_en.txt", "startup_ramp.txt"):
-        folder = tmp_path / high_case
-        folder.mkdir()
-        for name in ("startup_en.txt", "startup_ramp.txt"):
+        def with_peak(name, high_case=high_case):
             case = startup_case(event=20e-6 if name == "startup_en.txt" else 0.0)
             start = 150e-6
             peak, low = (1.40, 0.70) if name == high_case else (1.10, 0.95)
             case["v(vr)"] = np.where((case["time"] >= start) & (case["time"] < start + 2e-6), peak, case["v(vr)"])
             case["v(vr)"] = np.where((case["time"] >= start + 5e-6) & (case["time"] < start + 7e-6), low, case["v(vr)"])
-            if name == "startup_ramp.txt":
-                case["v(avdd)"] = np.minimum(3.0, 3.0 * case["time"] / 100e-6)
-            write_columns(folder / name, case)
-        junction_files(folder, [(name, junction_run(450e-6)) for name in STARTUP_JUNCTIONS])
-        result = subprocess.run([sys.executable, str(BENCHES / "startup.py")], env={"SIGNOFF_DIR": str(folder)},
-                                capture_output=True, text=True)
+            return case
+        result = run_startup_folder(tmp_path / high_case, with_peak)
         assert result.returncode == 0, result.stderr
         printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
         assert float(printed["vr_peak_v"]) == pytest.approx(1.40)

@@ -22,8 +22,8 @@ The macro has seven pins in two supply domains.
 | VSS | ground of both | power | 0 V |
 | PD | DVDD | input | CMOS 1.2 V. High powers the macro down and clears the sequencer at once. PD must be held high while DVDD ramps, because there is no power-on reset |
 | CLK | DVDD | input | CMOS 1.2 V, 100 kHz, duty 50 % ± 0.05 %. The chopper passes CLK's duty on, and (2D − 1) times the amplifier's offset reaches the output. CLK must run from PD falling until the ADC has sampled VOUT. Without CLK the macro stays powered down, and if CLK stops after READY the chopping stops and the reading drifts |
-| READY | DVDD | output | CMOS 1.2 V. High once VOUT has settled and the bandgap is started, 42 CLK cycles after chopping starts (about 575 µs after PD falls). Falls at once when PD rises, the bandgap leaves its started window or AVDD falls below the brown-out trip (1.5–2.2 V) |
-| VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C, pulled to VSS in power-down. Drives a 2 pF sampling ADC. After its sampling capacitor is connected (from 0 V or from AVDD), VOUT needs a track time of 450 µs to return within 0.8 mV. 100 pA of ADC input leakage moves VOUT by up to 1.05 mV (slow corner) |
+| READY | DVDD | output | CMOS 1.2 V. High means that VOUT is valid: the bandgap has started and VOUT has settled, 42 CLK cycles after chopping starts (about 575 µs after PD falls). Falls at once when PD rises or VROK falls, and any fall of VROK, however short, clears the sequencer's count, so READY returns only after a fresh count. VROK falls when AVDD is too low for the amplifier's output stage or the core's follower (the brown-out sense: it falls at 2.11–2.32 V and rises 50–60 mV higher over the corners at −20 and 85 °C), or below about 1.5 V (the low-supply guard) |
+| VOUT | AVDD | analog output | V0 = 1.20 V + 16 mV/°C × (T − 25 °C), about 0.48–2.16 V over −20…85 °C, pulled to VSS in power-down. Valid only while READY is high: between PD falling and READY it swings as the core starts and the filter precharges (datasheet, section 5). Drives a 2 pF sampling ADC. After its sampling capacitor is connected (from 0 V or from AVDD), VOUT needs a track time of 450 µs to return within 0.8 mV. An ADC that keeps its 2 pF on VOUT from PD falling, as the `macro` bench does, samples a settled VOUT at READY; one that connects at READY must track for 450 µs first. 100 pA of ADC input leakage moves VOUT by up to 1.05 mV (slow corner) |
 
 ## Block diagram
 

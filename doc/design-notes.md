@@ -140,6 +140,24 @@ schematic chain with the drawn amplifier unless a note says otherwise.
    state that the operating point finds anyway, since AVDD is 0 V at t = 0: 3 034 fill-in
    non-zeroes, 161 s for case a at tt, −20 °C and 149 s at slow, −20 °C, VR within 0.1 mV of the
    run without `uic` at every time.
+9. **VROK falls 2.5 to 3.2 µs after AVDD crosses the falling trip in the 30 µs sag to 2.2 V**
+   (`supply_dip` at 85 °C, tt, slow and fast, signoff sim of 2026-12-27 01:33; the row
+   `brownout_response` asks 2 µs, and the 3 µs dip to 1.4 V gives 0.23–1.03 µs). A scratch copy
+   of the sag at tt, 85 °C with the comparator's nodes saved (01:40) shows why: below the chain's
+   failure point VAMP does not stay at its level but follows AVDD about 0.12 V below it, and the
+   core's IB falls with AVDD, so the reference X − AVDD shrinks from 0.148 to about 0.12 V. Both
+   inputs of each comparator then sit within 0 to 30 mV of each other, and VROK waits until Q
+   (the replica of the core's follower) and X drift across each other, about 3 µs after the
+   crossing. Three attempts, each the same scratch sag, none kept:
+   - a capacitor from AVDD to X, so that X follows fast steps: 1 pF 3.36 µs, 2 pF 2.99 µs (X
+     follows, but the overdrive stays near zero);
+   - a larger reference, MNH at L = 30 and 27 µm (1.2 and 1.33 times the current): 2.57 and
+     2.31 µs; at twice the current 0.50 µs, but the rising trip (2.39 V at slow, −20 °C now)
+     would pass the 2.5 V of `brownout_trip`;
+   - the comparator's tail MNT or its output sink MNS at twice the current: 2.81 and 2.94 µs.
+   The row stays open in `signoff/pending`. A sense whose overdrive grows below the failure
+   point (one that compares VAMP with a level that does not follow AVDD) is the way on; the
+   READY contract itself is what `make review-runs` (avdd_dip) records.
 
 ## ls_up, ls_dn, chop_clk
 
@@ -163,6 +181,14 @@ schematic chain with the drawn amplifier unless a note says otherwise.
    N1 and N2 (N1 −0.15 V at worst), and MI2 at 3/0.4 µm, which drains AB into the falling DVDD
    (0.27 V at worst, fs −20 °C). 7 fF and 24 fF on the latch nodes gave −0.23 and −0.10 V; a cap
    on AB took its dip to −0.07 V but held it 0.33 V above the falling DVDD, so it was not kept.
+7. **AB went below VSS as DVDD was lost, and S at every edge** (the `pd` and `startup` junction
+   figures after note 6, scratch, 2026-12-26 21:00–22:10). A's fall with DVDD kicked AB below VSS
+   through MI1's and MI2's gates, and MPU's channel charge kicked S at each edge of YB. Fix in
+   ls_up: CAB (6 fF) on AB and MAB, gate S, holding AB at VSS while DVDD is absent; MI2 at
+   6/0.4 µm, so AB stays within 0.3 V of its falling well; MPU driven by MUP and MUN, a slow copy
+   of YB (YS). In ls_dn, CAB (14 fF) on AB for the same kick through M1's and M2's gates. After
+   both, `pd` gives −0.244 V and +0.255 V at worst over the corners and `startup` −0.236 V and
+   +0.217 V (signoff sim of 2026-12-27 00:41 and, for `startup` with `uic`, 01:33).
 
 ## chopamp, rcfilt
 
@@ -826,8 +852,10 @@ sample, and the model's own probe copies draw mismatch too.
     0.19 and 0.24 µV,
     while the old 160 µs run with its eight-period mean lay 10 to 17 µV off; so the runs last
     200 µs and the figure is the last two periods. A run whose data end before the deck's stop
-    gives no figure. Per run this is 211 to 259 s of CPU against about 284 s before (nominal runs
-    at the three corners, signoff sim ending 2026-12-26 22:12).
+    gives no figure. The small output level (lx = 1 µm) settles sooner: on the same two samples
+    its residual at 160 µs lies within 0.08 µV of the 300 µs run, as at 200 µs, and the offset
+    moves by 0.05 µV at most, so that run stops at 160 µs (a run of slow, 2026-12-27 01:45:
+    7.497 µV, against 7.467 µV from two 200 µs runs before the core change of bgr_core note 18).
 42. **The macro's final window** (design review J10). `macro` now stops CLK at 0.66 ms, takes the
     final value over the last two periods, and holds each phase 100 µs after CLK stops for the
     static output; the guard on the settled output is 0.75 mV. On the ten slow, −20 °C mismatch
