@@ -52,44 +52,48 @@ cells are listed below.
 ## Results
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
-run` of each configuration in the CI run (`.ci/run`) of 2026-12-26 10:09 on a clean clone (63
-minutes). The chopper amplifier is simulated from its extracted layout (Magic, capacitance
-only), and the other blocks from their schematics with estimated wire loads. signoff labels such
-rows "on the schematic". model_agreement compares the Python model with those transistors. The
-slow and fast corners' figures are in the datasheet (section 4) and in
+run` of each configuration in the CI run (`.ci/run`) of 2026-12-27 02:01 on a clean clone of
+commit 18c6ae8 (more than 176; it ended in errors on four of the supply sweep's mismatch samples, see `signoff/pending` minutes). The chopper amplifier is simulated from its extracted layout
+(Magic, capacitance only), and the other blocks from their schematics with estimated wire loads.
+signoff labels such rows "on the schematic". model_agreement compares the Python model with those
+transistors. The slow and fast corners' figures are in the datasheet (section 4) and in
 `build/signoff/*/spec/table.md` after a run, and every row not met stands in `signoff/pending`.
 
 | row | figure | limit | at tt |
 |---|---|---|---|
-| slope | best-line slope, 25–45 °C | 15.2–16.8 mV/°C | 15.963 mV/°C (15.933 slow, 15.953 fast) |
+| slope | best-line slope, 25–45 °C | 15.2–16.8 mV/°C | 15.956 mV/°C (15.927 slow, 15.943 fast) |
 | linearity | deviation from the best line, 25–45 °C | ≤ 0.1 °C | 0.020 °C |
-| error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | −0.31 °C |
-| linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.59 °C (1.04 fast) |
-| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 4.4 µV (7.6 slow, 0.8 fast) |
-| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 1.29 µV (0.45 slow, −12.99 fast) |
-| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error (both chopper phase pairs), shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.011 %, 61.9 ns |
-| noise | VOUT noise estimate, 0.1–10 Hz (chopped devices' white density × π²/8) | ≤ 160 µV rms | 87.3 µV rms (held-phase total 135.0; a single reading, 10 Hz–100 kHz, 298.4) |
-| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 107.5 µs at −20 °C, 87.5 µs at 85 °C |
-| function | VOUT at READY against final (READY 575 µs after PD at −20 °C, 565 µs at 85 °C) | ≤ 0.8 mV | 0.00002 mV, 0.00004 mV |
-| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.963 mV/°C |
-| active_current | AVDD current while reading | ≤ 40 µA | 18.7 µA; 10.7 nC and 32.2 nJ from PD to READY |
-| pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 0.61 nA (2.6 nA fast) |
-| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 86.7 µs at −20 °C, 78.8 µs at 85 °C |
-| brownout_trip | AVDD above which VROK may be high, at −20, 25 and 85 °C | 1.3–2.5 V | 1.93 V at 25 °C (1.53–2.24 V over the corners) |
-| bandgap_stability | core loop phase margin | ≥ 60° | 69.2° at −20 °C, 68.7° at 85 °C (65.5° fast) |
-| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 89.5° at −20 °C, 89.5° at 85 °C |
-| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD | ≤ 450 µs | 271 µs (427 slow) |
-| supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 64.0 dB (60.3 slow, 46.4 fast) |
+| error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | −0.34 °C (−0.76 slow) |
+| linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.58 °C (0.59 fast) |
+| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 3.6 µV (7.5 slow, 4.9 fast) |
+| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 1.04 µV (3.65 slow, −3.99 fast) |
+| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error, shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.022 %, 61.9 ns (50.1 ns fast) |
+| noise | VOUT noise estimate, 0.1–10 Hz | ≤ 160 µV rms | 87.6 µV rms (a single reading, 10 Hz–100 kHz, 302.9 µV: 0.019 °C) |
+| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 109.8 µs at −20 °C, 90.8 µs at 85 °C (141.9 slow) |
+| function | VOUT at READY against final | ≤ 0.8 mV | at most 0.00002 mV (0.00015 fast) |
+| function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.956 mV/°C |
+| active_current | AVDD current while reading | ≤ 40 µA | 18.2 µA; 10.5 nC and 31.6 nJ from PD to READY |
+| pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 3.9 nA (7.3 nA fast) |
+| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 111.9 µs at −20 °C, 105.1 µs at 85 °C (132.8 slow) |
+| startup_vr_peak | VR's peak at the start | ≤ 1.35 V | 1.032 V (1.052 fast) |
+| node_min, node_max, hbt_junction_max | at every power-up, power-down and enable edge (`pd`, `startup`) | ≥ −0.3 V, ≤ 0.3 V, ≤ 1.5 V | −0.186 V, 0.197 V, 0.69 V (over the corners −0.244 V, 0.255 V, 0.70 V) |
+| brownout_trip | AVDD above which VROK may be high (start-up cell alone), −20, 25 and 85 °C | 1.3–2.5 V | 2.25 V at 25 °C (2.13–2.39 V over the corners) |
+| brownout_margin, brownout_hysteresis | chain swept 3.6 V → 0 → 3.6 V: VROK high only above the failure point | ≥ 50 mV, ≥ 30 mV | 60.0 mV at −20 °C, 80.5 mV at 85 °C; hysteresis 51.5 and 58.7 mV (over the corners at least 58.4 mV and 49.3 mV); mismatch rows: 16 of 20 runs at least 51.3 and 39.7 mV, 4 without a value (two stalls, two cores not started again after 0 V at −20 °C): open |
+| brownout_response | 3 µs dip to 1.4 V and 30 µs sag to 2.2 V at 85 °C: VROK's delay | ≤ 2 µs | 0.61 µs in the dip, 3.07 µs in the sag (2.46–3.20 µs over the corners): missed in the sag, open |
+| bandgap_stability | core loop phase margin | ≥ 60° | 69.1° at −20 °C, 69.6° at 85 °C (65.8° fast) |
+| amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 89.5° at −20 °C and at 85 °C |
+| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD, at 2.7 and 3.6 V | ≤ 450 µs | 263 µs (418 slow, 155 fast; 415.6–419.3 µs over 10 samples at slow, 3.6 V) |
+| supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 63.5 dB (61.1 slow, 66.3 fast) |
 | pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 0.68 nA (45.7 fast) |
-| offset_mismatch | the same offset, 20 fixed-seed mismatch samples | ±50 µV | −11.3 to +19.8 µV |
-| offset_3sigma | the same samples, mean ± 3σ | ±50 µV | −26.3 to +32.4 µV |
-| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.44 to 16.39 mV/°C; at most 0.021 °C |
-| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 100.4 to 323.9 µs; at most 0.0074 mV |
-| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −10.7 to +12.5 °C: untrimmed, missed |
-| sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 |
-| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.042 mV (0.036 slow, 0.099 fast) |
-| flow_slack_slow, flow_slack_fast, flow_violations | the sequencer routed by the stock flow, 5 % derate | ≥ 0 ns, ≥ 0 ns, 0 | 0.310 ns, 0.100 ns, 0 |
-| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (56,466 µm²) |
+| offset_mismatch | the same offset, 20 fixed-seed mismatch samples at each corner | ±50 µV | −14.2 to +14.9 µV (slow −20.0 to +19.0, fast −15.4 to +8.0) |
+| offset_3sigma | the tt samples, mean ± 3σ | ±50 µV | −22.4 to +26.8 µV |
+| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.73–16.45 mV/°C; at most 0.020 °C |
+| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 255.6–347.0 µs; at most 0.00908 mV |
+| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −8.5…+10.8 °C: untrimmed, missed |
+| sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 (READY at cycle 70.25 at the latest VROK, limit 90) |
+| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.067, 0.049, 0.088 |
+| flow_slack_slow, flow_slack_fast, flow_violations | the sequencer routed by the stock flow, 5 % derate | ≥ 0 ns, ≥ 0 ns, 0 | 0.313 ns, 0.102 ns, 0 |
+| chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (56 727 µm²) |
 
 ## Build and test
 

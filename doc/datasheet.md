@@ -7,15 +7,16 @@ wearable health patch. Its output is 1.20 V at 25 °C and rises 16 mV/°C, linea
 25–45 °C. A bandgap core and a sense junction that carries the core's PTAT current feed a chopped
 scaling amplifier, whose output passes a two-section RC ripple filter to VOUT. The macro is
 powered down between readings and woken once a second. A sequencer on the patch's 1.2 V domain
-runs the wake-up from CLK and raises READY once VOUT has settled, 565–575 µs after PD falls.
+runs the wake-up from CLK and raises READY once VOUT has settled, 595–615 µs after PD falls.
+READY high means that VOUT is valid: a fall of AVDD below what the output stages need drops it
+at once, and it returns only after a fresh count.
 
 Every figure below names its run and its source. The chopper amplifier is drawn and simulated
 from its extracted layout (Magic, capacitance only). The other blocks are simulated from their
 schematics with estimated wire loads. The records in section 9 come from the Python model
 (`model/dapple_model.py`), whose parameters come from block simulations at each corner and
-which agrees with the whole chain within 0.042, 0.036 and 0.099 mV at tt, slow and
-fast over −20…85 °C (`model` bench, CI run of 2026-12-26 10:09). The block diagram shows the
-two supply domains and the signal path.
+which agrees with the whole chain within 0.067, 0.049, 0.088 mV at tt, slow and fast over −20…85 °C
+(`model` bench, the CI run of 2026-12-27 02:01). The block diagram shows the two supply domains and the signal path.
 
 ```
   DVDD (1.2 V)                            |  AVDD (2.7-3.6 V), sg13_hv devices
@@ -55,7 +56,7 @@ unit devices, so that their emitter-area spread averages out. Rc and Rd are matc
 of 1 × 14 µm, interdigitated in the layout.
 
 The transfer and its deviation from the best straight line over 25–45 °C are shown below for the
-three corners (`transfer` bench, CI run of 2026-12-26 10:09, chopamp extracted, other blocks
+three corners (`transfer` bench, CI run of 2026-12-27 02:01, chopamp extracted, other blocks
 from their schematics).
 The deviation rises outside the band to about 1 °C at −20 °C, and at fast, 85 °C, where the
 core's amplifier nears the edge of its headroom.
@@ -67,38 +68,53 @@ core's amplifier nears the edge of its headroom.
 The table gives each figure at the three corners of the sign-off: tt (3.0 V, 25 °C), slow (ss,
 2.7 V, −20 °C, slow passives) and fast (ff, 3.6 V, 85 °C, fast passives). Rows marked "both
 ends" were run at −20 °C and at 85 °C at each corner, and the worse is given. All figures come
-from the CI run of 2026-12-26 10:09 (`signoff run` of the macro's configuration on a clean clone), with
-the chopper amplifier extracted and the other blocks from their schematics.
+from the CI run of 2026-12-27 02:01 (`.ci/run` on a clean clone of commit 18c6ae8, `signoff run`
+of the macro's configuration), with the chopper amplifier extracted and the other blocks from
+their schematics.
 
 | parameter | condition | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| slope | least squares, 25–45 °C | 15.963 | 15.933 | 15.953 | 15.2–16.8 mV/°C |
-| linearity | deviation from the line, 25–45 °C | 0.020 | 0.019 | 0.021 | ≤ 0.1 °C |
-| linearity, full range | deviation from the line, −20…85 °C | 0.59 | 0.58 | 1.04 | ≤ 1.2 °C (goal) |
-| error at 25 °C | untrimmed, as a temperature | −0.31 | −0.74 | −0.57 | ±3 °C (goal) |
-| residual offset | input-referred, worse CLK duty limit | 4.4 | 7.6 | 0.8 | ±50 µV |
-| noise | VOUT, 0.1–10 Hz, estimate (section 8) | 87.3 | 80.6 | 97.0 | ≤ 160 µV rms |
-| wake-up time | PD falling to VOUT within 0.8 mV of final, both ends | 107.5 | 104.5 | 88.5 | ≤ 1000 µs |
-| VOUT at READY | against its final value, both ends | 0.00004 | 0.00041 | 0.00026 | ≤ 0.8 mV |
-| start-up | VR within 1 % of its value, both ends | 86.7 | 89.8 | 70.7 | ≤ 300 µs |
-| core loop phase margin | both ends | 68.7 | 71.4 | 65.5 | ≥ 60° |
+| slope | least squares, 25–45 °C | 15.956 | 15.927 | 15.943 | 15.2–16.8 mV/°C |
+| linearity | deviation from the line, 25–45 °C | 0.020 | 0.020 | 0.019 | ≤ 0.1 °C |
+| linearity, full range | deviation from the line, −20…85 °C | 0.58 | 0.58 | 0.59 | ≤ 1.2 °C (goal) |
+| error at 25 °C | untrimmed, as a temperature | −0.34 | −0.76 | −0.60 | ±3 °C (goal) |
+| residual offset | input-referred, worse CLK duty limit | 3.6 | 7.5 | 4.9 | ±50 µV |
+| noise | VOUT, 0.1–10 Hz, estimate (section 8) | 87.6 | 80.8 | 94.8 | ≤ 160 µV rms |
+| wake-up time | PD falling to VOUT within 0.8 mV of final, both ends | 109.8 | 141.9 | 96.0 | ≤ 1000 µs |
+| VOUT at READY | against its final value, both ends | 0.00002 | 0.00010 | 0.00015 | ≤ 0.8 mV |
+| start-up | VR within 1 % of its value, both ends | 111.9 | 132.8 | 92.2 | ≤ 300 µs |
+| VR peak at the start | after EN and over an AVDD ramp, both ends | 1.032 | 1.031 | 1.052 | ≤ 1.35 V |
+| core loop phase margin | both ends | 69.1 | 71.7 | 65.8 | ≥ 60° |
 | amplifier loop phase margin | loaded by the filter and ADC, both ends | 89.5 | 89.7 | 89.2 | ≥ 60° |
-| ADC track time | section 7 | 271 | 427 | 169 | ≤ 450 µs |
-| supply rejection | AVDD to VOUT, 1 kHz | 64.0 | 60.3 | 46.4 | ≥ 40 dB (goal) |
-| active current | AVDD, reading | 18.7 | | | ≤ 40 µA |
-| power-down current | AVDD, worst of four ways in | 0.61 | 0.20 | 2.6 | ≤ 50 nA |
-| brown-out trip | AVDD above which VROK may be high, both ends and 25 °C | 1.68–2.10 | 1.82–2.24 | 1.53–1.95 | 1.3–2.5 V |
+| ADC track time | section 7, worse of 2.7 and 3.6 V | 263 | 417 | 155 | ≤ 450 µs |
+| supply rejection | AVDD to VOUT, 1 kHz | 63.5 | 61.1 | 66.3 | ≥ 40 dB (goal) |
+| power-down current | AVDD, worst of four ways in | 3.92 | 3.06 | 7.27 | ≤ 50 nA |
+| DVDD power-down current | DVDD pin, worse of DVDD up and back | 0.68 | 0.03 | 45.66 | ≤ 50 nA (goal) |
+| brown-out trip, rising | start-up cell alone, −20, 25 and 85 °C | 2.32 | 2.39 | 2.27 | 1.3–2.5 V |
+| brown-out margin | AVDD above the chain's failure point while VROK is high, both ends | 60.0 | 58.4 | 63.1 | ≥ 50 mV |
+| brown-out hysteresis | rising minus falling trip, both ends | 51.5 | 49.3 | 55.1 | ≥ 30 mV |
+| brown-out response | AVDD crossing the falling trip to VROK low, 85 °C | 3.07 | 2.46 | 3.20 | ≤ 2 µs (missed) |
+| lowest n-type node | at every mode change, pd and startup | −0.186 | −0.159 | −0.244 | ≥ −0.3 V |
+| highest p+ above its well | at every mode change, pd and startup | 0.197 | 0.255 | 0.225 | ≤ 0.3 V |
+| largest HBT junction voltage | at every mode change, pd and startup | 0.69 | 0.69 | 0.70 | ≤ 1.5 V |
+| active current | AVDD, reading, 25 °C | 18.2 | | | ≤ 40 µA |
+| model agreement | model against the chain, −20…85 °C | 0.067 | 0.049 | 0.088 | ≤ 2 mV |
 
-The fixed-seed mismatch runs at tt give the following spread.
+The fixed-seed mismatch runs give the following spread (tt unless the row says).
 
 | parameter | samples | range | limit |
 |---|---|---|---|
-| slope | 20 | 15.44–16.39 mV/°C | 15.2–16.8 mV/°C |
-| linearity | 20 | at most 0.021 °C | ≤ 0.1 °C |
-| residual offset | 20 | −11.3…+19.8 µV (mean ± 3σ −26.3…+32.4 µV) | ±50 µV |
-| wake-up time | 10 | 100.4–323.9 µs | ≤ 1000 µs |
-| VOUT at READY | 10 | at most 0.0074 mV | ≤ 0.8 mV |
-| error at 25 °C | 20 | mean ± 3σ −10.7…+12.5 °C | ±3 °C (goal, missed) |
+| slope | 20 | 15.73–16.45 mV/°C | 15.2–16.8 mV/°C |
+| linearity | 20 | at most 0.020 °C | ≤ 0.1 °C |
+| residual offset, tt | 20 | −14.2…+14.9 µV (mean ± 3σ −22.4…+26.8 µV) | ±50 µV |
+| residual offset, slow | 20 | −20.0…+19.0 µV (mean ± 3σ −26.2…+33.8 µV) | ±50 µV |
+| residual offset, fast | 20 | −15.4…+8.0 µV (mean ± 3σ −22.4…+20.0 µV) | ±50 µV |
+| wake-up time | 10 | 255.6–347.0 µs | ≤ 1000 µs |
+| VOUT at READY | 10 | at most 0.00908 mV | ≤ 0.8 mV |
+| brown-out margin, −20 and 85 °C | 16 of 20 | at least 51.3 mV; 4 samples gave no value (two stalled, two cores did not start again after 0 V at −20 °C: open, design notes, integration 44) | ≥ 50 mV |
+| brown-out hysteresis, −20 and 85 °C | 16 of 20 | at least 39.7 mV (the same 4 without a value) | ≥ 30 mV |
+| ADC track time, slow, 3.6 V | 10 | 415.6–419.3 µs | ≤ 450 µs |
+| error at 25 °C | 20 | mean ± 3σ −8.5…+10.8 °C | ±3 °C (goal, missed) |
 
 ## 5. Operating sequence
 
@@ -106,70 +122,93 @@ PD must be held high while DVDD ramps, because the sequencer has no power-on res
 reading starts when PD falls. The sequencer releases the analog bias at the second CLK edge and
 precharges the ripple filter while the bandgap starts. It counts CLK cycles once VROK reports the
 core started, starts the chopper at count 10 and raises READY at count 52, 42 cycles later. READY
-then rises 575 µs after PD falls, or 565 µs at fast, 85 °C, where the core starts a cycle sooner. READY falls at once when
-PD rises or the bandgap leaves its started window, and a new count starts when it returns. The wake-up
-below is the tt run at 25 °C (`macro` bench, CI run of 2026-12-26 10:09).
+then rises 595 to 615 µs after PD falls, the later at slow where the core starts later. The wake-up below is the tt run at 25 °C (`macro` bench,
+the CI run of 2026-12-27 02:01).
 
 ![wake-up](wake.png)
+
+VOUT is not valid before READY. While the core starts and the filter is precharged it swings
+from VSS up to its final value and overshoots it by at most 41 mV (fast, −20 °C; 16 mV at fast, 85 °C, 14 mV at tt, −20 °C) (`macro` runs of the CI run of 2026-12-27 02:01 at the three corners, −20 and 85 °C), and it stays below AVDD.
+An ADC must sample only while READY is high.
 
 CLK must run from PD falling until the ADC has sampled VOUT. Without CLK the macro stays powered
 down. If CLK stops after READY, the chopper stops in one phase and VOUT moves by up to (1 + G)
 times the amplifier's held-phase offset. For the same reason CLK's duty must stay within
 50 % ± 0.05 %, because the chopper passes (2D − 1) times the offset to the output.
 
-READY also falls when AVDD dips. The start-up cell holds VROK low while AVDD is below its
-brown-out trip, 1.93 V at tt and 25 °C and 1.53 to 2.24 V over the three corners from −20 to
-85 °C (`brownout` bench, CI run of 2026-12-26 10:09, schematic). In a run at tt with
-AVDD dipping to 1.2 V for 30 µs after READY (`make review-runs` of 2026-12-26 11:17, chopamp
-extracted, other blocks from their schematics), READY fell 3.5 µs after AVDD left its level and
-rose again 574.7 µs after the dip, with VOUT 0.011 µV from its final value. In the same runs, CLK
-stopped after READY moved VOUT by 0.08 mV, and with the core held off READY never rose. A dip that stays above
-the trip point is not reported.
+READY high means that VOUT is right, whatever AVDD does. READY falls at once when PD rises or
+VROK falls, and a fall of VROK, however short, clears the sequencer's synchroniser, count and
+done flag, so that READY returns only after 42 new cycles of chopping (the `seq` bench's cases
+with 1 µs VROK pulses between CLK edges and during the count). The start-up cell holds VROK low
+when either output stage runs out of headroom: the amplifier's output stage (AVDD − VAMP) or the
+core's follower (a replica of M7 and M8), each against a PTAT reference below AVDD, with
+hysteresis, and below about 1.5 V by a low-supply guard. In a quasi-static sweep of the chain
+from 3.6 V to 0 V and back (`supply_sweep`, the CI run of 2026-12-27 02:01), VROK falls at 2.11–2.32 V and rises at
+2.17–2.38 V over the three corners at −20 and 85 °C, at least 58 mV above the AVDD at
+which VOUT departs 0.8 mV from its value at 2.7 V, with 49 mV of hysteresis at least; over
+10 mismatch samples at tt, at −20 and 85 °C, 16 runs give a margin of at least 51.3 mV. In two
+samples at −20 °C the core did not start again when AVDD came back from 0 V at 0.1 V/ms: VR
+stayed near 0.35 V, VROK low and READY would stay low (design notes, integration 44; open). VOUT moves at most 0.09 mV/V with
+AVDD from 3.4 to 2.7 V. After a 3 µs dip to 1.4 V VROK falls within 0.23–1.03 µs of AVDD
+crossing its falling trip; after a sag to 2.2 V for 30 µs, only 0.1 V below the trip, it falls
+within 2.46–3.20 µs, which misses the project's 2 µs (`supply_dip` at 85 °C, the CI run of 2026-12-27 02:01; design notes,
+startup 9). A dip that stays above the trip point is not reported; in the quasi-static sweep
+VOUT holds within 0.8 mV there, and a fast dip above the trip was not simulated.
 
-The worst part at the slowest filter was checked outside CI (`make ready-bound` of 2026-12-26
-11:17, 10 mismatch samples at slow and −20 °C). Nine samples settled within 110.7–413.5 µs, so
-READY at 575 µs leaves a margin of 1.39 over the slowest. The tenth stopped on a simulator
-time-step failure during the supply ramp and gave no figure.
+The records outside CI (`make ready-bound`, `make review-runs`) were not run again on this
+design; their last figures, in the design notes (integration 29, 32 and 35), belong to the
+start-up cell and the sequencer before the brown-out sense and the VROK clear.
 
 ## 6. Power
 
-The macro draws 18.7 µA from AVDD while reading at tt, of which the start-up cell's brown-out
-sense takes about 0.7 µA. From PD falling to READY a reading takes 10.7 nC and 32.2 nJ from AVDD
-at tt (17.7 nJ at slow, −20 °C). In power-down the AVDD current is at most 0.61 nA at tt and
-2.6 nA at fast, 85 °C, worst of the four ways power-down
-is entered (supply ramp with DVDD absent, PD high with DVDD up, DVDD lost during a reading, and
-DVDD returning with PD high). The DVDD pin draws 0.68 nA in power-down at tt (45.7 nA at
-fast). The sequencer's own flip-flops are not in that figure.
+The macro draws 18.2 µA from AVDD while reading at tt, of which the start-up cell takes
+0.68 µA (`brownout` bench, the CI run of 2026-12-27 02:01; 0.57–0.83 µA over the corners). From PD falling to READY a
+reading takes 10.5 nC and 31.6 nJ from AVDD at tt. In power-down the AVDD current is at most
+3.9 nA at tt and 7.3 nA at fast, 85 °C, worst of the four ways power-down is entered
+(supply ramp with DVDD absent, PD high with DVDD up, DVDD lost during a reading, and DVDD
+returning with PD high). The DVDD pin draws 0.68 nA in power-down at tt (45.7 nA
+at fast). The sequencer's own flip-flops are not in that figure. No junction is forward-biased
+at these mode changes: the lowest n-type node stays at −0.244 V or above, no PMOS drain or
+source rises more than 0.255 V above its well, and no HBT junction sees more than 0.70 V
+(`pd` and `startup` benches, the CI run of 2026-12-27 02:01).
 
 ## 7. ADC interface
 
 VOUT drives a sampling ADC with a 2 pF capacitor. When the capacitor is connected, its charge
-returns through the filter's first resistor. VOUT is back within 0.8 mV after 271 µs at tt and
-427 µs at slow, worst of a capacitor reset to 0 V and to AVDD (`adc_sample` bench), so the ADC
-must track for 450 µs. A leakage of 100 pA at the ADC input moves VOUT by up to 1.05 mV at slow.
+returns through the filter's first resistor. VOUT is back within 0.8 mV after 263 µs at
+tt and 417 µs at slow, worst of a capacitor reset to 0 V and to AVDD at 2.7 and 3.6 V
+(`adc_sample` bench, the CI run of 2026-12-27 02:01; 10 mismatch samples at slow, 3.6 V: 415.6–419.3 µs), so an ADC that
+connects at READY must track for 450 µs. An ADC that keeps its capacitor on VOUT from PD falling
+needs no track time of its own: the `macro` bench wakes the macro with the 2 pF attached, and
+VOUT is settled at READY. A leakage of 100 pA at the ADC input moves VOUT by up to 1.05 mV at
+slow.
 
 ## 8. Noise
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise with the chopper
 held in one phase. The devices inside the choppers count with their white density times π²/8,
-and every other device counts as .noise gives it. The estimate is 87.3 µV rms from 0.1 to 10 Hz at
-tt, of which 87.1 µV comes from the bandgap core. The held-phase total
-is 135.0 µV rms, and a single reading (10 Hz–100 kHz) sees 298.4 µV rms (`noise` bench, CI run of
-2026-12-26 10:09).
+and every other device counts as .noise gives it. The estimate is 87.6 µV rms from 0.1 to 10 Hz
+at tt, of which 87.3 µV comes from the bandgap core. The held-phase total is 135.2 µV
+rms, and a single reading (10 Hz–100 kHz) sees 302.9 µV rms (`noise` bench, the CI run of 2026-12-27 02:01). At the
+slope of 16 mV/°C a single reading's noise is 0.019 °C rms at tt (0.016 and 0.022 °C at slow and
+fast), about 0.057 (0.067 at fast) °C at 3σ. Averaging N readings lowers the white part by √N, and the
+0.1–10 Hz part, set by the core's flicker noise, by less.
 
 ![noise](noise.png)
 
 ## 9. Accuracy before and after calibration
 
-The untrimmed error at 25 °C lies within ±0.74 °C at the three corners, but the mismatch run
-spreads it to −10.7…+12.5 °C at 3σ, mostly from the core's VR. A one-point calibration removes it by
-trimming the PTAT term at one temperature. The table gives the error that the trim leaves and
-the linearity in 0.1 °C steps, from the model (`benches/model_records.py`, the script that
-`make model-records` runs, run on the model runs of 2026-12-26 04:33–04:39 with 40 mismatch draws
-of the blocks at tt). The make target itself was not run. These records were made before the
-start-up cell's brown-out sense and the amplifier's compensation change, so the model's amplifier
-part is the older one. Neither change moves the transfer by more than 0.01 °C at the three corners
-(CI runs of 2026-12-26 05:52 and 10:09).
+The untrimmed error at 25 °C lies within ±0.76 °C at the three corners, but the mismatch
+run spreads it to −8.5…+10.8 °C at 3σ, mostly from the core's VR. A one-point calibration removes
+it by trimming the PTAT term at one temperature. The table gives the error that the trim leaves
+and the linearity in 0.1 °C steps, from the model (`benches/model_records.py`, the script that
+`make model-records` runs, run on the model runs of 2026-12-26 04:33–04:39 with 40 mismatch
+draws of the blocks at tt). The make target itself was not run, and the records were not made
+again for this design: they come before the start-up cell's redraw, the core's bias change
+(design notes, bgr_core 18), the filter's new first section and the model's core by its
+equations (design notes, Model 5). The chain's transfer at the three corners moved by at most
+0.010 mV/°C in slope and 0.002 °C in linearity over 25–45 °C since then (CI runs of 2026-12-26
+10:09 and 2026-12-27 02:01).
 
 | record | tt | slow | fast |
 |---|---|---|---|
@@ -185,20 +224,25 @@ absolute. The slope itself varies by σ 1.8 %. The trim circuit is not built in 
 
 ## 10. Layout
 
-The chopper amplifier is drawn in Magic by `layout/chopamp.tcl` in an area of 56466 µm² (LVS
-clean against its schematic, zero DRC errors in the kit's deck). The input pair is common
+The chopper amplifier is drawn in Magic by `layout/chopamp.tcl` in an area of 56 727 µm² (LVS
+clean against its schematic, zero DRC errors in the kit's deck; `signoff run` of chopamp.toml in
+the CI run of 2026-12-27 02:01). Its residual offset on the extracted layout alone, with the core's equivalents taken at
+each corner's own temperature and supply, is 1.04, 3.65 and −3.99 µV at tt, slow and fast. The input pair is common
 centroid over two rows, Rc and Rd are interdigitated rhigh units with dummies, and every routing
 track has a VSS shield beside it. The chopped nodes take the tracks nearest their row, so that
 the switches' gate stubs run beside their inputs' stubs for a few µm only. The compensation
 capacitor's route to S2 is matched by a 5 × 5 µm capacitor from S1 to VAMP (about 0.6 % of the
 compensation capacitor) on the same route, so that the output chopper sees equal wiring loads on
-both sides. The other blocks are not drawn yet.
+both sides. The clamps MNCL1 and MNCL2 (S1, S2 to VSS on ENB) and MPCL1 and MPCL2 (T1, T2 to
+AVDD on EN) are drawn as mirrored twins beside the devices they hold. The other blocks are not
+drawn yet.
 
 ![chopamp layout](chopamp_layout.png)
 
 ## 11. Sequencer implementation
 
 The sequencer (`rtl/dapple_seq.sv`) is synthesised, placed and routed by the kit's stock
-OpenROAD flow (`flow/`): 62 logic cells on a 60 µm core, with 0.310 ns of slack at the slow
-corner and 0.100 ns at the fast one under a 5 % derate, and 0 routing, antenna or
-placement violations (`flow` bench, CI run of 2026-12-26 10:09).
+OpenROAD flow (`flow/`), with 0.313 ns of slack at the slow corner and 0.102 ns at
+the fast one under a 5 % derate, and 0 routing, antenna or placement violations (`flow`
+bench, the CI run of 2026-12-27 02:01). A fall of VROK clears its synchroniser, count and done
+flag asynchronously, so that READY returns only after a fresh count.

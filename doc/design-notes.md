@@ -834,8 +834,11 @@ sample, and the model's own probe copies draw mismatch too.
     discharges in nanoseconds. Neither current is near a latch-up level, and the wells are the
     supply itself. The start-up cell's own edges at EN (note 4 of the startup section) stay in
     the rows.
-40. **The records outside CI on this design** (design review J6): written from the runs of
-    `make ready-bound` and `make crossings` below, once made.
+40. **The records outside CI were not made again on this design** (design review J6, J1 and
+    J2's review run). `make ready-bound`, `make crossings` and `make review-runs` each need the
+    whole machine for an hour or more at the CPU of note 43, and the session's clean-clone CI run
+    held it for its whole length, so their last figures (integration 29, 32 and 35) still belong
+    to the start-up cell before its redraw; `records_no_value` in `signoff/pending` stays open.
 41. **The offset's windows and the duty limits from fewer transients** (design review J3, J10;
     the 40 new `offset` runs of `offset_mismatch` at slow and fast). Each run was six transients
     (three CLK duties, two output levels) of 160 µs, with the figure the mean of the last eight
@@ -863,3 +866,56 @@ sample, and the model's own probe copies draw mismatch too.
     17:18, read again at 18:53 in scratch), the final
     value moves by at most 0.022 mV and the wake-up time by at most 1.5 µs, under the 0.05 mV
     that the review allows.
+43. **CPU by bench and corner, from the clean-clone CI run of 2026-12-27 02:01** (ci_time,
+    design review J3; CPU seconds of every ngspice process sampled every 2 s by its run folder,
+    eight runs sharing the 8 cores; flow, seq and the Python posts not counted). The configuration
+    of the release candidate with the locked 60 offset samples did not end within CI's 120
+    minutes (the submission of main at 8cdddf3), and a partial run of it beside other work on
+    2026-12-26 gave offset samples of 476, 388 and 308 s a run at tt, slow and fast, so this table
+    comes after the windows of notes 41 and 42 were shortened, not before.
+
+    | bench | runs | CPU, s | mean a run, s |
+    |---|---|---|---|
+    | offset, nominal at tt, slow, fast | 3 | 1 174 | 391 |
+    | offset, 20 samples at tt / slow / fast | 60 | 7 852 / 9 453 / 10 017 | 393 / 473 / 501 |
+    | macro, tt, slow, fast at −20 and 85 °C, tt at 25 °C | 7 | 9 427 | 1 347 |
+    | macro, 10 samples at tt | 10 | 13 463 | 1 346 |
+    | tracking (two whole-macro runs) | 2 | 2 631 | 1 316 |
+    | transfer, nominal / 20 samples at tt | 3 / 20 | 1 077 / 8 396 | 359 / 420 |
+    | pd, tt, slow, fast | 3 | 5 264 | 1 755 |
+    | startup, three corners at −20 and 85 °C | 6 | 1 968 | 328 |
+    | supply_sweep, nominal / 20 samples | 6 / 20 | 1 254 / 4 481 | 209 / 224 |
+    | supply_dip, three corners at 85 °C | 3 | 575 | 192 |
+    | model (two runs each corner) | 6 | 1 183 | 197 |
+    | adc_sample, noise, psrr, loops, brownout | 41 | about 1 000 | |
+    | planted faults (startup copy, model copy) | 12 so far | 1 022 by 04:57 | |
+    | all | | about 80 200 by 04:57 | |
+
+    The whole run took more than 176 (the planted faults were still running at 04:57, where this note was written) minutes (chopamp.toml 4, the macro's configuration
+    more than 170, the project's tests not reached by then), against 63.5 minutes for the release candidate's run
+    of 2026-12-26 10:09, whose offset runs took 284 s each (six transients of 160 µs) and
+    transfer runs 151 s. The same decks cost more here a run: the release candidate's own offset
+    deck, its first 30 µs with `rusage all`, took 34.3 s of CPU beside this CI run against 49.0 s
+    for this design's (scratch, 2026-12-27 02:20), with 6 256 and 6 512 Newton iterations and 3 515
+    and 3 790 equations: this design costs about 40 % more a Newton iteration, which was not
+    traced to a block. The rest of the rise from 284 s a run was not traced either. Offset, macro and tracking take about 67 % of the CPU. The run exceeds the 90
+    minutes that the architecture allows, and at this speed even the locked rows' runs alone
+    (offset, macro, tracking, transfer, pd, startup, model: about 72 000 s) need about 150
+    minutes on 8 cores; `ci_time` in `signoff/pending` carries it.
+44. **The CI run of 2026-12-27 02:01 ended its spec rows in errors on the supply sweep's
+    mismatch samples** (4 of the 20 runs of `brownout_margin_mismatch` and
+    `brownout_hysteresis_mismatch` gave no value; the 16 others give margins 51.3–93.8 mV and
+    hysteresis 39.7–101.8 mV). Two causes, read from the runs' own data, neither mended:
+    - sample 1 at −20 and at 85 °C stopped with 'timestep too small' at Q1 at 29.51 and
+      23.35 ms, on the rising sweep with the 5 µs step, where no event of the sense lies;
+    - samples 9 and 10 at −20 °C: after AVDD came back from 0 V at 0.1 V/ms, the core did not
+      start again. VR stays at 0.30–0.42 V up to 3.6 V, N follows AVDD (the cell sees VR low and
+      its pull is on), VOUT stays at 5 mV and VROK low, so READY would stay low: a stuck state of
+      the core with the start-up pull of startup note 6 (MPL at 0.3/480 µm) too weak for these
+      parts on a slow ramp. The first power-up of the same runs (0.3 ms ramp) started. The
+      `startup` bench's 100 µs ramp and its nominal parts do not show it. This is a defect of
+      the start: a slow supply ramp at −20 °C can leave a part without a start until PD cycles
+      EN, which was not simulated either. The next step is the start-up pull against this state
+      at −20 °C over the samples (a stronger MPL undoes startup note 6's VR peak), and a slow-ramp
+      case in `startup` over mismatch samples.
+    Both rows stand in `signoff/pending` with this note.
