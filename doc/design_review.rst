@@ -265,7 +265,8 @@ corners. The findings are listed in the following table.
      - A fall of vrok clears the synchroniser, the count and the done flag at once (design
        notes, integration 38).
      - ``seq`` cases 4 (1 µs VROK pulses between edges and during the count) and the random
-       model check; planted fault ``vrok_fall_no_clear``; ``make review-runs`` (avdd_dip)
+       model check; planted fault ``vrok_fall_no_clear``; ``make review-runs`` (avdd_dip), not
+       run on this design (integration 40)
    * - J2
      - A sag to 2.2 V at 85 °C leaves VROK high (trip 1.68 V) while the output stage cannot
        reach 2.16 V; the trip has no hysteresis and draws up to 1.03 µA.
@@ -300,7 +301,9 @@ corners. The findings are listed in the following table.
        −5.5 V.
      - medium
      - One long device; breakpoints over every ramp's start (design notes, startup 4 and 5).
-     - ``make ready-bound``, ``make crossings`` complete (design notes, integration 40)
+     - ``make ready-bound``, ``make crossings``: not run again on this design (design notes,
+       integration 40; ``records_no_value`` open); the supply sweep found a core that does not
+       start again on a slow ramp at −20 °C on two samples (integration 44, open)
    * - J7
      - Start-up N −0.78 V in a dip, VROK −0.40 V and +0.13 V at EN's edges, H −0.27 V; the
        specification's 1.5 V junction limit is checked nowhere.
