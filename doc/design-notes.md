@@ -891,7 +891,7 @@ sample, and the model's own probe copies draw mismatch too.
     | planted faults (startup copy, model copy) | 12 so far | 1 022 by 04:57 | |
     | all | | about 80 200 by 04:57 | |
 
-    The whole run took more than 176 (the planted faults were still running at 04:57, where this note was written) minutes (chopamp.toml 4, the macro's configuration
+    The whole run took 190 minutes (chopamp.toml 4, the macro's configuration
     more than 170, the project's tests not reached by then), against 63.5 minutes for the release candidate's run
     of 2026-12-26 10:09, whose offset runs took 284 s each (six transients of 160 µs) and
     transfer runs 151 s. The same decks cost more here a run: the release candidate's own offset
@@ -919,3 +919,9 @@ sample, and the model's own probe copies draw mismatch too.
       at −20 °C over the samples (a stronger MPL undoes startup note 6's VR peak), and a slow-ramp
       case in `startup` over mismatch samples.
     Both rows stand in `signoff/pending` with this note.
+45. **The planted fault `sense_feed_wrong_tap` went uncaught in the same CI run**, which ended
+    after 190 minutes in SIGNOFF FAIL (spec: the four sweep samples of note 44; faults: this
+    one). On the faulted copy the `model` bench's chain run at fast stopped with an ngspice
+    'Error' in model_chain.sp, so `model_agreement` gave no value there instead of going from
+    pass to fail, and tt and slow stayed within the limit. The cause was not traced in this
+    session; it stands in `signoff/pending`.
