@@ -53,7 +53,7 @@ cells are listed below.
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
 run` of each configuration in the CI run (`.ci/run`) of 2026-12-27 02:01 on a clean clone of
-commit 18c6ae8 (190; it ended in SIGNOFF FAIL: four of the supply sweep's mismatch samples gave no value and the planted fault sense_feed_wrong_tap went uncaught, see `signoff/pending` minutes). The chopper amplifier is simulated from its extracted layout
+commit 18c6ae8 (190 minutes; it ended in SIGNOFF FAIL: four of the supply sweep's mismatch samples gave no value and the planted fault sense_feed_wrong_tap went uncaught, see `signoff/pending`). The chopper amplifier is simulated from its extracted layout
 (Magic, capacitance only), and the other blocks from their schematics with estimated wire loads.
 signoff labels such rows "on the schematic". model_agreement compares the Python model with those
 transistors. The slow and fast corners' figures are in the datasheet (section 4) and in
