@@ -918,7 +918,12 @@ sample, and the model's own probe copies draw mismatch too.
       EN, which was not simulated either. The next step is the start-up pull against this state
       at −20 °C over the samples (a stronger MPL undoes startup note 6's VR peak), and a slow-ramp
       case in `startup` over mismatch samples.
-    Both rows stand in `signoff/pending` with this note.
+    Not checked: whether the bench itself steers these parts into the stuck state. The same
+    change cut the sweep's second breakpoint grid to 0.6 ms, which ends at 16.8 ms, before the
+    core restarts (17.9–18.3 ms on the nominal parts), and these samples were never run with the
+    longer grid. The state is held for 13 ms up to 3.6 V with the pull on, so the circuit has it;
+    whether the coarser step makes a part fall into it was not simulated. Both rows stand in
+    `signoff/pending` with this note.
 45. **The planted fault `sense_feed_wrong_tap` went uncaught in the same CI run**, which ended
     after 190 minutes in SIGNOFF FAIL (spec: the four sweep samples of note 44; faults: this
     one). On the faulted copy the `model` bench's chain run at fast stopped with an ngspice
