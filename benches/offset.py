@@ -97,8 +97,18 @@ def residual(row):
     return (row["vfb"] + row["g"] * row["vs"]) / (1 + row["g"]) - row["beta"] * row["vr"]
 
 
+def operating(rows, duty):
+    """The run at this duty with the product's own feedback (the smallest RX), where the output
+    stage holds the level that a reading holds."""
+    level = [row for row in rows if row["duty"] == duty]
+    if not level:
+        raise measure.MeasureError(f"no run at {duty * 100:g} % duty")
+    return min(level, key=lambda row: row["lx"])
+
+
 def intercepts(rows):
-    """{duty: (offset at VAMP = VN, slope against VAMP - VN, VP - VN at VAMP = VN)}."""
+    """{duty: (offset at VAMP = VN, slope against VAMP - VN, VP - VN at VAMP = VN)}, from the two
+    output levels that a record runs at each duty."""
     result = {}
     for duty in sorted({row["duty"] for row in rows}):
         level = [row for row in rows if row["duty"] == duty]
@@ -113,36 +123,25 @@ def intercepts(rows):
     return result
 
 
-def held_offset(rows):
-    """The amplifier's offset held in phase A (VN - VP before CLK starts), at VAMP = VN as the
-    chopped residual is taken."""
-    if len(rows) < 2:
-        raise measure.MeasureError("the held phase needs two output levels")
-    return measure.intercept_at([row["held_level"] for row in rows], [row["held"] for row in rows], 0.0)
-
-
 def duty_limits(rows):
-    """{duty limit: (offset, VP - VN)} from the runs at 50 % duty. Phase A runs while CLK is low,
-    so at duty D the chopped mean leans (1 - 2D) of the way towards the phase-A held error, and
-    phase B's is its mirror. The input currents come from the edges, which a duty change only
-    moves."""
-    middle = [row for row in rows if row["duty"] == 0.5]
-    if not middle:
-        raise measure.MeasureError("no run at 50 % duty")
-    vos, _, vd = intercepts(middle)[0.5]
-    held = held_offset(middle)
-    return {duty: (vos + (1 - 2 * duty) * held, vd - (1 - 2 * duty) * held) for duty in DUTY_LIMITS}
+    """{duty limit: (offset, VP - VN)} from the operating run at 50 % duty. Phase A runs while CLK
+    is low, so at duty D the chopped mean leans (1 - 2D) of the way towards the phase-A held
+    error, and phase B's is its mirror. The input currents come from the edges, which a duty
+    change only moves."""
+    row = operating(rows, 0.5)
+    vos, vd = residual(row), row["vp"] - row["vn"]
+    return {duty: (vos + (1 - 2 * duty) * row["held"], vd - (1 - 2 * duty) * row["held"])
+            for duty in DUTY_LIMITS}
 
 
 def main(folder):
     rows = read(folder)
     limits = duty_limits(rows)
-    middle = [row for row in rows if row["duty"] == 0.5]
-    vos_middle, slope, vd_middle = intercepts(middle)[0.5]
-    print(f"vos_duty_50_uv = {vos_middle * 1e6:.3f}")
-    print(f"vd_duty_50_uv = {vd_middle * 1e6:.3f}")
-    print(f"vos_held_a_uv = {held_offset(middle) * 1e6:.3f}")
-    print(f"gain_term_uv_per_v = {slope * 1e6:.3f}")
+    row = operating(rows, 0.5)
+    print(f"vos_duty_50_uv = {residual(row) * 1e6:.3f}")
+    print(f"vd_duty_50_uv = {(row['vp'] - row['vn']) * 1e6:.3f}")
+    print(f"vos_held_a_uv = {row['held'] * 1e6:.3f}")
+    print(f"level_v = {row['vamp'] - row['vn']:.4f}")
     for duty, (vos, vd) in limits.items():
         tag = "lo" if duty < 0.5 else "hi"
         print(f"vos_duty_{tag}_uv = {vos * 1e6:.3f}")
@@ -151,23 +150,33 @@ def main(folder):
     worst = max((values[0] for values in limits.values()), key=abs)
     print(f"vos_uv = {worst * 1e6:.3f}")
 
-    # Runs at the duty limits themselves, where a record made them: the simulated figures and
-    # their differences from those above.
-    simulated = intercepts([row for row in rows if row["duty"] in DUTY_LIMITS])
-    for duty, (vos, _, vd) in simulated.items():
+    # A record (make duty-record) runs two output levels at 50 % and at both duty limits: the
+    # intercept at VAMP = VN and the finite-gain term that the operating level holds beyond it,
+    # and the limits themselves simulated beside those derived above.
+    middle = [r for r in rows if r["duty"] == 0.5]
+    if len(middle) >= 2:
+        vos0, slope, _ = intercepts(middle)[0.5]
+        print(f"vos_intercept_uv = {vos0 * 1e6:.3f}")
+        print(f"gain_term_uv_per_v = {slope * 1e6:.3f}")
+        print(f"level_term_uv = {(residual(row) - vos0) * 1e6:.3f}")
+    for duty in DUTY_LIMITS:
+        if not any(r["duty"] == duty for r in rows):
+            continue
         tag = "lo" if duty < 0.5 else "hi"
+        other = operating(rows, duty)
+        vos, vd = residual(other), other["vp"] - other["vn"]
         print(f"vos_duty_{tag}_simulated_uv = {vos * 1e6:.3f}")
         print(f"vos_duty_{tag}_difference_uv = {(limits[duty][0] - vos) * 1e6:.3f}")
         print(f"injection_duty_{tag}_difference_uv = {(sum(limits[duty]) - vos - vd) * 1e6:.3f}")
 
     # Phase A (PH1) runs while CLK is low, so the clock path's own duty error is the phase-A share
     # minus CLK's low fraction. PO is high in phase A and gives the output choppers' error.
-    input_error = max((row["share_a"] - (1 - row["duty"]) for row in rows), key=abs)
-    output_error = max((row["share_po"] - (1 - row["duty"]) for row in rows), key=abs)
+    input_error = max((r["share_a"] - (1 - r["duty"]) for r in rows), key=abs)
+    output_error = max((r["share_po"] - (1 - r["duty"]) for r in rows), key=abs)
     print(f"input_duty_error_pct = {input_error * 100:.4f}")
     print(f"output_duty_error_pct = {output_error * 100:.4f}")
     print(f"chop_duty_error_pct = {max(input_error, output_error, key=abs) * 100:.4f}")
-    print(f"nonoverlap_ns = {min(row['gap'] for row in rows) * 1e9:.2f}")
+    print(f"nonoverlap_ns = {min(r['gap'] for r in rows) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

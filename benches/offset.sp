@@ -26,43 +26,43 @@ xbpre  pre_d  pre_s  dvdd 0 sg13g2_buf_1
 
 * ---- chain and loads ----
 xdut avdd dvdd 0 bias_d chop_d bias_d pre_d vrok_d vout vr vr vamp vfb dapple_chain
-* RX between VAMP and VFB (small, then large) moves VAMP while the feedback sees VFB. The offset
-* is the intercept at VAMP = VN, where the output stage holds no level.
+* RX between VAMP and VFB: 1 um of rhigh is the product's own feedback, where the output stage
+* holds a reading's level and the figures are taken. A record also runs a large RX, which moves
+* VAMP while the feedback sees VFB, for the intercept at VAMP = VN and the finite-gain term.
 xrx vamp vfb 0 rhigh w=1u l={lx} b=0 m=1
 xcadc vout 0 cap_cmim w=36.5u l=36.5u
 xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 
 * ==============================================================================
-* Two transients at 50 % duty, two output levels
+* One transient at 50 % duty, at the operating level
 * ==============================================================================
-* The CLK duty limits come from these and the held phase at t = 0 (offset.py). With record=1
-* (make duty-record) the limits are also simulated, so that the two can be compared.
+* The CLK duty limits come from it and the held phase at t = 0 (offset.py). With record=1 (make
+* duty-record) the limits are also simulated, at both output levels, so that the two can be
+* compared and the finite-gain term at the operating level can be read off the intercept.
 .csparam record={record}
 .control
 set wr_singlescale
 set wr_vecnames
 * only the vectors that the post script reads
 save v(vfb) v(xdut.vs) v(vr) v(xdut.xamp.vn) v(vamp) v(xdut.vp) v(xdut.ph1) v(xdut.ph2) v(xdut.po)
-* The figures take the last two periods before the stop. At slow, -20 C the large output level
-* (lx = 300u) comes close to the output sink's triode edge on low parts, where the mean output
-* settles with a time constant of about 18 us after CLK starts, so that run lasts 200 us. The
-* small level settles sooner: on slow samples 6 and 8, the slowest, its residual over the last
-* two periods at 160 us lies within 0.08 uV of a 300 us run, as at 200 us, and the offset moves
-* by 0.05 uV at most (design notes, integration 41). The record runs at tt, which 160 us settles
-* within 0.1 uV.
+* The figures take the last two periods before the stop. At the operating level, on slow
+* samples 6 and 8, the slowest, the residual over the last two periods at 160 us lies within
+* 0.08 uV of a 300 us run, and the offset moves by 0.05 uV at most (design notes, integration
+* 41). At slow, -20 C the large level comes close to the output sink's triode edge on low
+* parts and settles with a time constant of about 18 us, so a record, at tt, runs it 200 us.
+set stop_small = 160u
+set stop_large = 200u
 if record > 0
-  set stop_small = 160u
-  set stop_large = 160u
   set duties = ( 0.5 0.4995 0.5005 )
+  set levels = ( 1u 300u )
 else
-  set stop_small = 160u
-  set stop_large = 200u
   set duties = ( 0.5 )
+  set levels = ( 1u )
 end
 echo "run duty lx stop" > offset_runs.txt
 let run = 0
 foreach dutyv $duties
-  foreach lxv 1u 300u
+  foreach lxv $levels
     alterparam duty=$dutyv
     alterparam lx=$lxv
     let lxn = $lxv

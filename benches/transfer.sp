@@ -29,10 +29,24 @@ xbvrok vrok_l vrok_d dvdd 0 sg13g2_buf_1
 * Use a plain op at each temperature, not 'dc temp'. At slow the sweep failed its first point, or
 * started unstarted (VOUT 0.03 V, VROK low) and ran on without an error, so the post script
 * checks VR and VROK at every point.
+* A mismatch run draws an emitter-area factor for every npn13G2 (about 1, 10 % spread), where a
+* nominal run gives none and the instance reads 0. The mismatch samples feed only the rows over
+* 25 to 45 C (slope, linearity and the 25 C error), so they run those 21 points; the nominal run
+* also runs the coarse grid over -20 to 85 C. transfer_run.txt tells the post script which.
 .control
 set wr_singlescale
 set wr_vecnames
-let count = 38
+let area = @q.xdut.xbg.xq1_1.qnpn13g2[area]
+let drawn = (area gt 0) * (abs(area - 1) gt 1e-9)
+if drawn > 0
+  let count = 21
+  set temps = ( 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 )
+  echo "kind sample" > transfer_run.txt
+else
+  let count = 38
+  set temps = ( -20 -15 -10 -5 0 5 10 15 20 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 50 55 60 65 70 75 80 85 )
+  echo "kind nominal" > transfer_run.txt
+end
 let celsius = vector(count)
 foreach phase a b
   let vout_{$phase} = vector(count)
@@ -42,7 +56,7 @@ foreach phase a b
   let vrok_{$phase} = vector(count)
   let dvdd_{$phase} = vector(count)
   let k = 0
-  foreach t -20 -15 -10 -5 0 5 10 15 20 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 50 55 60 65 70 75 80 85
+  foreach t $temps
     option temp=$t
     op
     let const.celsius[const.k] = $t

@@ -20,7 +20,8 @@ over -20..85 C (0.34 mV).} 1160 -450 0 0 0.15 0.15 {}
 T {Q1: eight unit npn13G2 at NA, each at I/8. They are separate instances because the kit draws its 10 % emitter-area spread per instance,
 and the units then average it. Every npn here has selft=0 because self-heating at 2 uA is far below a millikelvin and the model's thermal node
 stalled transients at -20 C.} 60 -100 0 0 0.15 0.15 {}
-T {Q2: 64 unit npn13G2 at NC, 8 times Q1 for dVbe = VT ln8 at equal branch currents} 1320 1340 0 0 0.15 0.15 {}
+T {Q2: eight npn13G2 of eight emitters each at NC, 8 times Q1 for dVbe = VT ln8 at equal branch currents.
+The kit draws one area factor per instance whatever Nx, so Q2's simulated spread is that of eight units} 1320 40 0 0 0.15 0.15 {}
 T {Amplifier and follower} 2600 -1300 0 0 0.25 0.25 {}
 T {M5: tail, 4 bias units (W=8u vs MB3 2u), about 0.9 uA at 25 C. L is 10u for mirror accuracy.} 2600 -1240 0 0 0.15 0.15 {}
 T {M1: input, gate at NB. The 3840 um2 area is set by 1/f noise (1.4 uV at 85 C) and offset, and W/L=60 puts it in weak inversion for gm and low flicker. The well is at the source TL to avoid supply coupling into NA and NB.} 2600 -1215 0 0 0.15 0.15 {}
@@ -154,70 +155,14 @@ C {sg13g2_pr/npn13G2.sym} 660 -200 0 0 {name=Q1_5 model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/npn13G2.sym} 800 -200 0 0 {name=Q1_6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/npn13G2.sym} 940 -200 0 0 {name=Q1_7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/npn13G2.sym} 1080 -200 0 0 {name=Q1_8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 -200 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 -200 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 -200 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 -200 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 -200 0 0 {name=Q2_5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 -200 0 0 {name=Q2_6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 -200 0 0 {name=Q2_7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 -200 0 0 {name=Q2_8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 -20 0 0 {name=Q2_9 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 -20 0 0 {name=Q2_10 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 -20 0 0 {name=Q2_11 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 -20 0 0 {name=Q2_12 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 -20 0 0 {name=Q2_13 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 -20 0 0 {name=Q2_14 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 -20 0 0 {name=Q2_15 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 -20 0 0 {name=Q2_16 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 160 0 0 {name=Q2_17 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 160 0 0 {name=Q2_18 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 160 0 0 {name=Q2_19 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 160 0 0 {name=Q2_20 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 160 0 0 {name=Q2_21 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 160 0 0 {name=Q2_22 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 160 0 0 {name=Q2_23 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 160 0 0 {name=Q2_24 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 340 0 0 {name=Q2_25 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 340 0 0 {name=Q2_26 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 340 0 0 {name=Q2_27 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 340 0 0 {name=Q2_28 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 340 0 0 {name=Q2_29 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 340 0 0 {name=Q2_30 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 340 0 0 {name=Q2_31 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 340 0 0 {name=Q2_32 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 520 0 0 {name=Q2_33 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 520 0 0 {name=Q2_34 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 520 0 0 {name=Q2_35 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 520 0 0 {name=Q2_36 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 520 0 0 {name=Q2_37 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 520 0 0 {name=Q2_38 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 520 0 0 {name=Q2_39 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 520 0 0 {name=Q2_40 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 700 0 0 {name=Q2_41 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 700 0 0 {name=Q2_42 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 700 0 0 {name=Q2_43 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 700 0 0 {name=Q2_44 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 700 0 0 {name=Q2_45 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 700 0 0 {name=Q2_46 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 700 0 0 {name=Q2_47 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 700 0 0 {name=Q2_48 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 880 0 0 {name=Q2_49 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 880 0 0 {name=Q2_50 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 880 0 0 {name=Q2_51 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 880 0 0 {name=Q2_52 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 880 0 0 {name=Q2_53 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 880 0 0 {name=Q2_54 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 880 0 0 {name=Q2_55 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 880 0 0 {name=Q2_56 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1400 1060 0 0 {name=Q2_57 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1540 1060 0 0 {name=Q2_58 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1680 1060 0 0 {name=Q2_59 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1820 1060 0 0 {name=Q2_60 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 1960 1060 0 0 {name=Q2_61 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2100 1060 0 0 {name=Q2_62 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2240 1060 0 0 {name=Q2_63 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/npn13G2.sym} 2380 1060 0 0 {name=Q2_64 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1400 -200 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1540 -200 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1680 -200 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1820 -200 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1960 -200 0 0 {name=Q2_5 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2100 -200 0 0 {name=Q2_6 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2240 -200 0 0 {name=Q2_7 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 2380 -200 0 0 {name=Q2_8 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/npn13G2.sym} 4500 0 0 0 {name=QS_1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/npn13G2.sym} 4640 0 0 0 {name=QS_2 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/npn13G2.sym} 4780 0 0 0 {name=QS_3 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
@@ -491,565 +436,19 @@ N 2260 -140 2300 -140 {}
 N 2300 -140 2400 -140 {}
 N 2400 -140 2440 -140 {}
 N 2440 -140 2480 -140 {}
-N 1380 -20 1360 -20 {}
-N 1360 -20 1360 -80 {}
-N 1420 -50 1420 -80 {}
-N 1420 10 1420 40 {}
-N 1420 -20 1460 -20 {}
-N 1460 -20 1460 40 {}
-N 1520 -20 1500 -20 {}
-N 1500 -20 1500 -80 {}
-N 1560 -50 1560 -80 {}
-N 1560 10 1560 40 {}
-N 1560 -20 1600 -20 {}
-N 1600 -20 1600 40 {}
-N 1660 -20 1640 -20 {}
-N 1640 -20 1640 -80 {}
-N 1700 -50 1700 -80 {}
-N 1700 10 1700 40 {}
-N 1700 -20 1740 -20 {}
-N 1740 -20 1740 40 {}
-N 1800 -20 1780 -20 {}
-N 1780 -20 1780 -80 {}
-N 1840 -50 1840 -80 {}
-N 1840 10 1840 40 {}
-N 1840 -20 1880 -20 {}
-N 1880 -20 1880 40 {}
-N 1940 -20 1920 -20 {}
-N 1920 -20 1920 -80 {}
-N 1980 -50 1980 -80 {}
-N 1980 10 1980 40 {}
-N 1980 -20 2020 -20 {}
-N 2020 -20 2020 40 {}
-N 2080 -20 2060 -20 {}
-N 2060 -20 2060 -80 {}
-N 2120 -50 2120 -80 {}
-N 2120 10 2120 40 {}
-N 2120 -20 2160 -20 {}
-N 2160 -20 2160 40 {}
-N 2220 -20 2200 -20 {}
-N 2200 -20 2200 -80 {}
-N 2260 -50 2260 -80 {}
-N 2260 10 2260 40 {}
-N 2260 -20 2300 -20 {}
-N 2300 -20 2300 40 {}
-N 2360 -20 2340 -20 {}
-N 2340 -20 2340 -80 {}
-N 2400 -50 2400 -80 {}
-N 2400 10 2400 40 {}
-N 2400 -20 2440 -20 {}
-N 2440 -20 2440 40 {}
 N 1320 -80 1360 -80 {}
-N 1360 -80 1420 -80 {}
-N 1420 -80 1500 -80 {}
-N 1500 -80 1560 -80 {}
-N 1560 -80 1640 -80 {}
-N 1640 -80 1700 -80 {}
-N 1700 -80 1780 -80 {}
-N 1780 -80 1840 -80 {}
-N 1840 -80 1920 -80 {}
-N 1920 -80 1980 -80 {}
-N 1980 -80 2060 -80 {}
-N 2060 -80 2120 -80 {}
-N 2120 -80 2200 -80 {}
-N 2200 -80 2260 -80 {}
-N 2260 -80 2340 -80 {}
-N 2340 -80 2400 -80 {}
-N 1420 40 1460 40 {}
-N 1460 40 1560 40 {}
-N 1560 40 1600 40 {}
-N 1600 40 1700 40 {}
-N 1700 40 1740 40 {}
-N 1740 40 1840 40 {}
-N 1840 40 1880 40 {}
-N 1880 40 1980 40 {}
-N 1980 40 2020 40 {}
-N 2020 40 2120 40 {}
-N 2120 40 2160 40 {}
-N 2160 40 2260 40 {}
-N 2260 40 2300 40 {}
-N 2300 40 2400 40 {}
-N 2400 40 2440 40 {}
 N 2440 40 2480 40 {}
-N 1380 160 1360 160 {}
-N 1360 160 1360 100 {}
-N 1420 130 1420 100 {}
-N 1420 190 1420 220 {}
-N 1420 160 1460 160 {}
-N 1460 160 1460 220 {}
-N 1520 160 1500 160 {}
-N 1500 160 1500 100 {}
-N 1560 130 1560 100 {}
-N 1560 190 1560 220 {}
-N 1560 160 1600 160 {}
-N 1600 160 1600 220 {}
-N 1660 160 1640 160 {}
-N 1640 160 1640 100 {}
-N 1700 130 1700 100 {}
-N 1700 190 1700 220 {}
-N 1700 160 1740 160 {}
-N 1740 160 1740 220 {}
-N 1800 160 1780 160 {}
-N 1780 160 1780 100 {}
-N 1840 130 1840 100 {}
-N 1840 190 1840 220 {}
-N 1840 160 1880 160 {}
-N 1880 160 1880 220 {}
-N 1940 160 1920 160 {}
-N 1920 160 1920 100 {}
-N 1980 130 1980 100 {}
-N 1980 190 1980 220 {}
-N 1980 160 2020 160 {}
-N 2020 160 2020 220 {}
-N 2080 160 2060 160 {}
-N 2060 160 2060 100 {}
-N 2120 130 2120 100 {}
-N 2120 190 2120 220 {}
-N 2120 160 2160 160 {}
-N 2160 160 2160 220 {}
-N 2220 160 2200 160 {}
-N 2200 160 2200 100 {}
-N 2260 130 2260 100 {}
-N 2260 190 2260 220 {}
-N 2260 160 2300 160 {}
-N 2300 160 2300 220 {}
-N 2360 160 2340 160 {}
-N 2340 160 2340 100 {}
-N 2400 130 2400 100 {}
-N 2400 190 2400 220 {}
-N 2400 160 2440 160 {}
-N 2440 160 2440 220 {}
 N 1320 100 1360 100 {}
-N 1360 100 1420 100 {}
-N 1420 100 1500 100 {}
-N 1500 100 1560 100 {}
-N 1560 100 1640 100 {}
-N 1640 100 1700 100 {}
-N 1700 100 1780 100 {}
-N 1780 100 1840 100 {}
-N 1840 100 1920 100 {}
-N 1920 100 1980 100 {}
-N 1980 100 2060 100 {}
-N 2060 100 2120 100 {}
-N 2120 100 2200 100 {}
-N 2200 100 2260 100 {}
-N 2260 100 2340 100 {}
-N 2340 100 2400 100 {}
-N 1420 220 1460 220 {}
-N 1460 220 1560 220 {}
-N 1560 220 1600 220 {}
-N 1600 220 1700 220 {}
-N 1700 220 1740 220 {}
-N 1740 220 1840 220 {}
-N 1840 220 1880 220 {}
-N 1880 220 1980 220 {}
-N 1980 220 2020 220 {}
-N 2020 220 2120 220 {}
-N 2120 220 2160 220 {}
-N 2160 220 2260 220 {}
-N 2260 220 2300 220 {}
-N 2300 220 2400 220 {}
-N 2400 220 2440 220 {}
 N 2440 220 2480 220 {}
-N 1380 340 1360 340 {}
-N 1360 340 1360 280 {}
-N 1420 310 1420 280 {}
-N 1420 370 1420 400 {}
-N 1420 340 1460 340 {}
-N 1460 340 1460 400 {}
-N 1520 340 1500 340 {}
-N 1500 340 1500 280 {}
-N 1560 310 1560 280 {}
-N 1560 370 1560 400 {}
-N 1560 340 1600 340 {}
-N 1600 340 1600 400 {}
-N 1660 340 1640 340 {}
-N 1640 340 1640 280 {}
-N 1700 310 1700 280 {}
-N 1700 370 1700 400 {}
-N 1700 340 1740 340 {}
-N 1740 340 1740 400 {}
-N 1800 340 1780 340 {}
-N 1780 340 1780 280 {}
-N 1840 310 1840 280 {}
-N 1840 370 1840 400 {}
-N 1840 340 1880 340 {}
-N 1880 340 1880 400 {}
-N 1940 340 1920 340 {}
-N 1920 340 1920 280 {}
-N 1980 310 1980 280 {}
-N 1980 370 1980 400 {}
-N 1980 340 2020 340 {}
-N 2020 340 2020 400 {}
-N 2080 340 2060 340 {}
-N 2060 340 2060 280 {}
-N 2120 310 2120 280 {}
-N 2120 370 2120 400 {}
-N 2120 340 2160 340 {}
-N 2160 340 2160 400 {}
-N 2220 340 2200 340 {}
-N 2200 340 2200 280 {}
-N 2260 310 2260 280 {}
-N 2260 370 2260 400 {}
-N 2260 340 2300 340 {}
-N 2300 340 2300 400 {}
-N 2360 340 2340 340 {}
-N 2340 340 2340 280 {}
-N 2400 310 2400 280 {}
-N 2400 370 2400 400 {}
-N 2400 340 2440 340 {}
-N 2440 340 2440 400 {}
 N 1320 280 1360 280 {}
-N 1360 280 1420 280 {}
-N 1420 280 1500 280 {}
-N 1500 280 1560 280 {}
-N 1560 280 1640 280 {}
-N 1640 280 1700 280 {}
-N 1700 280 1780 280 {}
-N 1780 280 1840 280 {}
-N 1840 280 1920 280 {}
-N 1920 280 1980 280 {}
-N 1980 280 2060 280 {}
-N 2060 280 2120 280 {}
-N 2120 280 2200 280 {}
-N 2200 280 2260 280 {}
-N 2260 280 2340 280 {}
-N 2340 280 2400 280 {}
-N 1420 400 1460 400 {}
-N 1460 400 1560 400 {}
-N 1560 400 1600 400 {}
-N 1600 400 1700 400 {}
-N 1700 400 1740 400 {}
-N 1740 400 1840 400 {}
-N 1840 400 1880 400 {}
-N 1880 400 1980 400 {}
-N 1980 400 2020 400 {}
-N 2020 400 2120 400 {}
-N 2120 400 2160 400 {}
-N 2160 400 2260 400 {}
-N 2260 400 2300 400 {}
-N 2300 400 2400 400 {}
-N 2400 400 2440 400 {}
 N 2440 400 2480 400 {}
-N 1380 520 1360 520 {}
-N 1360 520 1360 460 {}
-N 1420 490 1420 460 {}
-N 1420 550 1420 580 {}
-N 1420 520 1460 520 {}
-N 1460 520 1460 580 {}
-N 1520 520 1500 520 {}
-N 1500 520 1500 460 {}
-N 1560 490 1560 460 {}
-N 1560 550 1560 580 {}
-N 1560 520 1600 520 {}
-N 1600 520 1600 580 {}
-N 1660 520 1640 520 {}
-N 1640 520 1640 460 {}
-N 1700 490 1700 460 {}
-N 1700 550 1700 580 {}
-N 1700 520 1740 520 {}
-N 1740 520 1740 580 {}
-N 1800 520 1780 520 {}
-N 1780 520 1780 460 {}
-N 1840 490 1840 460 {}
-N 1840 550 1840 580 {}
-N 1840 520 1880 520 {}
-N 1880 520 1880 580 {}
-N 1940 520 1920 520 {}
-N 1920 520 1920 460 {}
-N 1980 490 1980 460 {}
-N 1980 550 1980 580 {}
-N 1980 520 2020 520 {}
-N 2020 520 2020 580 {}
-N 2080 520 2060 520 {}
-N 2060 520 2060 460 {}
-N 2120 490 2120 460 {}
-N 2120 550 2120 580 {}
-N 2120 520 2160 520 {}
-N 2160 520 2160 580 {}
-N 2220 520 2200 520 {}
-N 2200 520 2200 460 {}
-N 2260 490 2260 460 {}
-N 2260 550 2260 580 {}
-N 2260 520 2300 520 {}
-N 2300 520 2300 580 {}
-N 2360 520 2340 520 {}
-N 2340 520 2340 460 {}
-N 2400 490 2400 460 {}
-N 2400 550 2400 580 {}
-N 2400 520 2440 520 {}
-N 2440 520 2440 580 {}
 N 1320 460 1360 460 {}
-N 1360 460 1420 460 {}
-N 1420 460 1500 460 {}
-N 1500 460 1560 460 {}
-N 1560 460 1640 460 {}
-N 1640 460 1700 460 {}
-N 1700 460 1780 460 {}
-N 1780 460 1840 460 {}
-N 1840 460 1920 460 {}
-N 1920 460 1980 460 {}
-N 1980 460 2060 460 {}
-N 2060 460 2120 460 {}
-N 2120 460 2200 460 {}
-N 2200 460 2260 460 {}
-N 2260 460 2340 460 {}
-N 2340 460 2400 460 {}
-N 1420 580 1460 580 {}
-N 1460 580 1560 580 {}
-N 1560 580 1600 580 {}
-N 1600 580 1700 580 {}
-N 1700 580 1740 580 {}
-N 1740 580 1840 580 {}
-N 1840 580 1880 580 {}
-N 1880 580 1980 580 {}
-N 1980 580 2020 580 {}
-N 2020 580 2120 580 {}
-N 2120 580 2160 580 {}
-N 2160 580 2260 580 {}
-N 2260 580 2300 580 {}
-N 2300 580 2400 580 {}
-N 2400 580 2440 580 {}
 N 2440 580 2480 580 {}
-N 1380 700 1360 700 {}
-N 1360 700 1360 640 {}
-N 1420 670 1420 640 {}
-N 1420 730 1420 760 {}
-N 1420 700 1460 700 {}
-N 1460 700 1460 760 {}
-N 1520 700 1500 700 {}
-N 1500 700 1500 640 {}
-N 1560 670 1560 640 {}
-N 1560 730 1560 760 {}
-N 1560 700 1600 700 {}
-N 1600 700 1600 760 {}
-N 1660 700 1640 700 {}
-N 1640 700 1640 640 {}
-N 1700 670 1700 640 {}
-N 1700 730 1700 760 {}
-N 1700 700 1740 700 {}
-N 1740 700 1740 760 {}
-N 1800 700 1780 700 {}
-N 1780 700 1780 640 {}
-N 1840 670 1840 640 {}
-N 1840 730 1840 760 {}
-N 1840 700 1880 700 {}
-N 1880 700 1880 760 {}
-N 1940 700 1920 700 {}
-N 1920 700 1920 640 {}
-N 1980 670 1980 640 {}
-N 1980 730 1980 760 {}
-N 1980 700 2020 700 {}
-N 2020 700 2020 760 {}
-N 2080 700 2060 700 {}
-N 2060 700 2060 640 {}
-N 2120 670 2120 640 {}
-N 2120 730 2120 760 {}
-N 2120 700 2160 700 {}
-N 2160 700 2160 760 {}
-N 2220 700 2200 700 {}
-N 2200 700 2200 640 {}
-N 2260 670 2260 640 {}
-N 2260 730 2260 760 {}
-N 2260 700 2300 700 {}
-N 2300 700 2300 760 {}
-N 2360 700 2340 700 {}
-N 2340 700 2340 640 {}
-N 2400 670 2400 640 {}
-N 2400 730 2400 760 {}
-N 2400 700 2440 700 {}
-N 2440 700 2440 760 {}
 N 1320 640 1360 640 {}
-N 1360 640 1420 640 {}
-N 1420 640 1500 640 {}
-N 1500 640 1560 640 {}
-N 1560 640 1640 640 {}
-N 1640 640 1700 640 {}
-N 1700 640 1780 640 {}
-N 1780 640 1840 640 {}
-N 1840 640 1920 640 {}
-N 1920 640 1980 640 {}
-N 1980 640 2060 640 {}
-N 2060 640 2120 640 {}
-N 2120 640 2200 640 {}
-N 2200 640 2260 640 {}
-N 2260 640 2340 640 {}
-N 2340 640 2400 640 {}
-N 1420 760 1460 760 {}
-N 1460 760 1560 760 {}
-N 1560 760 1600 760 {}
-N 1600 760 1700 760 {}
-N 1700 760 1740 760 {}
-N 1740 760 1840 760 {}
-N 1840 760 1880 760 {}
-N 1880 760 1980 760 {}
-N 1980 760 2020 760 {}
-N 2020 760 2120 760 {}
-N 2120 760 2160 760 {}
-N 2160 760 2260 760 {}
-N 2260 760 2300 760 {}
-N 2300 760 2400 760 {}
-N 2400 760 2440 760 {}
 N 2440 760 2480 760 {}
-N 1380 880 1360 880 {}
-N 1360 880 1360 820 {}
-N 1420 850 1420 820 {}
-N 1420 910 1420 940 {}
-N 1420 880 1460 880 {}
-N 1460 880 1460 940 {}
-N 1520 880 1500 880 {}
-N 1500 880 1500 820 {}
-N 1560 850 1560 820 {}
-N 1560 910 1560 940 {}
-N 1560 880 1600 880 {}
-N 1600 880 1600 940 {}
-N 1660 880 1640 880 {}
-N 1640 880 1640 820 {}
-N 1700 850 1700 820 {}
-N 1700 910 1700 940 {}
-N 1700 880 1740 880 {}
-N 1740 880 1740 940 {}
-N 1800 880 1780 880 {}
-N 1780 880 1780 820 {}
-N 1840 850 1840 820 {}
-N 1840 910 1840 940 {}
-N 1840 880 1880 880 {}
-N 1880 880 1880 940 {}
-N 1940 880 1920 880 {}
-N 1920 880 1920 820 {}
-N 1980 850 1980 820 {}
-N 1980 910 1980 940 {}
-N 1980 880 2020 880 {}
-N 2020 880 2020 940 {}
-N 2080 880 2060 880 {}
-N 2060 880 2060 820 {}
-N 2120 850 2120 820 {}
-N 2120 910 2120 940 {}
-N 2120 880 2160 880 {}
-N 2160 880 2160 940 {}
-N 2220 880 2200 880 {}
-N 2200 880 2200 820 {}
-N 2260 850 2260 820 {}
-N 2260 910 2260 940 {}
-N 2260 880 2300 880 {}
-N 2300 880 2300 940 {}
-N 2360 880 2340 880 {}
-N 2340 880 2340 820 {}
-N 2400 850 2400 820 {}
-N 2400 910 2400 940 {}
-N 2400 880 2440 880 {}
-N 2440 880 2440 940 {}
 N 1320 820 1360 820 {}
-N 1360 820 1420 820 {}
-N 1420 820 1500 820 {}
-N 1500 820 1560 820 {}
-N 1560 820 1640 820 {}
-N 1640 820 1700 820 {}
-N 1700 820 1780 820 {}
-N 1780 820 1840 820 {}
-N 1840 820 1920 820 {}
-N 1920 820 1980 820 {}
-N 1980 820 2060 820 {}
-N 2060 820 2120 820 {}
-N 2120 820 2200 820 {}
-N 2200 820 2260 820 {}
-N 2260 820 2340 820 {}
-N 2340 820 2400 820 {}
-N 1420 940 1460 940 {}
-N 1460 940 1560 940 {}
-N 1560 940 1600 940 {}
-N 1600 940 1700 940 {}
-N 1700 940 1740 940 {}
-N 1740 940 1840 940 {}
-N 1840 940 1880 940 {}
-N 1880 940 1980 940 {}
-N 1980 940 2020 940 {}
-N 2020 940 2120 940 {}
-N 2120 940 2160 940 {}
-N 2160 940 2260 940 {}
-N 2260 940 2300 940 {}
-N 2300 940 2400 940 {}
-N 2400 940 2440 940 {}
 N 2440 940 2480 940 {}
-N 1380 1060 1360 1060 {}
-N 1360 1060 1360 1000 {}
-N 1420 1030 1420 1000 {}
-N 1420 1090 1420 1120 {}
-N 1420 1060 1460 1060 {}
-N 1460 1060 1460 1120 {}
-N 1520 1060 1500 1060 {}
-N 1500 1060 1500 1000 {}
-N 1560 1030 1560 1000 {}
-N 1560 1090 1560 1120 {}
-N 1560 1060 1600 1060 {}
-N 1600 1060 1600 1120 {}
-N 1660 1060 1640 1060 {}
-N 1640 1060 1640 1000 {}
-N 1700 1030 1700 1000 {}
-N 1700 1090 1700 1120 {}
-N 1700 1060 1740 1060 {}
-N 1740 1060 1740 1120 {}
-N 1800 1060 1780 1060 {}
-N 1780 1060 1780 1000 {}
-N 1840 1030 1840 1000 {}
-N 1840 1090 1840 1120 {}
-N 1840 1060 1880 1060 {}
-N 1880 1060 1880 1120 {}
-N 1940 1060 1920 1060 {}
-N 1920 1060 1920 1000 {}
-N 1980 1030 1980 1000 {}
-N 1980 1090 1980 1120 {}
-N 1980 1060 2020 1060 {}
-N 2020 1060 2020 1120 {}
-N 2080 1060 2060 1060 {}
-N 2060 1060 2060 1000 {}
-N 2120 1030 2120 1000 {}
-N 2120 1090 2120 1120 {}
-N 2120 1060 2160 1060 {}
-N 2160 1060 2160 1120 {}
-N 2220 1060 2200 1060 {}
-N 2200 1060 2200 1000 {}
-N 2260 1030 2260 1000 {}
-N 2260 1090 2260 1120 {}
-N 2260 1060 2300 1060 {}
-N 2300 1060 2300 1120 {}
-N 2360 1060 2340 1060 {}
-N 2340 1060 2340 1000 {}
-N 2400 1030 2400 1000 {}
-N 2400 1090 2400 1120 {}
-N 2400 1060 2440 1060 {}
-N 2440 1060 2440 1120 {}
 N 1320 1000 1360 1000 {}
-N 1360 1000 1420 1000 {}
-N 1420 1000 1500 1000 {}
-N 1500 1000 1560 1000 {}
-N 1560 1000 1640 1000 {}
-N 1640 1000 1700 1000 {}
-N 1700 1000 1780 1000 {}
-N 1780 1000 1840 1000 {}
-N 1840 1000 1920 1000 {}
-N 1920 1000 1980 1000 {}
-N 1980 1000 2060 1000 {}
-N 2060 1000 2120 1000 {}
-N 2120 1000 2200 1000 {}
-N 2200 1000 2260 1000 {}
-N 2260 1000 2340 1000 {}
-N 2340 1000 2400 1000 {}
-N 1420 1120 1460 1120 {}
-N 1460 1120 1560 1120 {}
-N 1560 1120 1600 1120 {}
-N 1600 1120 1700 1120 {}
-N 1700 1120 1740 1120 {}
-N 1740 1120 1840 1120 {}
-N 1840 1120 1880 1120 {}
-N 1880 1120 1980 1120 {}
-N 1980 1120 2020 1120 {}
-N 2020 1120 2120 1120 {}
-N 2120 1120 2160 1120 {}
-N 2160 1120 2260 1120 {}
-N 2260 1120 2300 1120 {}
-N 2300 1120 2400 1120 {}
-N 2400 1120 2440 1120 {}
 N 2440 1120 2480 1120 {}
 N 1320 -260 1320 -80 {}
 N 2480 -140 2480 40 {}

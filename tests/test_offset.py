@@ -22,12 +22,12 @@ VR, VS = 1.04, 0.686
 
 
 # ---- rows ----
-def level_row(duty, vamp, error, injection, g=12.8, beta=0.7):
+def level_row(duty, vamp, error, injection, g=12.8, beta=0.7, lx=1e-6):
     """Means whose residual VN(ideal) - VP is `error`, of which `injection` comes from input current."""
     vp = beta * VR
     vn = vp - injection + error
     vfb = (1 + g) * (beta * VR + error) - g * VS
-    return {"duty": duty, "lx": 1e-6, "g": g, "beta": beta, "vfb": vfb, "vs": VS, "vr": VR,
+    return {"duty": duty, "lx": lx, "g": g, "beta": beta, "vfb": vfb, "vs": VS, "vr": VR,
             "vn": vn, "vamp": vamp, "vp": vp}
 
 
@@ -36,34 +36,34 @@ def with_gain(vos, vamp, vp, gain, injection):
     return (vos + (vamp - vp + injection) / gain) / (1 + 1 / gain)
 
 
+# The operating level (RX of 1 um) and a record's large level (RX of 300 um).
+LEVELS = ((1.2, 1e-6), (1.4, 300e-6))
+
+
+def middle_rows(vos, held, injection=0.0):
+    """The run at 50 % duty at the operating level, whose residual there is `vos` and whose
+    phase-A held error at t = 0 is `held`."""
+    return [{**level_row(0.5, 1.2, vos, injection), "held": held}]
+
+
+def level_rows(duty, vos, held, gain, injection=0.0):
+    """A record's two output levels at one duty: residual vos at VAMP = VN and a finite-gain
+    term of 1 / gain per volt of VAMP - VN."""
+    return [{**level_row(duty, vamp, with_gain(vos, vamp, 0.7 * VR, gain, injection), injection, lx=lx),
+             "held": held} for vamp, lx in LEVELS]
+
+
 def offset_rows(vos_lo, vos_hi, gain=1e4, held=2e-3, injection=0.0):
-    """Runs at the two CLK duty limits, two output levels each."""
-    rows = []
-    for duty, vos in ((0.4995, vos_lo), (0.5005, vos_hi)):
-        for vamp in (1.2, 1.4):
-            error = with_gain(vos, vamp, 0.7 * VR, gain, injection)
-            rows.append({**level_row(duty, vamp, error, injection), "held": held})
-    return rows
-
-
-def middle_rows(vos, held, gain=1e4, injection=0.0):
-    """Runs at 50 % duty, two output levels, whose phase-A held error at t = 0 is `held` at
-    VAMP = VN and falls with the same gain."""
-    rows = []
-    for vamp in (1.2, 1.4):
-        error = with_gain(vos, vamp, 0.7 * VR, gain, injection)
-        rows.append({**level_row(0.5, vamp, error, injection), "held": held})
-    return rows
+    """Runs at the two CLK duty limits, two output levels each, and none at 50 %."""
+    return level_rows(0.4995, vos_lo, held, gain, injection) + level_rows(0.5005, vos_hi, held, gain, injection)
 
 
 def record_rows(vos, held, gain=1e4, injection=0.0, extra=(0.0, 0.0)):
-    """A record's six runs: 50 % and both limits, the limits' simulated offsets off the held-phase
-    prediction by `extra`."""
-    rows = middle_rows(vos, held, gain, injection)
+    """A record's six runs: 50 % and both limits at two levels, the limits' simulated offsets at
+    VAMP = VN off the held-phase prediction by `extra`."""
+    rows = level_rows(0.5, vos, held, gain, injection)
     for duty, more in zip(offset.DUTY_LIMITS, extra):
-        for vamp in (1.2, 1.4):
-            error = with_gain(vos + (1 - 2 * duty) * held + more, vamp, 0.7 * VR, gain, injection)
-            rows.append({**level_row(duty, vamp, error, injection), "held": held})
+        rows += level_rows(duty, vos + (1 - 2 * duty) * held + more, held, gain, injection)
     return rows
 
 
@@ -99,7 +99,7 @@ def phase_times(period, shares, count=10, gap=25e-9, edge=1e-9):
 
 def write_offset_runs(folder, rows, period=10e-6, shares=None, gap=25e-9, po_shares=None, stop="100u"):
     """offset_runs.txt and one transient file a row, 10 periods long: the held-phase point (the
-    row's own G and beta, VN between VS and VFB, VN - VP the row's held error at its level) at
+    row's own G and beta, VN - VP the row's held error at its level, VFB from them) at
     t = 0, then the row's means held, and chopper phases whose phase-A share is CLK's low fraction,
     1 - the row's duty (or shares[i]), with the given gap, and PO high for the same share (or
     po_shares[i]). `stop` is the deck's stop as offset_runs.txt gives it."""
@@ -113,9 +113,9 @@ def write_offset_runs(folder, rows, period=10e-6, shares=None, gap=25e-9, po_sha
         columns = {"time": t, **chopper_phases(t, period, share, gap, share_po=po_shares[number - 1])}
         for key, name in offset.COLUMNS.items():
             columns[name] = np.full_like(t, row[key])
-        # held phase A at t = 0, with the row's gain term: VN - VP = held + (VAMP - VN) / 1e4
+        # held phase A at t = 0: VN - VP is the row's held error at its own level
         vp0 = row["beta"] * row["vr"]
-        vn0 = vp0 + with_gain(row["held"], row["vamp"], vp0, 1e4, 0.0)
+        vn0 = vp0 + row["held"]
         columns["v(xdut.xamp.vn)"][0] = vn0
         columns["v(xdut.vp)"][0] = vp0
         columns["v(vfb)"][0] = (1 + row["g"]) * vn0 - row["g"] * row["vs"]
@@ -149,15 +149,27 @@ def test_worst_duty_limit_either_sign_of_the_held_phase(tmp_path):
         assert figure(result.stdout, "vos_uv") == pytest.approx(worst, abs=0.02)
 
 
-def test_held_offset_is_taken_at_vamp_equal_vn():
-    # the held error grows 1e-4 per volt of VAMP - VN, which the intercept removes
-    rows = middle_rows(0.0, 3e-3)
-    for row in rows:
-        row["held_level"] = row["vamp"] - row["vn"]
-        row["held"] = 3e-3 + row["held_level"] * 1e-4
-    assert offset.held_offset(rows) == pytest.approx(3e-3, abs=1e-10)
-    with pytest.raises(measure.MeasureError):
-        offset.held_offset(rows[:1])
+def test_figures_at_the_operating_level_either_order(tmp_path):
+    # a record's two levels at 50 %: the figures come from the 1 um run whichever is listed first
+    rows = level_rows(0.5, 5e-6, 1e-3, gain=1e4)
+    at_level = with_gain(5e-6, 1.2, 0.7 * VR, 1e4, 0.0) * 1e6
+    for order in (rows, rows[::-1]):
+        write_offset_runs(tmp_path, order)
+        result = run_offset(tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figure(result.stdout, "vos_duty_50_uv") == pytest.approx(at_level, abs=0.01)
+        assert figure(result.stdout, "level_v") == pytest.approx(1.2 - 0.7 * VR - at_level * 1e-6, abs=1e-4)
+        # the intercept at VAMP = VN, the 100 uV/V gain term and what the level adds to it
+        assert figure(result.stdout, "vos_intercept_uv") == pytest.approx(5.0, abs=0.01)
+        assert figure(result.stdout, "gain_term_uv_per_v") == pytest.approx(100.0, rel=1e-3)
+        assert figure(result.stdout, "level_term_uv") == pytest.approx(at_level - 5.0, abs=0.01)
+
+
+def test_one_level_prints_no_intercept(tmp_path):
+    write_offset_runs(tmp_path, middle_rows(3e-6, 1e-3))
+    result = run_offset(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "vos_intercept_uv" not in result.stdout and "gain_term" not in result.stdout
 
 
 def test_input_current_is_the_same_at_both_limits(tmp_path):
@@ -173,7 +185,8 @@ def test_input_current_is_the_same_at_both_limits(tmp_path):
 
 # ---- the record: simulated limits beside the derived ones ----
 def test_record_prints_the_differences(tmp_path):
-    write_offset_runs(tmp_path, record_rows(5e-6, -6e-3, extra=(0.4e-6, -0.7e-6)))
+    # a gain so high that the operating level adds nothing: the figures are those at VAMP = VN
+    write_offset_runs(tmp_path, record_rows(5e-6, -6e-3, gain=1e12, extra=(0.4e-6, -0.7e-6)))
     result = run_offset(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "vos_duty_lo_simulated_uv") == pytest.approx(-0.6, abs=0.01)
@@ -203,7 +216,7 @@ def test_window_ends_at_the_decks_stop(tmp_path):
     # the same data read up to 90 us: a later part changed to show which periods are read
     rows = middle_rows(2e-6, 1e-3)
     write_offset_runs(tmp_path, rows, stop="90u")
-    for number in (1, 2):
+    for number in (1,):
         path = tmp_path / f"offset_{number}.txt"
         data = measure.read_columns(path, ["time"] + list(offset.COLUMNS.values()) + offset.PHASES + [offset.OUTPUT_PHASE])
         data["v(vfb)"] = np.where(data["time"] > 90.5e-6, data["v(vfb)"] + 0.1, data["v(vfb)"])
@@ -234,7 +247,7 @@ def test_phases_refuse_no_chopping():
 
 
 def test_chop_duty_error_worst_either_order(tmp_path):
-    rows = middle_rows(10e-6, 1e-3)
+    rows = level_rows(0.5, 10e-6, 1e-3, gain=1e12)
     # errors of the two runs: +0.05 % and -0.2 % of duty, in both orders
     for errors in ((0.0005, -0.002), (-0.002, 0.0005)):
         shares = [0.5 + error for error in errors]
@@ -246,7 +259,7 @@ def test_chop_duty_error_worst_either_order(tmp_path):
 
 
 def test_output_chopper_duty_worst_either_order(tmp_path):
-    rows = middle_rows(10e-6, 1e-3)
+    rows = level_rows(0.5, 10e-6, 1e-3, gain=1e12)
     # PO 0.12 % long in one run, the input phases 0.03 % short in the other, in both orders
     for po_errors, errors in (((0.0012, 0), (0, -0.0003)), ((0, -0.0003), (0.0012, 0))):
         shares = [0.5 + error for error in errors]
@@ -264,7 +277,7 @@ def test_output_chopper_duty_worst_either_order(tmp_path):
 # ---- refusals ----
 def test_refuses_a_run_whose_output_phase_is_stuck(tmp_path):
     write_offset_runs(tmp_path, middle_rows(1e-6, 1e-3))
-    path = tmp_path / "offset_2.txt"
+    path = tmp_path / "offset_1.txt"
     lines = path.read_text().splitlines()
     column = lines[0].split().index("v(xdut.po)")
     stuck = [lines[0]] + [" " + " ".join(f"{3.0: .8e}" if i == column else word
@@ -285,7 +298,7 @@ def test_refuses_one_level_or_garbled(tmp_path):
     with pytest.raises(measure.MeasureError):
         offset.intercepts(rows[:1])
     write_offset_runs(tmp_path, rows)
-    (tmp_path / "offset_2.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    (tmp_path / "offset_1.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     assert run_offset(tmp_path).returncode != 0
     for garbled in ("run duty lx\n1 0.5 1u\n", "run duty lx stop\n1 0.5 1u\n", "run duty lx stop\n1 half 1u 100u\n"):
         write_offset_runs(tmp_path, rows)
@@ -296,7 +309,7 @@ def test_refuses_one_level_or_garbled(tmp_path):
 
 def test_refuses_a_run_without_the_chopper_phases(tmp_path):
     write_offset_runs(tmp_path, middle_rows(1e-6, 1e-3))
-    path = tmp_path / "offset_2.txt"
+    path = tmp_path / "offset_1.txt"
     lines = path.read_text().splitlines()
     names = lines[0].split()
     keep = [i for i, name in enumerate(names) if name != "v(xdut.ph2)"]
@@ -307,7 +320,7 @@ def test_refuses_a_run_without_the_chopper_phases(tmp_path):
 
 def test_missing_run_or_list_gives_no_figure(tmp_path):
     write_offset_runs(tmp_path, middle_rows(1e-6, 1e-3))
-    (tmp_path / "offset_2.txt").unlink()
+    (tmp_path / "offset_1.txt").unlink()
     result = run_offset(tmp_path)
     assert result.returncode != 0 and "= " not in result.stdout
     (tmp_path / "offset_runs.txt").unlink()

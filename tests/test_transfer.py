@@ -35,7 +35,8 @@ def chain_run(curve=0.0, split=5e-3, vr=1.02):
     return columns
 
 
-def write_run(folder, columns):
+def write_run(folder, columns, kind="nominal"):
+    (folder / "transfer_run.txt").write_text(f"kind {kind}\n")
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     with open(folder / "transfer.txt", "w") as handle:
@@ -165,3 +166,38 @@ def test_missing_or_garbled_file(tmp_path):
     del columns["vrok_b"]
     write_run(tmp_path, columns)
     assert_no_figure(run_script(tmp_path))
+
+
+# ---- mismatch samples: the fit range alone ----
+
+def fit_range(columns):
+    keep = (columns["celsius"] >= 25) & (columns["celsius"] <= 45)
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def test_sample_gives_the_fit_range_figures_alone(tmp_path):
+    write_run(tmp_path, fit_range(chain_run(curve=1e-5)), kind="sample")
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "slope_mv_per_c") == pytest.approx(16.0, abs=1e-3)
+    assert figure(result.stdout, "err25_c") == pytest.approx(0.0625, abs=1e-3)
+    assert "dev_full_c =" not in result.stdout
+
+
+def test_nominal_run_on_the_fit_range_alone_gives_no_figure(tmp_path):
+    write_run(tmp_path, fit_range(chain_run()), kind="nominal")
+    assert_no_figure(run_script(tmp_path))
+
+
+def test_sample_with_points_outside_the_fit_range_gives_no_figure(tmp_path):
+    write_run(tmp_path, chain_run(), kind="sample")
+    assert_no_figure(run_script(tmp_path))
+
+
+def test_missing_or_garbled_kind_gives_no_figure(tmp_path):
+    write_run(tmp_path, chain_run())
+    (tmp_path / "transfer_run.txt").unlink()
+    assert_no_figure(run_script(tmp_path))
+    for garbled in ("kind\n", "kind both\n", "sample\n", "kind sample extra\n"):
+        (tmp_path / "transfer_run.txt").write_text(garbled)
+        assert_no_figure(run_script(tmp_path))
