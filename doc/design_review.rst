@@ -87,7 +87,10 @@ The findings of the plan's review are listed in the following table.
    * - F10
      - An offset extrapolated to VAMP = 0 V counts the finite-gain term.
      - medium
-     - Intercept where Rc carries no current, two output levels in one deck.
+     - Intercept where Rc carries no current, two output levels in one deck. For CI time the
+       rows now take the offset at the operating level itself, which holds the output stage's
+       finite-gain term there (0.20 µV at tt, not VP/A); ``make duty-record`` prints the
+       intercept and that term beside the figures (design notes, integration 46).
      - ``offset``; the measurement's own tests
    * - F11
      - Chopper duty error; ideal bench phases would hide it.

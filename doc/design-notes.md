@@ -74,6 +74,16 @@ is this kit's flat point for the npn13G2 at about 1.9 µA (R/R1 = 6.13 from the 
     equal inputs up to M6 = 12.2 µm at every corner, so the start property of note 11 holds.
     Transfer at slow and fast after both: slope 15.93 and 15.94 mV/°C, linearity 0.020 and
     0.019 °C (22:08); `bg_loop` 65.8° at least.
+19. **Q2 as eight devices of eight emitters, tried and reverted** (ci_time, integration 46). The
+    core's 80 unit HBTs take about a quarter of a whole-chain run's instructions, Q2's 64 most of
+    them. An npn13G2 of Nx = 8 scales its saturation and base currents by exactly 8 and its
+    resistances by about 1/8, so ΔVBE is unchanged at the core's microamperes: slope 15.956
+    mV/°C and err25 −0.341 °C at tt against 15.956 and −0.336 (signoff sim of transfer at tt,
+    2026-12-27 08:19, schematic), and whole-macro runs took about a fifth less CPU. But at slow,
+    −20 °C the chain's operating point then failed every step, gmin, source stepping and the
+    transient fallback ('timestep too small'), where the 80 units converge in 11 s, with or
+    without chgtol 1e-13 (`transfer` at slow, 08:53, and scratch copies of its first point,
+    09:05). Q2 is back to 64 units.
 
 ## startup
 
@@ -930,3 +940,32 @@ sample, and the model's own probe copies draw mismatch too.
     'Error' in model_chain.sp, so `model_agreement` gave no value there instead of going from
     pass to fail, and tt and slow stayed within the limit. The cause was not traced in this
     session; it stands in `signoff/pending`.
+46. **Where the CPU went, and four cuts** (ci_time). The first 30 µs of the `offset` deck at tt
+    (the held phase and two CLK periods; scratch copies of a `signoff sim` run folder, 2026-12-27
+    07:58 to 08:14, alone on the machine) spend 78 % of their time loading devices, a third of
+    it in PSP103. Each CLK period took 754 time points, 277 of them rejected, in bursts of a few
+    picoseconds at the edges; the breakpoint grid accounts for only 148 of them. Instruction
+    counts (callgrind, the first 12 µs) put the 80 unit HBTs at 24 % of the run and the
+    extracted amplifier's 1 085 capacitors at nothing measurable. The points follow the
+    truncation test's charge floor, reltol times chgtol, which reltol 1e-4 with the default
+    chgtol had put at 1e-18 C, ten times below SPICE's default. One change each, same 30 µs:
+    chgtol 1e-13 (the default floor) 4 870 Newton iterations against 6 512; chgtol 1e-12 3 785;
+    reltol 2e-4 6 519; vntol 1e-5 6 338; tmax 0.2 or 0.3 µs 6 242 and 6 150. On the whole
+    160 µs run at the operating level the residual is 3.836 µV at the old options, 3.851 µV
+    with chgtol 1e-13 (56 s of CPU against 78 s) and 3.128 µV with 1e-12 (40 s), so 1e-13 is
+    taken for every bench and 1e-12 is not. The cuts:
+    - `chgtol=1e-13` in both configurations' options.
+    - The offset is taken at the operating level, the product's own feedback (RX of 1 µm), in one
+      160 µs transient. It holds the output stage's finite-gain term at that level, which the
+      intercept of design review F10 removed: 0.389 µV/V at tt, 0.20 µV at the level of 0.52 V
+      (signoff sim of offset at tt, 2026-12-27 07:56, two levels). That term is part of what
+      the output shows, and F10's concern, an intercept at VAMP = 0 V, counted VP/A instead.
+      `make duty-record` still runs both levels at all three duties and prints the intercept
+      and the level term beside the figures.
+    - `transfer` on a mismatch sample runs the 21 points over 25–45 °C that its rows read
+      (slope, linearity and the 25 °C error). The deck tells a sample from a nominal run by the
+      emitter-area factor that the kit draws for each npn13G2 only in a mismatch run (about 1;
+      0 reads back without it), and writes which it is for the post script, which refuses a
+      nominal run without the full grid and a sample with points outside 25–45 °C.
+    A fourth cut, Q2 as eight devices of eight emitters, was reverted (bgr_core note 19).
+    After the three, the offset run at tt took 58 s of wall time alone (3.851 µV, 08:17).
