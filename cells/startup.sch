@@ -85,6 +85,20 @@ C {lab_pin.sym} 1040 -100 0 0 {name=l26 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1080 -70 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 -100 0 1 {name=l28 sig_type=std_logic lab=VSS}
 
+T {VR lift} 820 -30 0 0 0.25 0.25 {}
+T {MLV, MLVS: while the pull is on, VR is fed a copy of MB3's current at four times its W/L. With VR near 0.4 V the HBTs carry no current, and an amplifier whose offset holds X high keeps VR there against the SU pull alone on a slow AVDD ramp} 820 0 0 0 0.15 0.15 {}
+T {MLV short and small: its channel charge kicked LV 0.37 V above AVDD at EN's fall at 8/10. MLVS opens as N falls, and MLV then holds LV at AVDD. While EN is low SU is at AVDD, so MLV is off} 820 25 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MLV l=1.25u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l120 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 880 100 0 0 {name=l121 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 920 100 0 1 {name=l122 sig_type=std_logic lab=AVDD}
+N 920 130 920 170 {lab=LV}
+C {lab_wire.sym} 920 150 0 0 {name=l123 sig_type=std_logic lab=LV}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MLVS l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 200 0 0 {name=l124 sig_type=std_logic lab=N}
+C {lab_pin.sym} 920 200 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 230 0 1 {name=l126 sig_type=std_logic lab=VR}
+
 T {Low-supply guard} 1220 -400 0 0 0.25 0.25 {}
 T {H is high, and VROK held low, while AVDD is below about 1.3-1.6 V, where the core and the headroom sense cannot be trusted} 1220 -370 0 0 0.15 0.15 {}
 T {MAE: the guard's switch on the PMOS side, so A1 rises from VSS at EN and nothing is kicked above AVDD} 1220 -345 0 0 0.15 0.15 {}
