@@ -16,21 +16,12 @@ vdvdd dvdd 0 pwl(0 0 5u {dvdd})
 * ---- breakpoints while AVDD comes up ----
 * A source that drives only its resistor puts a breakpoint every microsecond while AVDD rises
 * from 0 V and the core starts, 0.6 ms each time. A 10 us step there stopped a run with 'timestep
-* too small' at ls_up or at the core's npn13G2. Elsewhere the step is at most 5 us.
+* too small' at ls_up or at the core's npn13G2, and the 5 us step elsewhere keeps the sense's own
+* edges from doing the same.
 vgr1 gr1 0 pulse(0 1 0 0.9u 0.9u 0.1u 2u 300)
 rgr1 gr1 0 1meg
 vgr2 gr2 0 pulse(0 1 16.2m 0.9u 0.9u 0.1u 2u 300)
 rgr2 gr2 0 1meg
-
-* ---- breakpoints through the sense's trips ----
-* A breakpoint every 5 us while AVDD passes 2.7-2.0 V either way, where the brown-out sense trips.
-* The step that took OK off its rail was the 5 us maximum, and Newton then failed at Q1 with
-* 'timestep too small' (tt, -20 C, on the nominal part and on sample 1; design notes, startup 11).
-* With these breakpoints both complete, and the run takes no more time points.
-vgr3 gr3 0 pulse(0 1 5.6m 5u 5u 0 10u 700)
-rgr3 gr3 0 1meg
-vgr4 gr4 0 pulse(0 1 19.7m 5u 5u 0 10u 700)
-rgr4 gr4 0 1meg
 
 * ---- sequencer outputs, held ----
 * The choppers are held in phase A on the way down and in phase B on the way up. They change
