@@ -158,6 +158,76 @@ schematic chain with the drawn amplifier unless a note says otherwise.
    The row stays open in `signoff/pending`. A sense whose overdrive grows below the failure
    point (one that compares VAMP with a level that does not follow AVDD) is the way on; the
    READY contract itself is what `make review-runs` (avdd_dip) records.
+10. **A slow AVDD ramp at −20 °C left the core unstarted** (integration 44). In `supply_sweep` over
+    the 10 mismatch samples at tt, −20 °C (signoff sim of 2026-12-27 08:21, schematic, Q2 as eight
+    npn13G2 of Nx = 8), samples 5, 9 and 10 held VR at 0.30–0.42 V on the rise from 0 V at
+    0.1 V/ms, with N at AVDD and the SU pull on. Sample 5 started at 3.30 V, samples 9 and 10 not by
+    3.6 V. At 85 °C every sample started (08:31). The bench is not the cause: samples 5 and 9 with
+    the second breakpoint grid at 900 pulses (to 18.0 ms) gave the same start at 3.305 V and the
+    same stuck VR (scratch copies, 08:27). A scratch deck of sample 9 that ramps AVDD from 0 V to
+    3.6 V and holds it for 9.5 ms keeps VR at 0.412 V to its end (08:28), so the state is a second
+    operating point of the core with the pull on. There NA, NB and NC sit at VR and the HBTs carry
+    no current, so the amplifier has no input. TL is 0.16 V above D1, X sits 56 mV above D1, and M6
+    sinks all of M7's current (3.13 µA at 3.6 V). This is bgr_core note 11's state, and M7 at 1.5
+    times the tail no longer wins there for these parts. MPL carries 38 nA at 1.75 V and 0.29 µA at
+    3.6 V (08:34). It raises M7 and the tail together, so a stronger pull only moves the escape
+    (sample 5 left at about 0.25 µA), and a start near 1.8 V would need several times the pull of
+    0.3/160 µm, which overshot to 1.34 V (note 6). Fix: MLV and MLVS feed VR a copy of MB3's
+    current at four times its W/L while N is high. VR then rises until the HBTs conduct and NA − NB
+    reaches 10–20 mV, the loop starts, and N's fall opens MLVS. VR of sample 9 of those draws then
+    passes 0.85 V at 1.72 V of AVDD, as on the nominal part (scratch, with the lift added after the
+    draws, 08:41–09:02). MLV at 8/10 µm kicked LV 0.32 and 0.37 V above AVDD as EN fell (`startup`
+    at tt and slow, −20 °C, 08:45), above the 0.3 V of `node_max_startup`. MLV at 1/1.25 µm gives
+    0.13 V with the same start.
+
+    With the cell as drawn, every sample starts again on the rise, VR passing 0.9 V at 1.78 V of
+    AVDD at −20 °C and 1.75 V at 85 °C (`supply_sweep` at tt with 10 samples, signoff sim of
+    09:05 at −20 °C and 09:22 at 85 °C, schematic). The nominal runs at slow and fast
+    (09:59) give margins of 58.4 and 63.1 mV at −20 °C and 86.9 and 75.8 mV at 85 °C, with
+    49.3–59.6 mV of hysteresis. The figures of the tt runs are listed below.
+
+    | run | margin −20 °C, mV | hysteresis −20 °C, mV | margin 85 °C, mV | hysteresis 85 °C, mV |
+    |---|---|---|---|---|
+    | nominal | no figure (note 11) | | 80.6 | 58.6 |
+    | sample 1 | 46.0 (note 12) | 52.2 | 57.4 | 74.9 |
+    | sample 2 | 59.0 | 54.4 | 84.0 | 33.4 |
+    | sample 3 | 52.0 | 52.7 | 84.5 | 52.0 |
+    | sample 4 | 65.9 | 49.7 | 76.6 | 61.4 |
+    | sample 5 | 54.0 | 53.1 | 81.7 | 35.2 |
+    | sample 6 | 58.7 | 51.2 | 88.1 | 54.6 |
+    | sample 7 | 65.1 | 52.6 | 85.9 | 65.6 |
+    | sample 8 | 51.6 | 53.3 | 76.6 | 72.9 |
+    | sample 9 | 62.0 | 51.2 | 78.5 | 74.4 |
+    | sample 10 | 54.3 | 50.4 | 82.1 | 58.2 |
+
+    `startup` at tt, slow and fast (signoff sim of 09:05): VR's peak is at most 1.095 V (fast,
+    −20 °C), the start at most 133.1 µs (slow, −20 °C), the highest node 0.217 V above its well
+    (LV 0.134 V at slow, −20 °C). At tt, −20 °C the lift leaves the peak at 1.033 V against
+    1.032 V and the start at 112.1 µs against 111.9 µs, with the same time points (14 059 and
+    13 884 against 14 057 and 13 881 in a scratch copy of the cell before note 10).
+11. **`supply_sweep` stops with 'timestep too small' at Q1 as the sense trips** (integration 8
+    and 44). Sample 1 at tt, −20 °C stopped at 11.1625 ms as OK began to fall at 2.144 V
+    (08:21, before note 10), and with note 10's cell the nominal part at tt, −20 °C stopped at
+    21.618 ms as OK began to rise at 2.192 V (signoff sim of 09:05). In both the last step
+    accepted was the bench's 5 µs maximum, with OK just off its rail, and neither lies in the
+    breakpoint grids over the rises from 0 V. Tried, not kept:
+    - A breakpoint every 5 µs while AVDD passes 2.7–2.0 V on the fall and 2.0–2.7 V on the rise.
+      It costs no time points (19 472 for the nominal run against 19 477 without), and both
+      stopped runs then passed their trips (scratch copies, 09:30 and 09:33). In the whole set
+      (signoff sim of 09:34, tt with 10 samples at −20 and 85 °C, slow and fast nominal) sample 7
+      at 85 °C then stopped at 22.836 ms, as its OK began to rise at 2.314 V under the same 5 µs
+      step, so the grid moves the stall and the bench was restored.
+    - A 1 µs grid over 0.5 ms of the rise lets the nominal run through, with 28 % more time
+      points (09:20). Over the samples each trip spreads over 0.05 V at −20 °C and 0.17 V at
+      85 °C, so such a grid over every part's trips would about double or triple the run.
+    Open; the nominal `brownout_margin` run at tt, −20 °C gives no figure on this netlist. The
+    CI run's stalls at 29.51 ms (−20 °C, 3.16 V) and 23.35 ms (85 °C) did not recur.
+12. **`brownout_margin_mismatch` reads 46 mV at −20 °C on sample 1** of the draws with note 10's
+    cell (`supply_sweep` at tt, 09:05: VROK falls at 2.1005 V, VOUT departs at 2.0548 V on the
+    fall). The VR lift plays no part: with MLVS's gate at VSS in a copy of that run, the same
+    draws give the same 45.965 mV. Over the draws before note 10 the 10 samples gave 50.7 to
+    80.2 mV at −20 °C, so the brown-out sense meets its 50 mV by a few millivolts over the
+    mismatch draws, and which sample misses follows the netlist. Open; the row is unchanged.
 
 ## ls_up, ls_dn, chop_clk
 
