@@ -204,7 +204,10 @@ schematic chain with the drawn amplifier unless a note says otherwise.
     −20 °C), the start at most 133.1 µs (slow, −20 °C), the highest node 0.217 V above its well
     (LV 0.134 V at slow, −20 °C). At tt, −20 °C the lift leaves the peak at 1.033 V against
     1.032 V and the start at 112.1 µs against 111.9 µs, with the same time points (14 059 and
-    13 884 against 14 057 and 13 881 in a scratch copy of the cell before note 10).
+    13 884 against 14 057 and 13 881 in a scratch copy of the cell before note 10). With the
+    planted fault `startup_su_open` applied to copies, the core still does not start after EN
+    (`startup` gives 450 µs at tt, −20 °C and 380 µs at fast, 85 °C, scratch, 10:05), because
+    MLV copies SU's current and the open pull leaves SU at AVDD.
 11. **`supply_sweep` stops with 'timestep too small' at Q1 as the sense trips** (integration 8
     and 44). Sample 1 at tt, −20 °C stopped at 11.1625 ms as OK began to fall at 2.144 V
     (08:21, before note 10), and with note 10's cell the nominal part at tt, −20 °C stopped at
