@@ -28,6 +28,10 @@ CHAIN_NAMES = ("vout", "vr", "vp", "vs", "vrok", "dvdd")
 LOOP_NAMES = ("loop_celsius", "drv", "lod", "inj")
 FAILED_RUN = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
                         r"no such (plot|vector)", re.I | re.M)
+# ngspice's last resort for an operating point is a short transient whose last point it keeps.
+# The ripple filter is far from settled there (VOUT 112 mV low at slow, -20 C), so a run that
+# used it gives no figure.
+TRANSIENT_OP = re.compile(r"transient op started", re.I)
 
 
 # ---- decks and runs ----
@@ -57,10 +61,14 @@ def write_blocks_deck(folder, header, netlist):
 
 
 def check_log(text, deck):
-    """A run's log must be free of ngspice's errors: a run with one gives no figure."""
+    """A run's log must be free of ngspice's errors and of transient operating points: a run with
+    either gives no figure."""
     found = FAILED_RUN.search(text)
     if found:
         raise measure.MeasureError(f"{deck}: ngspice reports '{found.group(0).strip()}'")
+    if TRANSIENT_OP.search(text):
+        raise measure.MeasureError(f"{deck}: an operating point came from ngspice's transient "
+                                   "fallback, not a settled operating point")
 
 
 def simulate(folder, deck):

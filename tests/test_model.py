@@ -252,6 +252,15 @@ def test_ngspice_errors_in_a_log():
             bench.check_log(text, "deck")
 
 
+def test_a_transient_operating_point_gives_no_figure():
+    bench.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
+                    "deck")
+    text = ("Warning: source stepping failed\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\n")
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        bench.check_log(text, "deck")
+
+
 def test_the_bench_refuses_to_run_outside_signoff(tmp_path):
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=tmp_path,
