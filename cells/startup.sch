@@ -149,12 +149,12 @@ C {sg13g2_pr/cap_cmim.sym} 1780 -110 0 0 {name=CH model=cap_cmim w=7u l=7u m=1 s
 C {lab_pin.sym} 1780 -80 0 1 {name=l51 sig_type=std_logic lab=VSS}
 
 T {Core output-stage replica} 1900 -400 0 0 0.25 0.25 {}
-T {MR7, MR8: M7 at 1/27 on SU, and M8 on VR at six times its current density, so Q sits about 0.15 V above G8, the core's follower gate: AVDD - Q is M7's headroom with a margin} 1900 -370 0 0 0.15 0.15 {}
+T {MR7, MR8: M7 at 1/27 on SU, and M8 on VR at 5.5 times its current density (L 13 um: 12 um left 47 mV of margin on one mismatch part at -20 C), so Q sits about 0.15 V above G8, the core's follower gate: AVDD - Q is M7's headroom with a margin} 1900 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MR7 l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l52 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1980 -200 0 0 {name=l53 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 2020 -200 0 1 {name=l54 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -70 0 0 {name=MR8 l=12u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -70 0 0 {name=MR8 l=13u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -40 0 1 {name=l55 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 2020 -70 0 1 {name=l56 sig_type=std_logic lab=VSS}
 N 2020 -170 2020 -100 {lab=Q}

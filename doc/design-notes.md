@@ -242,6 +242,20 @@ schematic chain with the drawn amplifier unless a note says otherwise.
     80.2 mV at −20 °C, so the brown-out sense meets its 50 mV by a few millivolts over the
     mismatch draws, and which sample misses follows the netlist. Open; the row is unchanged.
 
+13. **Notes 10 to 12 again with Q2 of 64 units** (bgr_core note 19 reverted; the mismatch draws
+    follow the netlist). With the VR lift and MR8 at 0.3/12 µm, `supply_sweep` at tt with 10
+    samples (signoff sim of 2026-12-27 10:03, schematic): every part starts again on the slow
+    rise, the nominal run at −20 °C completes (margin 60.0 mV), but sample 1 at −20 °C reads
+    47.1 mV against the 50 mV of `brownout_margin_mismatch`, and sample 3 at 85 °C stopped with
+    'timestep too small' at QS at 23.36 ms, at the rising trip as in note 11. Fix for the
+    margin: MR8 at 0.3/13 µm, which lifts Q and so the cold trips by about 10 mV. With it
+    (10:15 to 10:26): at −20 °C the nominal part 70.0 mV and the samples 57.1–78.9 mV, at 85 °C
+    83.0 and 69.8–93.1 mV; hysteresis at least 44.9 mV over the samples; slow and fast nominal
+    margins at least 67.9 mV and hysteresis at least 49.8 mV; the rising trip of the cell alone
+    at most 2.401 V (slow, −20 °C, `brownout`), under the 2.5 V of `brownout_trip`. All 26
+    runs gave a value, but the stall of note 11 is not mended: it strikes where a 5 µs step
+    meets a trip edge, and which run it hits follows the netlist and the trip.
+
 ## ls_up, ls_dn, chop_clk
 
 1. **ls_up's sense pull-up as a stack of long PMOS** (4 × 0.3/50) stopped ngspice with
@@ -1042,3 +1056,36 @@ sample, and the model's own probe copies draw mismatch too.
       nominal run without the full grid and a sample with points outside 25–45 °C.
     A fourth cut, Q2 as eight devices of eight emitters, was reverted (bgr_core note 19).
     After the three, the offset run at tt took 58 s of wall time alone (3.851 µV, 08:17).
+47. **The records outside CI, made again on this design** (records_no_value; schematic chain with
+    the extracted amplifier, chgtol 1e-13, Q2 of 64 units, the start-up cell before startup
+    note 10's VR lift unless said otherwise):
+    - `make ready-bound` (signoff sim of 2026-12-27 09:09 to 10:08): at slow, −20 °C the nominal
+      part wakes in 135.6 µs and READY rises at 615 µs with VOUT 0.0001 mV from its final; the
+      10 mismatch samples wake in 331.8–453.1 µs and read 0.0015–0.0102 mV at READY.
+    - `make crossings` (09:10 to 10:05): every row met at the four corners in between, but for
+      `transfer` at fast MOS with slow passives (3.6 V, 85 °C), whose phase-B operating point at
+      −20 °C failed every step and the transient fallback, so that run gave no value (the same
+      with the default chgtol in a scratch copy of that point). At the other three,
+      `dev_full_c` is 0.58–0.67 °C against the stretch limit of 1.2 (0.666 at slow MOS with
+      fast passives, where it read 1.73 before bgr_core note 18), slope 15.93–15.95 mV/°C,
+      offset −8.7 to +12.4 µV, noise 77–99 µV rms, phase margins at least 65.9° and 89.2°,
+      start at most 135.5 µs with VR's peak at most 1.058 V, ADC track time at most 417.2 µs,
+      nodes −0.228 and +0.210 V, junctions at most 0.70 V.
+    - `make duty-record` (09:09 to 09:52), stopped after the nominal run and samples 1–3 of
+      20 to leave the machine to the CI run: at the operating level the derived duty limits lie
+      within ±0.142 µV of the simulated ones, the gain term is −0.92 to +0.88 µV/V and what the
+      level adds to the intercept −0.47 to +0.45 µV (nominal 0.202 µV).
+48. **`sense_feed_wrong_tap` on this design** (the fault of note 45; signoff sim of model on a
+    patched copy, 2026-12-27 09:58 to 10:10): at tt and slow the model bench reads 63.36 and
+    63.39 mV, far over the 2 mV limit, so the fault is seen there; at fast the chain deck's
+    first operating point (85 °C, phase A) fails gmin stepping, source stepping and the
+    transient fallback, so fast gives no value, as in note 45, and the faults check, which
+    needs the row to go from pass to fail, does not count a row with a run in error. The
+    product's model runs give 0.066, 0.049 and 0.088 mV with no transient fallback in any log.
+    `model.py` now refuses a run whose log shows the transient fallback: its last point is a
+    short transient's, where the ripple filter has not settled (VOUT 0.375 V against 0.487 V
+    at slow, −20 °C on a scratch copy with Q2 of bgr_core note 19). Tried on that netlist and
+    not kept: a nodeset of VR, ngspice's first Newton iteration with it, temperature sweeps
+    from one fresh point, a supply-ramped fallback and a current fed into VR. An operating
+    point started from a settled power-up of the chain (a transient, then its node voltages
+    as nodesets) is the way on. Open in `signoff/pending`.
