@@ -268,19 +268,21 @@ corners. The findings are listed in the following table.
      - A fall of vrok clears the synchroniser, the count and the done flag at once (design
        notes, integration 38).
      - ``seq`` cases 4 (1 µs VROK pulses between edges and during the count) and the random
-       model check; planted fault ``vrok_fall_no_clear``; ``make review-runs`` (avdd_dip), not
-       run on this design (integration 40)
+       model check; planted fault ``vrok_fall_no_clear``; ``make review-runs`` (avdd_dip, design
+       notes, integration 47)
    * - J2
      - A sag to 2.2 V at 85 °C leaves VROK high (trip 1.68 V) while the output stage cannot
        reach 2.16 V; the trip has no hysteresis and draws up to 1.03 µA.
      - high
      - VROK falls when either output stage, the amplifier's MPO (AVDD − VAMP) or the core's
        follower (a replica of M7 and M8), is within a PTAT reference of AVDD, with hysteresis;
-       the low-supply guard H stays for deep dips (design notes, startup 1 to 3 and 7).
+       the low-supply guard H stays for deep dips (design notes, startup 1 to 3 and 7). MR8 at
+       13 µm keeps 50 mV of margin over the mismatch samples at −20 °C (startup 13).
      - project rows ``brownout_margin``, ``brownout_hysteresis`` and their mismatch rows
        (``supply_sweep``), ``brownout_trip``, ``brownout_response`` (``supply_dip``; missed in
        the 30 µs sag, 2.5–3.2 µs against 2, open in ``signoff/pending`` with three attempts,
-       design notes, startup 9)
+       design notes, startup 9); ``make review-runs`` (avdd_dip): READY high over a wrong VOUT
+       for 0.24 µs in the sag (integration 47)
    * - J3
      - The offset's mismatch run was made at tt only.
      - high
@@ -304,9 +306,10 @@ corners. The findings are listed in the following table.
        −5.5 V.
      - medium
      - One long device; breakpoints over every ramp's start (design notes, startup 4 and 5).
-     - ``make ready-bound``, ``make crossings``: not run again on this design (design notes,
-       integration 40; ``records_no_value`` open); the supply sweep found a core that does not
-       start again on a slow ramp at −20 °C on two samples (integration 44, open)
+     - ``make ready-bound`` and ``make crossings`` made again on this design (design notes,
+       integration 47; one crossing's ``transfer`` has no operating point, open). The supply
+       sweep found a core that did not start again on a slow ramp at −20 °C, a second operating
+       point with the pull on; the VR lift cures it over the mismatch samples (startup 10, 13)
    * - J7
      - Start-up N −0.78 V in a dip, VROK −0.40 V and +0.13 V at EN's edges, H −0.27 V; the
        specification's 1.5 V junction limit is checked nowhere.

@@ -1075,6 +1075,16 @@ sample, and the model's own probe copies draw mismatch too.
       20 to leave the machine to the CI run: at the operating level the derived duty limits lie
       within ±0.142 µV of the simulated ones, the gain term is −0.92 to +0.88 µV/V and what the
       level adds to the intercept −0.47 to +0.45 µV (nominal 0.202 µV).
+    - `make review-runs`, its three runs started side by side by hand (signoff sim of the review
+      configuration, 10:10 to 10:42; the start-up cell with the VR lift of startup note 10 and
+      MR8 still at 12 µm): with CLK stopped after READY, VOUT drifts −0.071 and −0.072 mV in the
+      two held phases and stays within 0.8 mV for the 250 µs held; with the planted start-up
+      fault the core stays off (VR at most 0.3 mV) and neither VROK nor READY rises. Through
+      the 3 µs dip to 1.4 V and the 30 µs sag to 2.2 V at 85 °C (avdd_dip), READY falls 0.67 µs
+      and 3.63 µs after AVDD leaves its level and rises again 544 and 564 µs later; READY is
+      high with VOUT more than 0.8 mV from its final value for 0.24 µs in all, in the sag,
+      where VROK is late (`brownout_response`, startup 9). READY's contract (design review J1,
+      J2) is kept but for those 0.24 µs.
 48. **`sense_feed_wrong_tap` on this design** (the fault of note 45; signoff sim of model on a
     patched copy, 2026-12-27 09:58 to 10:10): at tt and slow the model bench reads 63.36 and
     63.39 mV, far over the 2 mV limit, so the fault is seen there; at fast the chain deck's
