@@ -88,7 +88,7 @@ plots:
 run: all
 	signoff sim $(CONFIG) transfer macro --corner tt --samples 0 -j $(JOBS) --out $(BUILD)/run
 	@echo "== transfer at tt, schematic: VOUT held in phase A, in phase B, and their mean (the chopped output)"
-	@grep '^#' $(BUILD)/run/spec/transfer/tt/post.log
+	@grep '^#' $(BUILD)/run/spec/transfer/tt/command.log
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)

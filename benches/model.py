@@ -72,10 +72,23 @@ def check_log(text, deck):
 
 
 def simulate(folder, deck):
+    """Run a deck, and stop it at the first transient operating point: check_log refuses such a
+    run anyway, and the fallback went on for every point after it (30 minutes on the faulted
+    copy at fast in the CI run of 2026-12-27 11:12, design notes integration 49)."""
     log = os.path.join(folder, os.path.splitext(os.path.basename(deck))[0] + ".log")
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                status = process.wait(timeout=2)
+                break
+            except subprocess.TimeoutExpired:
+                if TRANSIENT_OP.search(open(log, errors="replace").read()):
+                    process.kill()
+                    process.wait()
+                    raise measure.MeasureError(f"{deck}: an operating point went to ngspice's "
+                                               f"transient fallback; the run was stopped there; see {log}")
     if status != 0:
         raise measure.MeasureError(f"{deck}: ngspice exited with {status}; see {log}")
     check_log(open(log).read(), deck)

@@ -2,8 +2,10 @@
 * ==============================================================================
 * transfer.sp: chopped transfer of the analog chain against temperature
 * ==============================================================================
-.include ../top/dapple_therm.spice
-.param vdd=3.0 dvdd=1.2 phase_b=0
+* transfer_run.py writes this deck after the corner's header, the cells and the top level, runs
+* it, and retries alone any point whose operating point failed. Everything before .control is
+* also the netlist of those retries.
+.param phase_b=0
 
 * ---- supplies ----
 vavdd avdd 0 {vdd}
@@ -38,6 +40,8 @@ set wr_singlescale
 set wr_vecnames
 let area = @q.xdut.xbg.xq1_1.qnpn13g2[area]
 let drawn = (area gt 0) * (abs(area - 1) gt 1e-9)
+* the factor as drawn, so that a retried point can be shown to hold the same sample
+echo "area $&area" > transfer_area.txt
 if drawn > 0
   let count = 21
   set temps = ( 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 )
@@ -48,13 +52,15 @@ else
   echo "kind nominal" > transfer_run.txt
 end
 let celsius = vector(count)
+* Every value starts at 0 (vector() alone counts 0, 1, 2, ...): where an operating point fails,
+* the lets after it fail too, and the point keeps DVDD at 0, which transfer_run.py retries.
 foreach phase a b
-  let vout_{$phase} = vector(count)
-  let vr_{$phase}   = vector(count)
-  let vp_{$phase}   = vector(count)
-  let vs_{$phase}   = vector(count)
-  let vrok_{$phase} = vector(count)
-  let dvdd_{$phase} = vector(count)
+  let vout_{$phase} = vector(count) * 0
+  let vr_{$phase}   = vector(count) * 0
+  let vp_{$phase}   = vector(count) * 0
+  let vs_{$phase}   = vector(count) * 0
+  let vrok_{$phase} = vector(count) * 0
+  let dvdd_{$phase} = vector(count) * 0
   let k = 0
   foreach t $temps
     option temp=$t

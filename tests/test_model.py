@@ -318,3 +318,32 @@ def test_mismatch_header_of_the_typical_corner():
     assert "seed=7 " in text and "seed=1 " not in text
     with pytest.raises(measure.MeasureError):
         model_records.mismatch_header(typical.replace("mos_tt", "mos_ss"), 7)
+
+
+# ---- a run that goes to the transient fallback is stopped ----
+
+def fake_ngspice(folder, text, seconds):
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"#!/bin/sh\nprintf '{text}'\nsleep {seconds}\n")
+    script.chmod(0o755)
+    return str(script.parent)
+
+
+def test_a_transient_fallback_stops_the_run_at_once(tmp_path, monkeypatch):
+    import time
+    path = fake_ngspice(tmp_path, "Note: Starting true gmin stepping\\nNote: Transient op started\\n", 60)
+    monkeypatch.setenv("PATH", path + os.pathsep + os.environ["PATH"])
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    start = time.monotonic()
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        bench.simulate(str(tmp_path), str(tmp_path / "deck.sp"))
+    assert time.monotonic() - start < 20
+
+
+def test_a_clean_run_is_waited_for(tmp_path, monkeypatch):
+    path = fake_ngspice(tmp_path, "Note: Dynamic gmin stepping completed\\n", 3)
+    monkeypatch.setenv("PATH", path + os.pathsep + os.environ["PATH"])
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    bench.simulate(str(tmp_path), str(tmp_path / "deck.sp"))
+    assert "completed" in (tmp_path / "deck.log").read_text()

@@ -1099,3 +1099,50 @@ sample, and the model's own probe copies draw mismatch too.
     from one fresh point, a supply-ramped fallback and a current fed into VR. An operating
     point started from a settled power-up of the chain (a transient, then its node voltages
     as nodesets) is the way on. Open in `signoff/pending`.
+49. **The clean-clone CI run of 2026-12-27 11:12 (commit 7dabd74) took 108 minutes and ended in
+    SIGNOFF FAIL**: `chopamp` passed; in `dapple_therm` the spec rows took 70.5 minutes and the
+    faults 34.3. Two causes, both operating points, and one fix each:
+    - `transfer` at tt (nominal) found no operating point at −5 °C, phase A: gmin stepping,
+      source stepping and ngspice's transient fallback failed, the last with 'timestep too
+      small' at the core's Q1 unit 1 (the npn13G2 VBIC instance), so `slope` and `linearity`
+      had no value at tt. The same netlist gave every point in earlier runs; which point fails
+      moves with any change. In scratch runs of that deck (2026-12-27 12:35 to 13:05): −5 °C
+      phase A alone also fails, plain, without noopiter and with itl1 400; alone from the node
+      voltages of a power-up of the same chain (supplies ramped from 0 V in 20 µs, 200 µs, as
+      .nodeset) it converges in 5 s, and so do 15 of 16 such points over −20 to 85 °C in both
+      phases, the sixteenth (−5 °C, phase B) failing there; the whole sweep started from those
+      nodesets fails at 65 °C instead. ngspice's own transient fallback with a supply ramp
+      (`optran 0 0 0 1u 2m 50u`) failed at −10 °C too, where the plain point converges. So no
+      one start holds every point, and a point that fails is retried: `transfer` is now a
+      command (benches/transfer_run.py) that runs the same deck and, for each point left
+      without an operating point, runs that point alone, first from the power-up's nodesets
+      (benches/chain_powerup.sp, run only when a point fails), then plain. A point that fails
+      both, a retry that draws another mismatch sample (the deck echoes Q1 unit 1's drawn
+      emitter-area factor and the retry must read the same), a sweep with more transient
+      fallbacks than failed points (a point settled there, filter unsettled) or any ngspice
+      error in a retry gives no figure. The retry costs nothing where no point fails. A
+      retried point agrees with its neighbours to the Newton tolerance: −5 °C alone gives
+      VOUT 0.723612 V (phase A) against 0.723606 V from the 200 µs power-up's nodesets.
+    - The planted fault `sense_feed_wrong_tap` ran the `model` bench at fast until signoff's
+      30-minute limit: on the faulted core the blocks deck's operating points fail at several of
+      its points, and each went through the transient fallback for minutes. `model.py`
+      refuses a run with a transient fallback anyway, so it now stops ngspice at the first
+      one; the faulted run at fast gives its error within minutes. The fault stays uncaught
+      (`signoff/pending`). Tried on the faulted copy at fast (scratch, 12:05 to 12:55): the
+      chain deck from its own power-up's nodesets (400 µs at 85 °C, VR 0.985 V, VOUT 1.935 V,
+      VROK high) converges at all 30 points (VOUT 0.373 V at −20 °C, 1.935 V at 85 °C, far
+      from the product's 0.49 and 2.16 V, so the model row would fail as it should); the
+      blocks deck with the core's and start-up's nodes set from that power-up fails at one
+      point (phase B, −20 °C); with the amplifier copies, clock and filter set too, at 18. The
+      blocks deck would need the same point-by-point retry as `transfer`.
+    CPU by bench and corner in that run (ngspice processes sampled every 2 s; runs shorter than
+    2 s are missed; seconds of CPU, runs in brackets): `offset` 1 861 (21) at tt, 1 992 (21) at
+    slow, 1 986 (21) at fast; `macro` 7 118 (13: nominal, 10 samples, function_typ) at tt,
+    1 008 (2) slow, 1 076 (2) fast; `transfer` 3 686 (21) at tt, of which the nominal run 626
+    with its failed point, 251 slow, 227 fast; `supply_sweep` 3 157 (22) at tt, 286 slow, 298
+    fast; `pd` 718, 689, 724; `startup` 430, 412, 414; `tracking` 1 147 (2, tt); `model` 222,
+    233, 222; `adc_sample` 54 tt, 377 (12) slow, 45 fast; `supply_dip` 111, 111, 120;
+    `bg_loop`, `amp_loop`, `psrr`, `noise`, `brownout` 1 to 25 each; `chopamp`'s `amp_offset`
+    153, 155, 153; the faults `sense_feed_wrong_tap` 2 311 (1 797 in the run at fast that
+    signoff stopped) and `startup_su_open` 1 138. In all 33 054 s of ngspice CPU, 69 minutes
+    on 8 cores if nothing waited.
