@@ -1146,3 +1146,9 @@ sample, and the model's own probe copies draw mismatch too.
     153, 155, 153; the faults `sense_feed_wrong_tap` 2 311 (1 797 in the run at fast that
     signoff stopped) and `startup_su_open` 1 138. In all 33 054 s of ngspice CPU, 69 minutes
     on 8 cores if nothing waited.
+50. **The crossing whose `transfer` had no value** (note 47: fast MOS with slow passives, 3.6 V,
+    85 °C): with the retry of note 49 (signoff sim of the crossings configuration, 2026-12-27
+    13:30 to 13:41) the sweep failed at −15 °C, phase A this time, and the point alone from
+    the power-up's nodesets converged: slope 15.925 mV/°C, linearity 0.0195 °C, over −20 to
+    85 °C 0.577 °C (stretch, 1.2), 25 °C error −0.763 °C. The other crossings were not run
+    again.
