@@ -119,8 +119,13 @@ The findings of the plan's review are listed in the following table.
      - CI time.
      - low
      - Offset levels in one deck; macro rows share runs; stages timed by ``.ci/run``; READY
-       moved earlier and shorter whole-macro windows (G5).
-     - ``.ci/run`` prints each stage's minutes
+       moved earlier and shorter whole-macro windows (G5); chgtol at SPICE's default charge
+       floor, the offset at the operating level in one transient, the transfer samples over
+       25–45 °C only; a bench that can only end without a figure stops at once (design notes,
+       integration 46, 49).
+     - ``.ci/run`` prints each stage's minutes: 67.6 minutes on 8 cores in the clean-clone CI
+       run of 2026-12-27 13:41; CPU by bench and corner in the design notes (integration 43,
+       49, 51)
 
 3. Second review of the plan
 ============================
@@ -307,7 +312,8 @@ corners. The findings are listed in the following table.
      - medium
      - One long device; breakpoints over every ramp's start (design notes, startup 4 and 5).
      - ``make ready-bound`` and ``make crossings`` made again on this design (design notes,
-       integration 47; one crossing's ``transfer`` has no operating point, open). The supply
+       integration 47; the crossing whose ``transfer`` had no operating point has its value
+       since ``transfer`` retries a failed point alone, integration 49 and 50). The supply
        sweep found a core that did not start again on a slow ramp at −20 °C, a second operating
        point with the pull on; the VR lift cures it over the mismatch samples (startup 10, 13)
    * - J7
@@ -345,4 +351,6 @@ corners. The findings are listed in the following table.
      - medium
      - The core by its equations: Vbe from the saturation-current law fitted at the corner, VR
        from the core's loop (design notes, Model 5).
-     - ``model_agreement`` at tt, slow and fast; planted fault ``sense_feed_wrong_tap``
+     - ``model_agreement`` at tt, slow and fast; planted fault ``sense_feed_wrong_tap``, seen at
+       tt and slow (63.4 mV) but without a value at fast, where the faulted core's blocks deck
+       finds no operating point: uncaught, open (design notes, integration 48 and 49)

@@ -52,10 +52,11 @@ cells are listed below.
 ## Results
 
 Typical corner (tt, 3.0 V; 25 °C unless the row says). Every figure comes from the whole `signoff
-run` of each configuration in the CI run (`.ci/run`) of 2026-12-27 02:01 on a clean clone of
-commit 18c6ae8 (190 minutes; it ended in SIGNOFF FAIL: four of the supply sweep's mismatch samples gave no value and the planted fault sense_feed_wrong_tap went uncaught, see `signoff/pending`). The chopper amplifier is simulated from its extracted layout
+run` of each configuration in the CI run (`.ci/run`) of 2026-12-27 13:41 on a clean clone of
+commit 1064689 (67.6 minutes on 8 cores; `chopamp` SIGNOFF PASS, `dapple_therm` SIGNOFF OPEN: brownout_response is missed and the planted fault sense_feed_wrong_tap gives no value at fast, see `signoff/pending`). The chopper amplifier is simulated from its extracted layout
 (Magic, capacitance only), and the other blocks from their schematics with estimated wire loads.
-signoff labels such rows "on the schematic". model_agreement compares the Python model with those
+signoff labels such rows "on the schematic". The `transfer` bench runs a point alone again where the
+sweep's operating point fails (design notes, integration 49): in this run one point, at tt, −5 °C. model_agreement compares the Python model with those
 transistors. The slow and fast corners' figures are in the datasheet (section 4) and in
 `build/signoff/*/spec/table.md` after a run, and every row not met stands in `signoff/pending`.
 
@@ -65,33 +66,33 @@ transistors. The slow and fast corners' figures are in the datasheet (section 4)
 | linearity | deviation from the best line, 25–45 °C | ≤ 0.1 °C | 0.020 °C |
 | error_25c (stretch) | VOUT at 25 °C, as a temperature | ±3 °C | −0.34 °C (−0.76 slow) |
 | linearity_full (stretch) | deviation from the best line, −20…85 °C | ≤ 1.2 °C | 0.58 °C (0.59 fast) |
-| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 3.6 µV (7.5 slow, 4.9 fast) |
-| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 1.04 µV (3.65 slow, −3.99 fast) |
-| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error, shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.022 %, 61.9 ns (50.1 ns fast) |
+| offset | chopped amplifier's input-referred residual, worse of CLK duty 49.95 % and 50.05 %, whole chain | ±50 µV | 3.9 µV (6.8 slow, 0.6 fast) |
+| offset (chopamp.toml) | the same on the drawn amplifier alone | ±50 µV | 1.20 µV (3.93 slow, −4.06 fast) |
+| chop_clk_duty, chop_clk_nonoverlap | the clock path's own duty error, shortest non-overlap gap | ±0.1 %, ≥ 20 ns | −0.022 %, 61.7 ns (49.9 ns fast) |
 | noise | VOUT noise estimate, 0.1–10 Hz | ≤ 160 µV rms | 87.6 µV rms (a single reading, 10 Hz–100 kHz, 302.9 µV: 0.019 °C) |
-| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 109.8 µs at −20 °C, 90.8 µs at 85 °C (141.9 slow) |
-| function | VOUT at READY against final | ≤ 0.8 mV | at most 0.00002 mV (0.00015 fast) |
+| wake | PD falling to VOUT within 0.8 mV of final | ≤ 1000 µs | 110.0 µs at −20 °C, 91.0 µs at 85 °C (141.8 slow) |
+| function | VOUT at READY against final | ≤ 0.8 mV | at most 0.00003 mV (0.00015 fast) |
 | function_typ | whole macro read at READY at 25 and 45 °C: slope | 15.2–16.8 mV/°C | 15.956 mV/°C |
 | active_current | AVDD current while reading | ≤ 40 µA | 18.2 µA; 10.5 nC and 31.6 nJ from PD to READY |
 | pd_current | AVDD current in power-down, worst of four ways in | ≤ 50 nA | 3.9 nA (7.3 nA fast) |
-| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 111.9 µs at −20 °C, 105.1 µs at 85 °C (132.8 slow) |
-| startup_vr_peak | VR's peak at the start | ≤ 1.35 V | 1.032 V (1.052 fast) |
-| node_min, node_max, hbt_junction_max | at every power-up, power-down and enable edge (`pd`, `startup`) | ≥ −0.3 V, ≤ 0.3 V, ≤ 1.5 V | −0.186 V, 0.197 V, 0.69 V (over the corners −0.244 V, 0.255 V, 0.70 V) |
-| brownout_trip | AVDD above which VROK may be high (start-up cell alone), −20, 25 and 85 °C | 1.3–2.5 V | 2.25 V at 25 °C (2.13–2.39 V over the corners) |
-| brownout_margin, brownout_hysteresis | chain swept 3.6 V → 0 → 3.6 V: VROK high only above the failure point | ≥ 50 mV, ≥ 30 mV | 60.0 mV at −20 °C, 80.5 mV at 85 °C; hysteresis 51.5 and 58.7 mV (over the corners at least 58.4 mV and 49.3 mV); mismatch rows: 16 of 20 runs at least 51.3 and 39.7 mV, 4 without a value (two stalls, two cores not started again after 0 V at −20 °C): open |
-| brownout_response | 3 µs dip to 1.4 V and 30 µs sag to 2.2 V at 85 °C: VROK's delay | ≤ 2 µs | 0.61 µs in the dip, 3.07 µs in the sag (2.46–3.20 µs over the corners): missed in the sag, open |
+| startup | bandgap start, worse of PD falling and a 100 µs AVDD ramp | ≤ 300 µs | 112.1 µs at −20 °C, 105.4 µs at 85 °C (133.1 slow) |
+| startup_vr_peak | VR's peak at the start | ≤ 1.35 V | 1.033 V (1.095 fast) |
+| node_min, node_max, hbt_junction_max | at every power-up, power-down and enable edge (`pd`, `startup`) | ≥ −0.3 V, ≤ 0.3 V, ≤ 1.5 V | −0.187 V, 0.194 V, 0.69 V (over the corners −0.244 V, 0.255 V, 0.70 V) |
+| brownout_trip | AVDD above which VROK may be high (start-up cell alone), −20, 25 and 85 °C | 1.3–2.5 V | 2.26 V at 25 °C (2.14–2.40 V over the corners) |
+| brownout_margin, brownout_hysteresis | chain swept 3.6 V → 0 → 3.6 V: VROK high only above the failure point | ≥ 50 mV, ≥ 30 mV | 70.0 mV at −20 °C, 83.0 mV at 85 °C; hysteresis 52.0 and 59.4 mV (over the corners at least 67.9 mV and 49.8 mV); mismatch rows, 10 samples at −20 and 85 °C: at least 57.1 and 44.9 mV |
+| brownout_response | 3 µs dip to 1.4 V and 30 µs sag to 2.2 V at 85 °C: VROK's delay | ≤ 2 µs | 0.61 µs in the dip, 2.97 µs in the sag (1.41–3.10 µs over the corners): missed in the sag, open |
 | bandgap_stability | core loop phase margin | ≥ 60° | 69.1° at −20 °C, 69.6° at 85 °C (65.8° fast) |
 | amplifier_stability | chopper amplifier loop phase margin, loaded | ≥ 60° | 89.5° at −20 °C and at 85 °C |
-| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD, at 2.7 and 3.6 V | ≤ 450 µs | 263 µs (418 slow, 155 fast; 415.6–419.3 µs over 10 samples at slow, 3.6 V) |
+| adc_track | track time after a 2 pF sampling kick from 0 V or AVDD, at 2.7 and 3.6 V | ≤ 450 µs | 263 µs (417 slow, 157 fast; 416.9–419.6 µs over 10 samples at slow, 3.6 V) |
 | supply_rejection (stretch) | AVDD to VOUT at 1 kHz | ≥ 40 dB | 63.5 dB (61.1 slow, 66.3 fast) |
 | pd_digital (stretch) | DVDD pin current in power-down | ≤ 50 nA | 0.68 nA (45.7 fast) |
-| offset_mismatch | the same offset, 20 fixed-seed mismatch samples at each corner | ±50 µV | −14.2 to +14.9 µV (slow −20.0 to +19.0, fast −15.4 to +8.0) |
-| offset_3sigma | the tt samples, mean ± 3σ | ±50 µV | −22.4 to +26.8 µV |
-| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.73–16.45 mV/°C; at most 0.020 °C |
-| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 255.6–347.0 µs; at most 0.00908 mV |
-| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −8.5…+10.8 °C: untrimmed, missed |
+| offset_mismatch | the same offset, 20 fixed-seed mismatch samples at each corner | ±50 µV | −12.4 to +16.2 µV (slow −16.9 to +21.6, fast −9.8 to +10.3) |
+| offset_3sigma | the tt samples, mean ± 3σ | ±50 µV | −23.8 to +30.7 µV |
+| slope_mismatch, linearity_mismatch | slope and deviation, 20 samples | 15.2–16.8 mV/°C, ≤ 0.1 °C | 15.54–16.57 mV/°C; at most 0.022 °C |
+| wake_mismatch, function_mismatch | wake and VOUT at READY, 10 mismatch samples | ≤ 1000 µs, ≤ 0.8 mV | 231.3–352.9 µs; at most 0.00879 mV |
+| error_25c_mismatch (stretch) | VOUT at 25 °C as a temperature, mean ± 3σ of 20 samples | ±3 °C | −13.0…+15.5 °C: untrimmed, missed |
 | sequencer_bench, sequencer_reset | Icarus bench failures, unknown outputs from an all-X start | 0, 0 | 0, 0 (READY at cycle 70.25 at the latest VROK, limit 90) |
-| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.067, 0.049, 0.088 |
+| model_agreement | largest \|model − transistors\| of VOUT over −20…85 °C | ≤ 2 mV | 0.040, 0.060, 0.080 |
 | flow_slack_slow, flow_slack_fast, flow_violations | the sequencer routed by the stock flow, 5 % derate | ≥ 0 ns, ≥ 0 ns, 0 | 0.313 ns, 0.102 ns, 0 |
 | chopamp drc, lvs | the drawn amplifier | 0 errors, match | 0, match (56 727 µm²) |
 

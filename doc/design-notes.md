@@ -1152,3 +1152,18 @@ sample, and the model's own probe copies draw mismatch too.
     the power-up's nodesets converged: slope 15.925 mV/°C, linearity 0.0195 °C, over −20 to
     85 °C 0.577 °C (stretch, 1.2), 25 °C error −0.763 °C. The other crossings were not run
     again.
+51. **The clean-clone CI run of 2026-12-27 13:41 (commit 1064689) took 67.6 minutes and ended in
+    SIGNOFF OPEN**: `chopamp` SIGNOFF PASS; `dapple_therm` spec 46 of 47 in 56.8 minutes
+    (`brownout_response` missed, pending), faults 2 of 3 in 6.8 minutes (`sense_feed_wrong_tap`
+    without a value at fast, pending; `model.py` stopped that run at its first transient
+    fallback), the project's 232 tests passed. `transfer` at tt failed its sweep's point at
+    −5 °C, phase A, again, and the point alone from the power-up's nodesets converged; no
+    sample and no other corner retried a point. CPU by bench and corner (seconds of ngspice
+    CPU, sampled every 2 s, runs in brackets; tt, slow, fast): `offset` 1 938, 1 843, 1 902
+    (21 each); `macro` 7 154 (13), 1 019 (2), 1 162 (2); `transfer` 3 086 (23: 21 runs, the
+    retry's power-up and point; the nominal run 634), 266, 251; `supply_sweep` 2 416 (22), 198,
+    196; `pd` 615, 592, 617; `startup` 337, 360, 381; `tracking` 943 (tt); `model` 205, 222,
+    207; `adc_sample` 38, 282 (12), 29; `supply_dip` 81, 83, 81; `bg_loop`, `amp_loop`, `psrr`,
+    `noise`, `brownout` 1 to 18 each; `chopamp`'s `amp_offset` 173, 180, 181; the faults
+    `sense_feed_wrong_tap` 449 and `startup_su_open` 794. In all 28 406 s, 59 minutes on 8
+    cores if nothing waited. `ci_time` leaves `signoff/pending`.
