@@ -164,7 +164,9 @@ shorter than now (design notes, integration 47 and 50, startup 13):
 `make ready-bound` (slow, −20 °C, 10 samples: wake 331.8–453.1 µs, VOUT at READY within
 0.0102 mV), `make review-runs` (VOUT drifts 0.07 mV with CLK stopped after READY; the core held
 off raises neither VROK nor READY) and `make crossings` (every row met at the corners in
-between). `make duty-record` ran its nominal run and 3 of its 20 samples only.
+between). `make duty-record` (tt, nominal and 20 samples, 2026-12-27 14:51 to 15:09, on this
+design) gives the offset at CLK duty 49.95 % and 50.05 % from the run at 50 % and the held
+phase within ±0.132 µV of the offset simulated at those duties.
 
 ## 6. Power
 

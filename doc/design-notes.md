@@ -1167,3 +1167,12 @@ sample, and the model's own probe copies draw mismatch too.
     `noise`, `brownout` 1 to 18 each; `chopamp`'s `amp_offset` 173, 180, 181; the faults
     `sense_feed_wrong_tap` 449 and `startup_su_open` 794. In all 28 406 s, 59 minutes on 8
     cores if nothing waited. `ci_time` leaves `signoff/pending`.
+52. **`make duty-record` on all 20 samples** (duty_record_partial; 2026-12-27 14:51 to 15:09, on
+    the design of the CI run of 13:41, the machine otherwise idle, 18 minutes with 8 jobs): at
+    the operating level the offset at CLK duty 49.95 % and 50.05 % derived from the run at 50 %
+    and the held phase A lies within −0.086…+0.132 µV and −0.132…+0.086 µV of the offset
+    simulated at those duties over the nominal run and the 20 tt samples, inside the 1 µV that
+    design review J3 asks before the rows rely on it. The output stage's gain term spans
+    −3.84…+5.05 µV/V and what the level adds to the intercept −1.97…+2.49 µV (nominal
+    1.83 µV/V and 0.95 µV). The 50 % offsets equal the CI run's to the last digit (−12.418 to
+    +16.185 µV). `duty_record_partial` leaves `signoff/pending`.
