@@ -89,8 +89,9 @@ The findings of the plan's review are listed in the following table.
      - medium
      - Intercept where Rc carries no current, two output levels in one deck. For CI time the
        rows now take the offset at the operating level itself, which holds the output stage's
-       finite-gain term there (0.20 µV at tt, not VP/A); ``make duty-record`` prints the
-       intercept and that term beside the figures (design notes, integration 46).
+       finite-gain term there (not VP/A): 0.95 µV at tt and −1.97…+2.49 µV over the 20
+       samples in ``make duty-record`` of 2026-12-27 14:51, which prints the intercept and
+       that term beside the figures (design notes, integration 46 and 52).
      - ``offset``; the measurement's own tests
    * - F11
      - Chopper duty error; ideal bench phases would hide it.
