@@ -159,12 +159,12 @@ dip is clean (design notes, integration 47). A dip that stays above the trip poi
 reported; in the quasi-static sweep VOUT holds within 0.8 mV there, and a fast dip above the
 trip was not simulated.
 
-The records outside CI were made again on this design, with the start-up cell's MR8 one step
-shorter than now (design notes, integration 47 and 50, startup 13):
-`make ready-bound` (slow, −20 °C, 10 samples: wake 331.8–453.1 µs, VOUT at READY within
-0.0102 mV), `make review-runs` (VOUT drifts 0.07 mV with CLK stopped after READY; the core held
-off raises neither VROK nor READY) and `make crossings` (every row met at the corners in
-between). `make duty-record` (tt, nominal and 20 samples, 2026-12-27 14:51 to 15:09, on this
+The records outside CI were made again on this design: `make ready-bound` (slow, −20 °C, 10
+samples: wake 331.8–453.1 µs, VOUT at READY within 0.0102 mV) and `make crossings` (every row
+met at the corners in between) with the start-up cell's MR8 one step shorter than now (design
+notes, integration 47 and 50, startup 13); `make review-runs` on this design (VOUT drifts
+0.07 mV with CLK stopped after READY; design notes, integration 53), its planted core-off case
+with MR8 one step shorter (neither VROK nor READY rises). `make duty-record` (tt, nominal and 20 samples, 2026-12-27 14:51 to 15:09, on this
 design) gives the offset at CLK duty 49.95 % and 50.05 % from the run at 50 % and the held
 phase within ±0.132 µV of the offset simulated at those duties.
 

@@ -1176,3 +1176,10 @@ sample, and the model's own probe copies draw mismatch too.
     −3.84…+5.05 µV/V and what the level adds to the intercept −1.97…+2.49 µV (nominal
     1.83 µV/V and 0.95 µV). The 50 % offsets equal the CI run's to the last digit (−12.418 to
     +16.185 µV). `duty_record_partial` leaves `signoff/pending`.
+53. **`make review-runs` on the design of the CI run of 13:41** (MR8 at 13 µm; `clk_stop` and
+    `avdd_dip` of the review configuration started side by side, 2026-12-27 15:12 to 15:31;
+    `core_off` not run again): with CLK stopped after READY VOUT drifts −0.071 and −0.072 mV
+    and stays within 0.8 mV for the 250 µs held. Through the 3 µs dip to 1.4 V and the 30 µs
+    sag to 2.2 V at 85 °C, READY falls 0.67 and 3.51 µs after AVDD leaves its level and rises
+    again 544.5 and 564.4 µs later, and READY is high with VOUT more than 0.8 mV from its
+    final value for 0.244 µs in all, in the sag, as in note 47 (`ready_contract_sag`).
