@@ -1183,3 +1183,12 @@ sample, and the model's own probe copies draw mismatch too.
     sag to 2.2 V at 85 °C, READY falls 0.67 and 3.51 µs after AVDD leaves its level and rises
     again 544.5 and 564.4 µs later, and READY is high with VOUT more than 0.8 mV from its
     final value for 0.244 µs in all, in the sag, as in note 47 (`ready_contract_sag`).
+54. **The first runs of `transfer_run.py` gave no figure** (signoff sim of transfer at tt and of
+    the crossing at fast MOS with slow passives, 2026-12-27 13:08 and 13:12): "the sweep
+    started 1 transient operating points for 0 failed points". Cause: the deck made its
+    vectors with `vector(count)`, which counts 0, 1, 2, …, not zeros; a failed point's lets
+    fail and leave its index there (3.0 V at −5 °C, the fourth point), so DVDD read 3 and the
+    point looked converged. The fallback count caught it. Fix: every vector starts as
+    `vector(count) * 0`, so a failed point keeps DVDD at 0 and is retried (notes 49 and 50 are
+    the runs after the fix). The same pattern stands in benches/model_chain.sp and
+    model_blocks.sp, whose failed points model.py refuses through the log, not the values.
